@@ -1,0 +1,77 @@
+# duithermtrip: build, main job and tests
+
+KIT       := $(PDK_ROOT)/ihp-sg13g2
+KIT_CELLS := $(KIT)/libs.ref/sg13g2_stdcell
+LIBERTY   := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+PYTHON    ?= python3
+RTL       := rtl/ctrl.sv rtl/sequencer.sv rtl/sar.sv
+CONFIGS   := $(wildcard signoff/*.toml)
+CODE      ?= 0
+TJ        ?= 80
+
+export TMPDIR := /tmp
+
+.PHONY: all build rtl ctrl decide test pytest signoff pending blocks clean
+
+all: decide
+
+build: rtl ctrl
+
+# RTL for d_cosim; the kit's clock gate model is taken from the PDK at build time
+rtl: build/rtl/ctrl.vvp
+
+build/rtl/kit_cells.v: $(KIT_CELLS)/verilog/sg13g2_stdcell.v $(KIT_CELLS)/verilog/sg13g2_udp.v
+	mkdir -p $(@D)
+	echo '`timescale 1ns/1ps' > $@.tmp
+	awk '/^module sg13g2_lgcp_1 /,/^endmodule/' $(KIT_CELLS)/verilog/sg13g2_stdcell.v >> $@.tmp
+	awk '/^primitive ihp_latch/,/^endprimitive/' $(KIT_CELLS)/verilog/sg13g2_udp.v >> $@.tmp
+	grep -q 'module sg13g2_lgcp_1' $@.tmp && grep -q 'primitive ihp_latch' $@.tmp
+	mv $@.tmp $@
+
+build/rtl/ctrl.vvp: rtl/ctrl_cosim.sv $(RTL) build/rtl/kit_cells.v
+	iverilog -g2012 -Wall -s ctrl_cosim -o $@ rtl/ctrl_cosim.sv $(RTL) build/rtl/kit_cells.v
+
+# ctrl as kit cells for the supply testbench
+ctrl: build/ctrl/ctrl.spice
+
+build/ctrl/ctrl.spice: $(RTL) flow/synth.tcl flow/netlist_spice.py
+	mkdir -p $(@D)
+	LIBERTY=$(LIBERTY) OUT=build/ctrl/ctrl_cells yosys -q -l build/ctrl/synth.log -c flow/synth.tcl
+	$(PYTHON) flow/netlist_spice.py build/ctrl/ctrl_cells.v $(KIT_CELLS)/spice/sg13g2_stdcell.spice $@
+
+# one wake-and-decide at tt: make decide CODE=3 TJ=70
+decide: build
+	DECIDE_CODE=$(CODE) signoff sim benches/main.toml decide --corner tt --at temp=$(TJ)
+
+# the test command, with the time of each stage
+test:
+	@start=$$(date +%s); $(MAKE) --no-print-directory build || exit 1; \
+	echo "== build took $$(( $$(date +%s) - start )) s"; start=$$(date +%s); \
+	$(MAKE) --no-print-directory pytest || exit 1; \
+	echo "== pytest took $$(( $$(date +%s) - start )) s"; start=$$(date +%s); \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	echo "== signoff took $$(( $$(date +%s) - start )) s"; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@status=0; for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# block testbenches, outside CI
+blocks: build
+	for bench in frontend dvbe comparator noise threshold; do \
+	  signoff sim benches/blocks.toml $$bench --corner tt || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,45 @@
+* one wake-and-decide cycle at a static junction temperature
+* The trip bench writes .temp, the code pins and the includes above this text.
+
+vsupply vdd 0 {vdd}
+vsupply_ref vddref 0 {vdd}
+vbandgap vref 0 {vbg}
+xref vref ib_pin vddref ibref
+vsense_ib ib_pin ib 0
+
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
+rclk clk_src clk 100
+ven en_src 0 pwl(0 0 100n 0 101n {vdd})
+ren en_src en 1k
+vrst rst_src 0 pwl(0 0 50n 0 51n {vdd})
+rrst rst_src rst_n 1k
+rcode0 code0_src code0 1k
+rcode1 code1_src code1 1k
+rcode2 code2_src code2 1k
+rcode3 code3_src code3 1k
+rtmode tmode 0 1k
+
+xdut vdd 0 ib en rst_n clk code0 code1 code2 code3 tmode
++ flag valid fault trim0 trim1 trim2 trim3 trim4 trim5 trim6 duithermtrip
+
+cflag flag 0 10f
+cvalid valid 0 10f
+cfault fault 0 10f
+ctrim0 trim0 0 10f
+ctrim1 trim1 0 10f
+ctrim2 trim2 0 10f
+ctrim3 trim3 0 10f
+ctrim4 trim4 0 10f
+ctrim5 trim5 0 10f
+ctrim6 trim6 0 10f
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(valid) v(flag) v(fault) i(vsense_ib) i(v.xref.vsense)
+tran 2n 2.4u
+wrdata decide.txt v(valid) v(flag) v(fault) i(vsense_ib) i(v.xref.vsense)
+.endc
+.end

@@ -1,0 +1,62 @@
+* supply: one wake with ctrl as kit cells, then power-down with the clock running
+.include $ROOT/cells/core.spice
+.include $ROOT/cells/duithermtrip.spice
+.include $ROOT/build/ctrl/ctrl.spice
+.include $ROOT/benches/lib/reference.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param t_en=0.2u t_off=2.6u t_stop=4.6u
+
+vsupply vdd 0 {vdd}
+vsupply_ref vddref 0 {vdd}
+vbandgap vref 0 {vbg}
+xref vref ib_pin vddref ibref
+vsense_ib ib_pin ib 0
+
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
+rclk clk_src clk 100
+ven en_src 0 pwl(0 0 {t_en} 0 {t_en+1n} {vdd} {t_off} {vdd} {t_off+1n} 0)
+ren en_src en 1k
+vrst rst_src 0 pwl(0 0 100n 0 101n {vdd})
+rrst rst_src rst_n 1k
+rcode0 code0 0 1k
+rcode1 code1 0 1k
+rcode2 code2 0 1k
+rcode3 code3 0 1k
+rtmode tmode 0 1k
+
+xdut vdd 0 ib en rst_n clk code0 code1 code2 code3 tmode
++ flag valid fault trim0 trim1 trim2 trim3 trim4 trim5 trim6 duithermtrip
+
+cflag flag 0 10f
+cvalid valid 0 10f
+cfault fault 0 10f
+ctrim0 trim0 0 10f
+ctrim1 trim1 0 10f
+ctrim2 trim2 0 10f
+ctrim3 trim3 0 10f
+ctrim4 trim4 0 10f
+ctrim5 trim5 0 10f
+ctrim6 trim6 0 10f
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(en) v(valid) i(vsupply) i(vsense_ib)
+tran 2n 4.6u
+
+meas tran ten when v(en)=0.6 rise=1
+meas tran tvalid when v(valid)=0.6 rise=1
+meas tran i_vdd_active avg i(vsupply) from=ten to=tvalid
+meas tran i_ib_active avg i(vsense_ib) from=ten to=tvalid
+* power-down from 1 us after en falls, which leaves the bias lines time to clamp
+meas tran i_vdd_pd avg i(vsupply) from=3.6u to=4.6u
+meas tran i_ib_pd avg i(vsense_ib) from=3.6u to=4.6u
+
+* vdd delivers negative current in ngspice's convention; ib flows into the pin
+let active = (-i_vdd_active + i_ib_active) * 1e6
+let powerdown = (-i_vdd_pd + i_ib_pd) * 1e6
+echo "i_active_ua = $&active"
+echo "i_pd_ua = $&powerdown"
+.endc
+.end

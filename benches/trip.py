@@ -1,0 +1,118 @@
+#!/usr/bin/env python3
+"""Trip temperatures at codes 0 and 15 by bisection on wake-and-decide runs."""
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.bisection import bisect_trip  # noqa: E402
+from measure.records import RecordError, crossings, read_wrdata, value_at, worst  # noqa: E402
+
+# code: (programmed threshold, bracket about the aim)
+CODES = {0: (50.0, (50.5, 54.5)), 15: (110.0, (108.0, 112.0))}
+COOL_CHECKS = (-20.0, 49.5)
+RESOLUTION = 0.5
+T_STOP = 2.4e-6
+KIT = os.path.expandvars("$PDK_ROOT/ihp-sg13g2")
+INCLUDES = ["cells/core.spice", "cells/duithermtrip.spice", "benches/lib/ctrl_rtl.spice",
+            "benches/lib/reference.spice"]
+
+
+class Channel:
+    """Writes and runs one wake-and-decide deck for a code and a temperature."""
+
+    def __init__(self):
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        self.header = re.sub(r"(?im)^\s*\.temp\b.*$", "", header)
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        self.body = (ROOT / "benches/lib/decide.cir").read_text()
+        osdi = sorted(Path(KIT, "libs.tech/ngspice/osdi").glob("*.osdi"))
+        self.spiceinit = "".join(f"osdi '{path}'\n" for path in osdi) + "set num_threads=1\n"
+        self.ib_errors = []
+
+    def deck(self, code, temperature):
+        lines = [f"* trip run, code {code}, {temperature} C", self.header, f".temp {temperature}",
+                 self.netlist, f".include {KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
+        lines += [f".include {ROOT / name}" for name in INCLUDES]
+        for bit in range(4):
+            level = self.vdd if (code >> bit) & 1 else 0.0
+            lines.append(f"vcode{bit} code{bit}_src 0 {level}")
+        text = "\n".join(lines) + "\n" + self.body
+        return text.replace("$ROOT", str(ROOT))
+
+    def decide(self, code, temperature):
+        run = self.folder / f"code{code}_{temperature:+.2f}C"
+        run.mkdir(parents=True, exist_ok=True)
+        (run / ".spiceinit").write_text(self.spiceinit)
+        (run / "run.sp").write_text(self.deck(code, temperature))
+        with open(run / "run.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+        if result.returncode != 0:
+            raise RuntimeError(f"ngspice failed in {run} (exit {result.returncode})")
+        errors = [line for line in (run / "run.log").read_text().splitlines()
+                  if re.search(r"^\s*error|simulation interrupted|timestep too small", line, re.I)]
+        if errors:
+            raise RuntimeError(f"ngspice error in {run}: {errors[0]}")
+
+        record = read_wrdata(run / "decide.txt", ["v(valid)", "v(flag)", "v(fault)", "i(vsense_ib)", "i(v.xref.vsense)"],
+                             t_end=T_STOP)
+        time = record["time"]
+        rises = crossings(time, record["v(valid)"], self.vdd / 2, "rise")
+        if len(rises) != 1:
+            raise RecordError(f"{run}: valid rose {len(rises)} times, expected once")
+        when = rises[0] + 5e-9
+        if value_at(time, record["v(fault)"], when) > self.vdd / 2:
+            raise RuntimeError(f"{run}: calibration fault, no decision")
+
+        replica = value_at(time, record["i(v.xref.vsense)"], rises[0] - 100e-9)
+        pin = value_at(time, record["i(vsense_ib)"], rises[0] - 100e-9)
+        self.ib_errors.append(100.0 * (pin - replica) / replica)
+
+        hot = value_at(time, record["v(flag)"], when) > self.vdd / 2
+        print(f"run code {code} at {temperature:.2f} C: flag {int(hot)}, valid after {rises[0] * 1e6:.3f} us",
+              flush=True)
+        return hot
+
+
+def main():
+    channel = Channel()
+    workers = max(1, min(8, (os.cpu_count() or 2) // 2))
+
+    # cool checks and bracket ends together
+    first = [(code, t) for code in CODES for t in COOL_CHECKS]
+    first += [(code, t) for code, (_, bracket) in CODES.items() for t in bracket]
+    with ThreadPoolExecutor(workers) as pool:
+        results = dict(zip(first, pool.map(lambda job: channel.decide(*job), first)))
+
+    def search(code):
+        bracket = CODES[code][1]
+        return bisect_trip(lambda t: results[(code, t)] if (code, t) in results else channel.decide(code, t),
+                           bracket, resolution=RESOLUTION)
+
+    with ThreadPoolExecutor(len(CODES)) as pool:
+        trips = dict(zip(CODES, pool.map(search, CODES)))
+
+    errors = []
+    for code, trip in trips.items():
+        error = trip.temperature - CODES[code][0]
+        errors.append(error)
+        print(f"trip_code{code}_c = {trip.temperature:.3f}")
+        print(f"error_code{code}_c = {error:.3f}")
+
+    false_flags = sum(results[(code, t)] for code in CODES for t in COOL_CHECKS)
+    false_flags += int(trips[0].temperature < 50.0)
+
+    print(f"error_c = {worst(errors):.3f}")
+    print(f"false_flags = {false_flags}")
+    print(f"ib_error_pct = {worst(channel.ib_errors):.4f}")
+
+
+if __name__ == "__main__":
+    main()

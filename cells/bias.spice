@@ -1,0 +1,40 @@
+* bias: ib diode, NMOS and PMOS bias lines, power-down clamps
+.subckt bias ib pd vbn vbp vdd vss
+
+* pd inverter
+xinvn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; logic size, drives two gates
+xinvp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; logic size
+
+* ib series switch
+* The switch opens in power-down and ib is never shunted to vss, so an opened pin draws no current from the SoC copy.
+* Two short devices are stacked because short sg13_lv NMOS has the higher threshold and the stack
+* leaks 2 nA with the pin railed at ff_hot, where one l=0.5u device leaks 60 nA.
+xswitchtop ib pdb switchmid vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; about 10 mV drop at 10 uA
+xswitchbottom switchmid pdb vbn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; about 10 mV drop at 10 uA
+
+* NMOS reference diode
+xreference1 vbn vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit, 2.5 uA
+xreference2 vbn vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit, 2.5 uA
+xreference3 vbn vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit, 2.5 uA
+xreference4 vbn vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit, 2.5 uA
+
+* PMOS diode fed by two NMOS units
+* The bias unit leaks about 50 nA at VGS = 0 at ff_hot, so a series switch opens the sink in power-down.
+xsinkswitch vbp pdb sink vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; a few mV drop at 5 uA
+xsink1 sink vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit, 2.5 uA
+xsink2 sink vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit, 2.5 uA
+xdiode1 vbp vbp vdd vdd sg13_lv_pmos w=10u l=5u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; PTAT unit, two give W/L 4 at 5 uA, VDSAT about 0.16 V at ss, -20 C
+xdiode2 vbp vbp vdd vdd sg13_lv_pmos w=10u l=5u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; PTAT unit
+
+* power-down clamps
+xclampn vbn pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; discharges vbn, short l for the higher threshold, since its leakage is taken out of ib
+xclampp vbp pdb vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; pulls vbp to vdd
+
+* wire load estimates
+cwire_ib ib vss 2f
+cwire_pdb pdb vss 2f
+cwire_switchmid switchmid vss 2f
+cwire_sink sink vss 2f
+cwire_vbn vbn vss 10f
+cwire_vbp vbp vss 10f
+.ends bias

@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by working concrete cases
+through it, and fixed for every fault found. A second reading of the plan and
+the specification added two cases (S1, S2). The table keeps each finding with
+the test or run that covers it today. "Not yet covered" means the part that
+would cover it is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Code 0 centred at 50 °C: one SAR LSB of residual at ss_cold puts its
+       trip at 49 °C, so the 49.5 °C decision flags.
+     - fatal
+     - Code 0 aimed at 52.5 °C, code 15 at 110 °C, base and step fitted to
+       simulated trips. The SAR ends with a rounding decision on a half-LSB
+       element. A code-0 trip below 50 °C counts as a false flag.
+     - trip bench at every corner (rows trip_error, no_flag_below_50)
+   * - R2
+     - At the trip the source of M2 sits about 60 mV below its calibration
+       voltage. Near 0.2 V tail 2 loses several percent of current.
+     - fatal
+     - Wide, long input devices in weak inversion keep the sources high.
+       Tail 2 and every DAC unit are cascoded. Bodies stay at vss for now
+       (the isolated body-to-source device has not been taken through
+       extraction here).
+     - tail bench at 110 °C at every corner (own row tail_conductance);
+       trip bench at every corner
+   * - R3
+     - Unfiltered, the pair output's bandwidth gives 0.2 to 0.5 mV rms of
+       noise per decision, more than one LSB.
+     - serious
+     - cap_cmim of about 1.5 pF on each pair output, two clocks for every SAR
+       bit and four for measure.
+     - preamp .noise estimate (benches/blocks/noise.sp, outside CI); the
+       pair's own .noise estimate is not yet covered
+   * - R4
+     - Shunting ib to vss, a free-running clock and an RTL ctrl that draws
+       no current each break the 2 µA power-down limit unseen.
+     - serious
+     - Series switch on ib, bench ib through a kit PMOS from its own supply,
+       kit clock gate on en, supply bench with ctrl as kit cells and clk
+       running in power-down, vdd plus ib pin current.
+     - supply bench (rows active_current at tt, powerdown_current at
+       ff_hot)
+   * - R5
+     - About 410 full transients, 38 to 77 minutes of sign-off.
+     - serious
+     - Offset staircase in one transient under tmode, ±2 °C trip brackets,
+       the circuit fault aimed at the short wake bench.
+     - the stage times that .ci/run prints
+   * - R6
+     - One trim LSB is about 1 °C, the width of the model agreement window.
+     - serious
+     - The model runs with the transistor run's trim code; the transistor
+       trip for that row is bisected to 0.1 °C.
+     - not yet covered (the model is pending)
+   * - R7
+     - A drawn core listed only in kind models is never checked for DRC or
+       LVS.
+     - serious
+     - signoff/core.toml of kind analog once the core is drawn.
+     - not yet covered (the drawn core is pending)
+   * - R8
+     - With ib open the SAR ends at 0 or 127 and valid rises with a
+       meaningless flag.
+     - moderate
+     - fault output when the trim ends at 0 or 127, flag held low.
+     - tests/rtl/valid_tb.sv (fault at 127, run by pytest); the wake deck
+       with ib open is not yet covered
+   * - R9
+     - Power-down cleared trim, and zero was stated at code 64.
+     - moderate
+     - trim held through power-down; raw offset = (trim − 63.5) × 0.2 mV.
+     - tests/rtl/valid_tb.sv (trim held); offset bench prints raw_mv
+   * - R10
+     - An en glitch clamps the bias without restarting the count, a code
+       change in measure corrupts the decision, a wake count set from
+       ΔVBE decides before tail 2 settles.
+     - moderate
+     - en clears the synchroniser at once and is released through two
+       flops, code latched at wake, wake count of 16 clocks.
+     - tests/rtl/valid_tb.sv (glitch restarts the wake); wake bench at
+       ss_cold; the code change in measure is not yet covered
+   * - S1
+     - valid held from the previous poll reads high for a clock after en
+       rises, so the power manager can take a stale flag on a hot die.
+     - serious
+     - valid is cleared asynchronously while en is low and rises only with
+       the new decision; flag, fault and trim alone are held.
+     - tests/rtl/valid_tb.sv samples valid 1 ns and three clocks after en
+       rises
+   * - S2
+     - A bench mirror that delivers 2% too much current is built into the
+       fitted thresholds, so an SoC with the specified current trips code 0
+       near 46 °C.
+     - serious
+     - The bench reference is a regulated PMOS mirror, and the trip bench
+       holds its ib pin current to the replica current.
+     - trip bench at every corner (own row ib_copy, within ±0.1%)

@@ -1,0 +1,78 @@
+// valid must read low from the moment en rises until the new decision
+`timescale 1ns/1ps
+
+module valid_tb;
+
+    logic clk = 1'b0, en = 1'b0, rst_n = 1'b0, tmode = 1'b0, dec = 1'b0;
+    logic [3:0] code = 4'd0;
+    logic pd, cal, thr_on, half, strobe, flag, valid, fault;
+    logic [3:0] code_q;
+    logic [6:0] trim;
+    int failures = 0;
+    real balance = 40.3;
+    logic hot = 1'b0;
+
+    ctrl dut (.*);
+
+    always #25 clk = ~clk;
+
+    // comparator stand-in: hot in measure, offset near code 40 in calibration
+    always @(posedge strobe)
+        dec <= cal ? (balance - (trim + (half ? 0.5 : 0.0)) > 0.0) : hot;
+
+    task automatic check(input logic condition, input string what);
+        if (condition !== 1'b1) begin
+            failures++;
+            $display("FAIL at %0t ns: %s", $time, what);
+        end
+    endtask
+
+    initial begin
+        #60 rst_n = 1'b1;
+
+        // poll 1, cool: ends with valid high and flag low
+        #100 en = 1'b1;
+        @(posedge valid);
+        #10 check(flag === 1'b0, "poll 1 flag low");
+        check(trim == 7'd40, "poll 1 trim at the nearer code");
+        #200 en = 1'b0;
+        #1 check(valid === 1'b0, "valid clears as en falls");
+
+        // the die heats in power-down; flag and trim are held
+        hot = 1'b1;
+        #1000 check(flag === 1'b0 && trim == 7'd40, "flag and trim held through power-down");
+
+        // poll 2: valid must stay low until the new decision
+        en = 1'b1;
+        #1 check(valid === 1'b0, "valid low just after en rises");
+        repeat (3) @(posedge clk);
+        #1 check(valid === 1'b0, "valid low three clocks after en rises");
+        @(posedge valid);
+        #10 check(flag === 1'b1, "poll 2 flag high");
+
+        // a glitch on en shorter than a clock restarts the wake
+        @(negedge clk);
+        en = 1'b0;
+        #5 en = 1'b1;
+        #1 check(valid === 1'b0, "valid cleared by the glitch");
+        @(posedge valid);
+        #10 check(flag === 1'b1, "decision after the glitch");
+
+        // offset out of range ends in a fault with flag low
+        en = 1'b0;
+        balance = 200.0;
+        #500 en = 1'b1;
+        @(posedge valid);
+        #10 check(fault === 1'b1 && flag === 1'b0 && trim == 7'd127, "fault at trim 127, flag low");
+
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    initial begin
+        #20000 $display("FAIL: time-out");
+        $display("failures = %0d", failures + 1);
+        $finish;
+    end
+
+endmodule
