@@ -3,15 +3,17 @@
 
 * Rs chain lengths at w=2u, fitted at tt (see thr_dac)
 * rs_half sets Rs/2 (base weight), step_len the centre-to-step segment (code weight)
-.param rs_half=40.41u step_len=29.28u
+.param rs_half=44.75u step_len=33.81u
 
-* Bodies go to vss because the isolated NMOS (nBuLay and NWell ring) has not
-* been through Magic and the kit's LVS deck yet. The trip then carries the
-* (1 + eta) body factor, which the threshold fit absorbs.
+* M1 and M2 are isolated NMOS (nBuLay with an NWell ring on vdd) with each
+* body on its own source, so the 60 mV between s1 and s2 at the trip puts no
+* body effect into the threshold. Magic and the kit's LVS deck both extract
+* the isolated body as its own net. The body to nBuLay junction is not in the
+* model and is left to the drawn core.
 
 * input devices
-xm1 outn inp s1 vss sg13_lv_nmos w=800u l=1u ng=80 as=272p ad=272p ps=1600.68u pd=1600.68u   ; weak inversion at 12 uA keeps s1 near 0.49 V at ss, 110 C
-xm2 outp inn s2 vss sg13_lv_nmos w=800u l=1u ng=80 as=272p ad=272p ps=1600.68u pd=1600.68u   ; same as xm1
+xm1 outn inp s1 s1 sg13_lv_nmos w=800u l=1u ng=80 as=272p ad=272p ps=1600.68u pd=1600.68u   ; weak inversion at 12 uA keeps s1 near 0.49 V at ss, 110 C
+xm2 outp inn s2 s2 sg13_lv_nmos w=800u l=1u ng=80 as=272p ad=272p ps=1600.68u pd=1600.68u   ; same as xm1
 
 * loads
 xrd1 vdd outn vss rppd w=1u l=58.3u   ; 15 kOhm, 0.19 V drop at 12.5 uA
@@ -20,21 +22,28 @@ xrd2 vdd outp vss rppd w=1u l=58.3u   ; same as xrd1
 * degeneration chain s1 - sc - st - s2
 * The code DAC moves its current from sc to st, so its weight is the step
 * segment alone. The two halves differ by two contact heads only.
-xrs1 s1 sc vss rppd w=2u l={rs_half}   ; Rs/2, about 5.2 kOhm
-xrs2 sc st vss rppd w=2u l={step_len}   ; step segment, about 3.9 kOhm
+xrs1 s1 sc vss rppd w=2u l={rs_half}   ; Rs/2, about 5.8 kOhm
+xrs2 sc st vss rppd w=2u l={step_len}   ; step segment, about 4.4 kOhm
 xrs3 st s2 vss rppd w=2u l={rs_half-step_len}   ; rest of the s2 half
 
 * output filter
 xcp1 outn vss cap_cmim w=31.6u l=31.6u   ; 1.5 pF, 22 ns with RD for about 0.1 mV rms noise
 xcp2 outp vss cap_cmim w=31.6u l=31.6u   ; same as xcp1
 
-* fixed tails, two bias units a side
-xtail1a t1 vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit, 2.5 uA
-xtail1b t1 vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit
-xtail2a t2 vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit
-xtail2b t2 vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit
-xcas1 s1 vcas t1 vss sg13_lv_nmos w=64u l=4u ng=16 as=21.76p ad=21.76p ps=128.68u pd=128.68u   ; two unit cascodes, holds t1 at vbn
-xcas2 s2 vcas t2 vss sg13_lv_nmos w=64u l=4u ng=16 as=21.76p ad=21.76p ps=128.68u pd=128.68u   ; same as xcas1
+* fixed tails and cascode bias
+xtail1 s1 vbn vcas vss pair_tail
+xtail2 s2 vbn vcas vss pair_tail
+xcascode inp vbn vcas vdd vss pair_cascode
+
+.ends pair
+
+* one fixed tail, two bias units under a cascode
+.subckt pair_tail s vbn vcas vss
+xunita t vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit, 2.5 uA
+xunitb t vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit
+xcascode s vcas t vss sg13_lv_nmos w=64u l=4u ng=16 as=21.76p ad=21.76p ps=128.68u pd=128.68u   ; two unit cascodes, holds t at vbn
+cw_t t vss 2f
+.ends pair_tail
 
 * cascode bias
 * vcas is a unit plus a unit cascode, both diode connected, so every cascoded
@@ -42,6 +51,7 @@ xcas2 s2 vcas t2 vss sg13_lv_nmos w=64u l=4u ng=16 as=21.76p ad=21.76p ps=128.68
 * drain 20 mV off vbn moves its copy by 0.8 %, so an uncascoded copy would not do.
 * The feed cascode takes its gate from inp (q1), which keeps the feed unit's
 * drain within about 50 mV of vbn without a bias loop and its start-up.
+.subckt pair_cascode inp vbn vcas vdd vss
 xfeed xf vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit, 2.5 uA
 xfeedcas vp inp xf vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit size, VGS near q1 - vbn
 xfeedp vp vp vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; long l for a close copy
@@ -50,11 +60,7 @@ xcopyp2 vcas vp vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.6
 xrepcas vcas vcas xr vss sg13_lv_nmos w=64u l=4u ng=16 as=21.76p ad=21.76p ps=128.68u pd=128.68u   ; two unit cascodes, replica
 xrepunit1 xr xr vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit replica
 xrepunit2 xr xr vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit replica
-
-* wire load estimates
-cw_t1 t1 vss 2f
-cw_t2 t2 vss 2f
 cw_xf xf vss 2f
 cw_vp vp vss 2f
 cw_xr xr vss 2f
-.ends pair
+.ends pair_cascode

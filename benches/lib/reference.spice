@@ -2,7 +2,7 @@
 .subckt ibref vref ibpin vddref
 
 * replica and sense
-xreplica vref sense 0 rppd w=1u l=461.5u   ; 120 kOhm drawn, 461.5 squares at 260 Ohm/sq, straight
+xreplica vref sense 0 rppd w=1u l=466.8u   ; 120 kOhm at tt and 27 C, straight
 vsense sense 0 0
 freplica gate 0 vsense 1
 
