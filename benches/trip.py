@@ -40,14 +40,15 @@ class Channel:
     def deck(self, code, temperature):
         lines = [f"* trip run, code {code}, {temperature} C", self.header, f".temp {temperature}",
                  self.netlist, f".include {KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
-        lines += [f".include {ROOT / name}" for name in INCLUDES]
+        # inlined, so that $ROOT in the RTL model line is filled in too
+        lines += [(ROOT / name).read_text() for name in INCLUDES]
         for bit in range(4):
             level = self.vdd if (code >> bit) & 1 else 0.0
             lines.append(f"vcode{bit} code{bit}_src 0 {level}")
         text = "\n".join(lines) + "\n" + self.body
         return text.replace("$ROOT", str(ROOT))
 
-    def decide(self, code, temperature):
+    def measure(self, code, temperature):
         run = self.folder / f"code{code}_{temperature:+.2f}C"
         run.mkdir(parents=True, exist_ok=True)
         (run / ".spiceinit").write_text(self.spiceinit)
@@ -61,25 +62,39 @@ class Channel:
         if errors:
             raise RuntimeError(f"ngspice error in {run}: {errors[0]}")
 
-        record = read_wrdata(run / "decide.txt", ["v(valid)", "v(flag)", "v(fault)", "i(vsense_ib)", "i(v.xref.vsense)"],
-                             t_end=T_STOP)
+        names = ["v(en)", "v(valid)", "v(flag)", "v(fault)", "i(vsense_ib)", "i(v.xref.vsense)"]
+        names += [f"v(trim{bit})" for bit in range(7)]
+        record = read_wrdata(run / "decide.txt", names, t_end=T_STOP)
         time = record["time"]
-        rises = crossings(time, record["v(valid)"], self.vdd / 2, "rise")
+        level = self.vdd / 2
+        rises = crossings(time, record["v(valid)"], level, "rise")
         if len(rises) != 1:
             raise RecordError(f"{run}: valid rose {len(rises)} times, expected once")
+        enable = crossings(time, record["v(en)"], level, "rise")
+        if len(enable) != 1:
+            raise RecordError(f"{run}: en rose {len(enable)} times, expected once")
         when = rises[0] + 5e-9
-        if value_at(time, record["v(fault)"], when) > self.vdd / 2:
-            raise RuntimeError(f"{run}: calibration fault, no decision")
 
         replica = value_at(time, record["i(v.xref.vsense)"], rises[0] - 100e-9)
         pin = value_at(time, record["i(vsense_ib)"], rises[0] - 100e-9)
-        self.ib_errors.append(100.0 * (pin - replica) / replica)
+        trim = sum(1 << bit for bit in range(7) if value_at(time, record[f"v(trim{bit})"], when) > level)
+        return {
+            "flag": value_at(time, record["v(flag)"], when) > level,
+            "fault": value_at(time, record["v(fault)"], when) > level,
+            "t_valid": rises[0] - enable[0],
+            "trim": trim,
+            "ib_error_pct": 100.0 * (pin - replica) / replica,
+            "run": run,
+        }
 
-        hot = value_at(time, record["v(flag)"], when) > self.vdd / 2
-        print(f"run code {code} at {temperature:.2f} C: flag {int(hot)}, valid after {rises[0] * 1e6:.3f} us",
-              flush=True)
-        return hot
-
+    def decide(self, code, temperature):
+        result = self.measure(code, temperature)
+        if result["fault"]:
+            raise RuntimeError(f"{result['run']}: calibration fault, no decision")
+        self.ib_errors.append(result["ib_error_pct"])
+        print(f"run code {code} at {temperature:.2f} C: flag {int(result['flag'])}, "
+              f"valid {result['t_valid'] * 1e6:.3f} us after en, trim {result['trim']}", flush=True)
+        return result["flag"]
 
 def main():
     channel = Channel()
