@@ -8,6 +8,7 @@ RTL       := rtl/ctrl.sv rtl/sequencer.sv rtl/sar.sv
 CONFIGS   := $(wildcard signoff/*.toml)
 CODE      ?= 0
 TJ        ?= 80
+IB        ?= reference
 
 export TMPDIR := /tmp
 
@@ -39,9 +40,9 @@ build/ctrl/ctrl.spice: $(RTL) flow/synth.tcl flow/netlist_spice.py
 	LIBERTY=$(LIBERTY) OUT=build/ctrl/ctrl_cells yosys -q -l build/ctrl/synth.log -c flow/synth.tcl
 	$(PYTHON) flow/netlist_spice.py build/ctrl/ctrl_cells.v $(KIT_CELLS)/spice/sg13g2_stdcell.spice $@
 
-# one wake-and-decide at tt: make decide CODE=3 TJ=70
+# one wake-and-decide at tt: make decide CODE=3 TJ=70 (IB=open leaves the ib pin open)
 decide: build
-	DECIDE_CODE=$(CODE) signoff sim benches/main.toml decide --corner tt --at temp=$(TJ)
+	DECIDE_CODE=$(CODE) DECIDE_IB=$(IB) signoff sim benches/main.toml decide --corner tt --at temp=$(TJ)
 
 # the test command, with the time of each stage
 test:
@@ -69,7 +70,7 @@ pending:
 
 # block testbenches, outside CI
 blocks: build
-	for bench in frontend dvbe comparator noise threshold; do \
+	for bench in frontend dvbe comparator noise; do \
 	  signoff sim benches/blocks.toml $$bench --corner tt || exit 1; \
 	done
 

@@ -14,8 +14,12 @@ def main():
     if not 0 <= code <= 15:
         sys.exit(f"DECIDE_CODE must be 0 to 15, not {code}")
     temperature = float(os.environ["SIGNOFF_TEMP"])
+    ib = os.environ.get("DECIDE_IB", "reference")
+    if ib not in ("reference", "open"):
+        sys.exit(f"DECIDE_IB must be reference or open, not {ib}")
 
-    result = Channel().measure(code, temperature)
+    result = Channel(ib_open=ib == "open").measure(code, temperature)
+    print(f"ib_open = {int(ib == 'open')}")
     print(f"code = {code}")
     print(f"temp_c = {temperature:g}")
     print(f"flag = {int(result['flag'])}")

@@ -5,7 +5,7 @@
 .include $ROOT/benches/lib/reference.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param t_en=0.2u t_off=2.6u t_stop=4.6u
+.param t_en=0.2u t_off=2.4u
 
 vsupply vdd 0 {vdd}
 vsupply_ref vddref 0 {vdd}
@@ -15,6 +15,8 @@ vsense_ib ib_pin ib 0
 
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 rclk clk_src clk 100
+* The clock pin's wire. Without it the 100 ohm node stalled the solver at ff_hot.
+cclk clk 0 20f
 ven en_src 0 pwl(0 0 {t_en} 0 {t_en+1n} {vdd} {t_off} {vdd} {t_off+1n} 0)
 ren en_src en 1k
 vrst rst_src 0 pwl(0 0 100n 0 101n {vdd})
@@ -43,15 +45,15 @@ ctrim6 trim6 0 10f
 .control
 set num_threads=1
 save v(en) v(valid) i(vsupply) i(vsense_ib)
-tran 2n 4.6u
+tran 2n 4.0u
 
 meas tran ten when v(en)=0.6 rise=1
 meas tran tvalid when v(valid)=0.6 rise=1
 meas tran i_vdd_active avg i(vsupply) from=ten to=tvalid
 meas tran i_ib_active avg i(vsense_ib) from=ten to=tvalid
-* power-down from 1 us after en falls, which leaves the bias lines time to clamp
-meas tran i_vdd_pd avg i(vsupply) from=3.6u to=4.6u
-meas tran i_ib_pd avg i(vsense_ib) from=3.6u to=4.6u
+* power-down from 0.8 us after en falls, which leaves the bias lines time to clamp
+meas tran i_vdd_pd avg i(vsupply) from=3.2u to=4.0u
+meas tran i_ib_pd avg i(vsense_ib) from=3.2u to=4.0u
 
 * vdd delivers negative current in ngspice's convention; ib flows into the pin
 let active = (-i_vdd_active + i_ib_active) * 1e6

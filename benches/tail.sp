@@ -15,7 +15,7 @@ vpd pd 0 0
 vcode code 0 {vdd}
 vlow low 0 0
 vhigh high 0 {vdd}
-xbias ib pd vbn vbp vdd 0 bias
+xbias ib pd vbn vbp ibok vdd 0 bias
 xptat vbp q1 q8 vdd 0 ptat_mirror
 xswitch q1 q8 cal inp inn vdd 0 inswitch
 xcore q1 q8 inp inn outp outn vbn thr_on code code code code

@@ -26,13 +26,18 @@ INCLUDES = ["cells/core.spice", "cells/duithermtrip.spice", "benches/lib/ctrl_rt
 class Channel:
     """Writes and runs one wake-and-decide deck for a code and a temperature."""
 
-    def __init__(self):
+    def __init__(self, ib_open=False):
         self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         self.header = re.sub(r"(?im)^\s*\.temp\b.*$", "", header)
         self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         self.body = (ROOT / "benches/lib/decide.cir").read_text()
+        if ib_open:
+            # the SoC reference runs into its own load and the pin sees 1 GOhm only
+            wired = "vsense_ib ib_pin ib 0\n"
+            assert wired in self.body, "decide.cir no longer wires the pin as expected"
+            self.body = self.body.replace(wired, "vsense_ib ib_pin ib_load 0\nrload ib_load 0 10k\nropen ib 0 1g\n")
         osdi = sorted(Path(KIT, "libs.tech/ngspice/osdi").glob("*.osdi"))
         self.spiceinit = "".join(f"osdi '{path}'\n" for path in osdi) + "set num_threads=1\n"
         self.ib_errors = []

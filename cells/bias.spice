@@ -1,5 +1,5 @@
-* bias: ib diode, NMOS and PMOS bias lines, power-down clamps
-.subckt bias ib pd vbn vbp vdd vss
+* bias: ib diode, NMOS and PMOS bias lines, power-down clamps, ib detector
+.subckt bias ib pd vbn vbp ibok vdd vss
 
 * pd inverter
 xinvn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; logic size, drives two gates
@@ -30,6 +30,15 @@ xdiode2 vbp vbp vdd vdd sg13_lv_pmos w=10u l=5u as=3.4p ad=3.4p ps=20.68u pd=20.
 xclampn vbn pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; discharges vbn, short l for the higher threshold, since its leakage is taken out of ib
 xclampp vbp pdb vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; pulls vbp to vdd
 
+* ib detector
+* A bias unit sinks 2.5 uA against a weak PMOS load, so sense falls only when ib flows.
+* With the pin open the SAR can end at any code, and ctrl reads ibok with the decision.
+xdetsink sense vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit, 2.5 uA with ib
+xdetload sense pd vdd vdd sg13_lv_pmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.28u pd=1.28u   ; 0.2 to 0.3 uA over corners, six times the unit's 52 nA off leakage at ff_hot
+xdetclamp sense pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; holds sense low in power-down
+xdetinvn ibok sense vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; logic size
+xdetinvp ibok sense vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; logic size
+
 * wire load estimates
 cwire_ib ib vss 2f
 cwire_pdb pdb vss 2f
@@ -37,4 +46,6 @@ cwire_switchmid switchmid vss 2f
 cwire_sink sink vss 2f
 cwire_vbn vbn vss 10f
 cwire_vbp vbp vss 10f
+cwire_sense sense vss 2f
+cwire_ibok ibok vss 2f
 .ends bias

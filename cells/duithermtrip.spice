@@ -11,7 +11,6 @@ xchannel vdd vss ib en rst_n clk code0 code1 code2 code3 tmode
 + flag valid fault trim0 trim1 trim2 trim3 trim4 trim5 trim6 q1 q8 q8_switch
 
 * input pins
-xin_clk clk_i clk vdd vss sg13g2_buf_1
 xin_en en_i en vdd vss sg13g2_buf_1
 xin_rst rst_n_i rst_n vdd vss sg13g2_buf_1
 xin_code0 code0_i code0 vdd vss sg13g2_buf_1
@@ -21,7 +20,7 @@ xin_code3 code3_i code3 vdd vss sg13g2_buf_1
 xin_tmode tmode_i tmode vdd vss sg13g2_buf_1
 
 * control
-xctrl clk_i en_i rst_n_i code0_i code1_i code2_i code3_i tmode_i dec_i
+xctrl clk en_i rst_n_i code0_i code1_i code2_i code3_i tmode_i dec_i ibok_i
 + pd_c cal_c thr_on_c cq0_c cq1_c cq2_c cq3_c
 + tr0_c tr1_c tr2_c tr3_c tr4_c tr5_c tr6_c half_c strobe_c
 + flag_c valid_c fault_c vdd vss ctrl
@@ -46,6 +45,7 @@ xbuf_strobe strobe strobe_c vdd vss sg13g2_buf_4
 
 * analog to ctrl
 xbuf_dec dec_i dec vdd vss sg13g2_buf_1
+xbuf_ibok ibok_i ibok vdd vss sg13g2_buf_1
 
 * output pins
 xout_flag flag flag_c vdd vss sg13g2_buf_2
@@ -60,12 +60,12 @@ xout_tr5 trim5 tr5_c vdd vss sg13g2_buf_1
 xout_tr6 trim6 tr6_c vdd vss sg13g2_buf_1
 
 * analog
-xbias ib pd vbn vbp vdd vss bias
+xbias ib pd vbn vbp ibok vdd vss bias
 xptat vbp q1 q8 vdd vss ptat_mirror
 xswitch q1 q8_switch cal inp inn vdd vss inswitch
 xcore q1 q8 inp inn outp outn vbn thr_on cq0 cq1 cq2 cq3
 + tr0 tr1 tr2 tr3 tr4 tr5 tr6 half vdd vss core
-xpre outp outn prep pren vbn vdd vss preamp
+xpre outp outn prep pren vbn pd vdd vss preamp
 xlatch prep pren strobe dec vdd vss strongarm
 
 * wire estimates, bias lines

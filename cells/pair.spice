@@ -7,9 +7,11 @@
 
 * M1 and M2 are isolated NMOS (nBuLay with an NWell ring on vdd) with each
 * body on its own source, so the 60 mV between s1 and s2 at the trip puts no
-* body effect into the threshold. Magic and the kit's LVS deck both extract
-* the isolated body as its own net. The body to nBuLay junction is not in the
-* model and is left to the drawn core.
+* body effect into the threshold. The kit's KLayout LVS deck, as read, derives
+* the p-well inside nBuLay and an NWell ring as a region apart from the
+* substrate; extraction of such a device by Magic and the deck has not been
+* run yet and is part of the drawn core. The body to nBuLay junction is not
+* in the model and is left to the drawn core.
 
 * input devices
 xm1 outn inp s1 s1 sg13_lv_nmos w=800u l=1u ng=80 as=272p ad=272p ps=1600.68u pd=1600.68u   ; weak inversion at 12 uA keeps s1 near 0.49 V at ss, 110 C

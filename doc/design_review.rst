@@ -29,9 +29,9 @@ would cover it is on the pending list.
        voltage. Near 0.2 V tail 2 loses several percent of current.
      - fatal
      - Wide, long input devices in weak inversion keep the sources high.
-       Tail 2 and every DAC unit are cascoded. Bodies stay at vss for now
-       (the isolated body-to-source device has not been taken through
-       extraction here).
+       Tail 2 and every DAC unit are cascoded. M1 and M2 are isolated NMOS
+       with each body on its own source, so the source step adds no body
+       effect (their extraction is left to the drawn core).
      - tail bench at 110 °C at every corner (own row tail_conductance);
        trip bench at every corner
    * - R3
@@ -73,9 +73,13 @@ would cover it is on the pending list.
      - With ib open the SAR ends at 0 or 127 and valid rises with a
        meaningless flag.
      - moderate
-     - fault output when the trim ends at 0 or 127, flag held low.
-     - tests/rtl/valid_tb.sv (fault at 127, run by pytest); the wake deck
-       with ib open is not yet covered
+     - fault output when the trim ends at 0 or 127, flag held low. The
+       transistor run showed that an open pin can also end the search
+       inside the range, so an ib detector in the bias block is read with
+       the decision and raises fault as well.
+     - tests/rtl/valid_tb.sv (fault at 127, fault with ib missing); open_pin
+       bench at 80 °C at every corner (own rows open_pin_fault,
+       open_pin_flag)
    * - R9
      - Power-down cleared trim, and zero was stated at code 64.
      - moderate
@@ -88,8 +92,8 @@ would cover it is on the pending list.
      - moderate
      - en clears the synchroniser at once and is released through two
        flops, code latched at wake, wake count of 16 clocks.
-     - tests/rtl/valid_tb.sv (glitch restarts the wake); wake bench at
-       ss_cold; the code change in measure is not yet covered
+     - tests/rtl/valid_tb.sv (glitch restarts the wake, code changed in
+       measure); wake bench at ss_cold
    * - S1
      - valid held from the previous poll reads high for a clock after en
        rises, so the power manager can take a stale flag on a hot die.

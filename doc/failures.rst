@@ -34,3 +34,43 @@ SR latch hysteresis in the comparator
   depends on the held state, which gave 2 to 10 mV of hysteresis at the
   latch input, and ±0.4 mV inputs were decided wrong. A two-inverter buffer
   on each side now gives both outputs the same load in reset.
+
+Reference replica short by about 1%
+  The bench reference is {vbg} across a kit rppd replica. At l = 461.5 µm
+  the replica came out about 1% below the plan's 120 kΩ in the tail bench,
+  so every bench ran on a current about 1% high. It was lengthened to
+  l = 466.8 µm.
+
+Body effect moved the fitted thresholds
+  With the pair's bodies at vss, the 60 mV source step at the trip changed
+  the threshold voltage of M2 and the fit gave rs_half = 40.60 µm and
+  step_len = 29.49 µm. With the bodies on their own sources (isolated NMOS)
+  the same fit gives 44.75 µm and 33.81 µm, and the source step no longer
+  reaches the threshold through the body.
+
+Trip bench never saw valid rise
+  The trip bench read benches/lib/ctrl_rtl.spice through an .include. The
+  d_cosim line in that file names the compiled logic under $ROOT, which is
+  replaced only in text that the bench writes itself, so ngspice looked for a
+  literal "$ROOT/build/rtl/ctrl.vvp" and the logic never ran. The bench now
+  reads the included files into its deck and replaces $ROOT there.
+
+Comparison read as redirection in the wake deck
+  A comparison written with ">" in the wake deck's control block was read
+  by ngspice as output redirection, and the figure was never computed.
+  Comparisons in the decks are written with gt.
+
+Transients too slow for the plan's sign-off time
+  The channel with the logic in d_cosim simulates at about 25 s per µs on
+  one thread, so the wake deck (5.4 µs) takes over two minutes a run. The
+  offset staircase was kept in one transient of 4 µs and the fault aimed at
+  the wake bench, as the design review asks.
+
+Open ib pin gave a flag without a fault
+  With the ib pin open, code 0 and the junction at 80 °C (tt), calibration
+  ended at trim 85, inside the range, so fault stayed low and flag read high.
+  With no bias the comparator's decisions follow whatever the unbiased
+  circuit settles to, and the search can stop at any code. The bias block
+  now has a detector, a bias unit against a weak PMOS load, and ctrl reads
+  its output with the decision. The same run (make decide CODE=0 TJ=80
+  IB=open) now gives fault high, flag low.

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 # the channel's port order for ctrl, shared with the RTL stand-in
-PORTS = (["clk", "en", "rst_n"] + [f"code{i}" for i in range(4)] + ["tmode", "dec", "pd", "cal", "thr_on"]
+PORTS = (["clk", "en", "rst_n"] + [f"code{i}" for i in range(4)] + ["tmode", "dec", "ib_ok", "pd", "cal", "thr_on"]
          + [f"code_q{i}" for i in range(4)] + [f"trim{i}" for i in range(7)]
          + ["half", "strobe", "flag", "valid", "fault"])
 

@@ -16,6 +16,7 @@ module ctrl #(
     input  logic [3:0] code,
     input  logic       tmode,
     input  logic       dec,
+    input  logic       ib_ok,
     output logic       pd,
     output logic       cal,
     output logic       thr_on,
@@ -34,6 +35,7 @@ module ctrl #(
     logic en_meta, awake;
     logic sar_load, sar_run, sar_strobe;
     logic seq_strobe, decide;
+    logic trim_fault, bias_fault;
 
     // clock gate
     sg13g2_lgcp_1 clock_gate (
@@ -84,7 +86,7 @@ module ctrl #(
         .half     (half),
         .strobe_en(sar_strobe),
         .done     (),
-        .fault    (fault)
+        .fault    (trim_fault)
     );
 
     // Strobe in the low half of the gated clock. The enables change just after
@@ -92,12 +94,19 @@ module ctrl #(
     assign strobe = (seq_strobe | sar_strobe) & ~gclk;
 
     // decision
+    // A missing ib can leave the SAR anywhere between its ends, so the bias
+    // detector is read with the decision as well.
     always_ff @(posedge gclk or negedge rst_n) begin
-        if (!rst_n)
-            flag <= 1'b0;
-        else if (decide)
-            flag <= dec & ~fault;
+        if (!rst_n) begin
+            flag       <= 1'b0;
+            bias_fault <= 1'b0;
+        end else if (decide) begin
+            flag       <= dec & ~trim_fault & ib_ok;
+            bias_fault <= ~ib_ok;
+        end
     end
+
+    assign fault = trim_fault | bias_fault;
 
     always_ff @(posedge gclk or negedge en_clear_n) begin
         if (!en_clear_n)

@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 
 module ctrl_cosim (
-    input  logic [8:0]  inputs,
+    input  logic [9:0]  inputs,
     output logic [18:0] outputs
 );
 
@@ -13,6 +13,7 @@ module ctrl_cosim (
         .code  (inputs[6:3]),
         .tmode (inputs[7]),
         .dec   (inputs[8]),
+        .ib_ok (inputs[9]),
         .pd    (outputs[0]),
         .cal   (outputs[1]),
         .thr_on(outputs[2]),

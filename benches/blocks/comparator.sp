@@ -63,7 +63,8 @@ vstrobe strobe_in vss pulse(0 {vdd} 25n 0.2n 0.2n 24.8n 50n)
 xbstrobe strobe strobe_in vdd vss sg13g2_buf_1
 
 * blocks under test
-xpre pair_p pair_n pre_p pre_n vbn vdd_comparator vss preamp
+vpd pd vss 0
+xpre pair_p pair_n pre_p pre_n vbn pd vdd_comparator vss preamp
 xsa pre_p pre_n strobe dec vdd_comparator vss strongarm
 .nodeset v(dec)=0
 
@@ -75,11 +76,14 @@ cflop dec_buf vss 3f
 set num_threads=1
 
 * power-down, vbn at vss
+* The bench runs at tt only, so pd is driven to the 1.2 V supply.
 alter ibias dc = 0
+alter vpd dc = 1.2
 op
 let i_powerdown_na = i(vsense)*1e9
 print i_powerdown_na
 alter ibias dc = 10u
+alter vpd dc = 0
 
 * operating point and preamp gain
 op

@@ -13,7 +13,7 @@ xreference vbg ib vddref ibref
 * device under test, awake and in measure
 vpd pd 0 0
 vcal cal 0 0
-xbias ib pd vbn vbp vdd 0 bias
+xbias ib pd vbn vbp ibok vdd 0 bias
 xptat vbp q1 q8 vdd 0 ptat_mirror
 xarray q1 q8 0 npn_array
 xswitch q1 q8 cal inp inn vdd 0 inswitch

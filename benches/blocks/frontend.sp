@@ -22,7 +22,7 @@ xpdbuffer pd pdsource vddlogic 0 sg13g2_buf_1
 xcalbuffer cal calsource vddlogic 0 sg13g2_buf_1
 
 * device under test
-xbias ib pd vbn vbp vdd 0 bias
+xbias ib pd vbn vbp ibok vdd 0 bias
 xptat vbp q1mirror q8mirror vdd 0 ptat_mirror
 vq1 q1mirror q1 0
 vq8 q8mirror q8 0

@@ -23,7 +23,7 @@ vinn inn cm dc 0
 * preamp with the latch held in reset
 vstrobe strobe_in vss 0
 xbstrobe strobe strobe_in vdd vss sg13g2_buf_1
-xpre inp inn pre_p pre_n vbn vdd vss preamp
+xpre inp inn pre_p pre_n vbn vss vdd vss preamp
 xsa pre_p pre_n strobe dec vdd vss strongarm
 xbdec dec_buf dec vdd vss sg13g2_buf_1
 .nodeset v(dec)=0

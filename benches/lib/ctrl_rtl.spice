@@ -1,12 +1,12 @@
 * ctrl as RTL in Icarus through d_cosim, for the wake, trip and offset benches
-.subckt ctrl clk en rst_n code0 code1 code2 code3 tmode dec pd cal thr_on
+.subckt ctrl clk en rst_n code0 code1 code2 code3 tmode dec ib_ok pd cal thr_on
 + code_q0 code_q1 code_q2 code_q3 trim0 trim1 trim2 trim3 trim4 trim5 trim6
 + half strobe flag valid fault vdd vss
 
 * d_cosim takes the first node of a vector as its MSB
-abridge_in [dec tmode code3 code2 code1 code0 rst_n en clk]
-+ [d_dec d_tmode d_code3 d_code2 d_code1 d_code0 d_rst_n d_en d_clk] ctrl_in
-arun [d_dec d_tmode d_code3 d_code2 d_code1 d_code0 d_rst_n d_en d_clk]
+abridge_in [ib_ok dec tmode code3 code2 code1 code0 rst_n en clk]
++ [d_ib_ok d_dec d_tmode d_code3 d_code2 d_code1 d_code0 d_rst_n d_en d_clk] ctrl_in
+arun [d_ib_ok d_dec d_tmode d_code3 d_code2 d_code1 d_code0 d_rst_n d_en d_clk]
 + [d_fault d_valid d_flag d_strobe d_half d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
 + d_code_q3 d_code_q2 d_code_q1 d_code_q0 d_thr_on d_cal d_pd] ctrl_vvp
 abridge_out [d_fault d_valid d_flag d_strobe d_half d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0

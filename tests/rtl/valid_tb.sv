@@ -3,7 +3,7 @@
 
 module valid_tb;
 
-    logic clk = 1'b0, en = 1'b0, rst_n = 1'b0, tmode = 1'b0, dec = 1'b0;
+    logic clk = 1'b0, en = 1'b0, rst_n = 1'b0, tmode = 1'b0, dec = 1'b0, ib_ok = 1'b1;
     logic [3:0] code = 4'd0;
     logic pd, cal, thr_on, half, strobe, flag, valid, fault;
     logic [3:0] code_q;
@@ -47,8 +47,16 @@ module valid_tb;
         #1 check(valid === 1'b0, "valid low just after en rises");
         repeat (3) @(posedge clk);
         #1 check(valid === 1'b0, "valid low three clocks after en rises");
+
+        // a code change in measure must not reach the threshold DAC
+        @(posedge thr_on);
+        code = 4'd9;
+        repeat (2) @(posedge clk);
+        #1 check(code_q == 4'd0, "code held from the wake in measure");
         @(posedge valid);
         #10 check(flag === 1'b1, "poll 2 flag high");
+        check(code_q == 4'd0, "code held at the decision");
+        code = 4'd0;
 
         // a glitch on en shorter than a clock restarts the wake
         @(negedge clk);
@@ -65,12 +73,27 @@ module valid_tb;
         @(posedge valid);
         #10 check(fault === 1'b1 && flag === 1'b0 && trim == 7'd127, "fault at trim 127, flag low");
 
+        // with ib missing the search can end anywhere, so the detector alone must raise fault
+        en = 1'b0;
+        balance = 40.3;
+        ib_ok = 1'b0;
+        #500 en = 1'b1;
+        @(posedge valid);
+        #10 check(fault === 1'b1 && flag === 1'b0 && trim == 7'd40, "fault with ib missing, flag low");
+
+        // ib back, fault clears with the next decision
+        en = 1'b0;
+        ib_ok = 1'b1;
+        #500 en = 1'b1;
+        @(posedge valid);
+        #10 check(fault === 1'b0 && flag === 1'b1, "fault cleared with ib back");
+
         $display("failures = %0d", failures);
         $finish;
     end
 
     initial begin
-        #20000 $display("FAIL: time-out");
+        #40000 $display("FAIL: time-out");
         $display("failures = %0d", failures + 1);
         $finish;
     end
