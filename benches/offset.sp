@@ -50,7 +50,7 @@ ctrim6 trim6 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(valid) v(flag) v(fault) v(q1,q8_switch) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
+save v(valid) v(flag) v(fault) v(q1) v(q8_switch) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
 tran 2n 4.0u
 wrdata offset.txt v(valid) v(flag) v(fault) v(q1,q8_switch) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
 .endc

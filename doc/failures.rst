@@ -74,3 +74,9 @@ Open ib pin gave a flag without a fault
   now has a detector, a bias unit against a weak PMOS load, and ctrl reads
   its output with the decision. The same run (make decide CODE=0 TJ=80
   IB=open) now gives fault high, flag low.
+
+Offset record had no staircase
+  The offset deck saved only the difference v(q1,q8_switch), and ngspice
+  builds such an expression from the saved node voltages, so every run ended
+  with "no such vector q1". The deck now saves q1 and q8_switch and writes
+  their difference.

@@ -9,7 +9,7 @@
 
 module sequencer #(
     parameter int WAKE_CYCLES = 16,
-    parameter int CAL_CYCLES  = 16,
+    parameter int CAL_CYCLES  = 24,
     parameter int MEAS_CYCLES = 4
 ) (
     input  logic       clk,
