@@ -4,7 +4,7 @@ KIT       := $(PDK_ROOT)/ihp-sg13g2
 KIT_CELLS := $(KIT)/libs.ref/sg13g2_stdcell
 LIBERTY   := $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON    ?= python3
-RTL       := rtl/ctrl.sv rtl/sequencer.sv rtl/sar.sv
+RTL       := rtl/ctrl.sv rtl/ctrl_core.sv rtl/ctrl_hold.sv rtl/sequencer.sv rtl/sar.sv
 CONFIGS   := $(wildcard signoff/*.toml)
 CODE      ?= 0
 TJ        ?= 80
@@ -18,15 +18,16 @@ all: decide
 
 build: rtl ctrl
 
-# RTL for d_cosim; the kit's clock gate model is taken from the PDK at build time
+# RTL for d_cosim; the kit's clock gate and latch models are taken from the PDK at build time
 rtl: build/rtl/ctrl.vvp
 
 build/rtl/kit_cells.v: $(KIT_CELLS)/verilog/sg13g2_stdcell.v $(KIT_CELLS)/verilog/sg13g2_udp.v
 	mkdir -p $(@D)
 	echo '`timescale 1ns/1ps' > $@.tmp
-	awk '/^module sg13g2_lgcp_1 /,/^endmodule/' $(KIT_CELLS)/verilog/sg13g2_stdcell.v >> $@.tmp
+	awk '/^module sg13g2_(lgcp_1|dlhrq_1) /,/^endmodule/' $(KIT_CELLS)/verilog/sg13g2_stdcell.v >> $@.tmp
 	awk '/^primitive ihp_latch/,/^endprimitive/' $(KIT_CELLS)/verilog/sg13g2_udp.v >> $@.tmp
-	grep -q 'module sg13g2_lgcp_1' $@.tmp && grep -q 'primitive ihp_latch' $@.tmp
+	grep -q 'module sg13g2_lgcp_1' $@.tmp && grep -q 'module sg13g2_dlhrq_1' $@.tmp
+	grep -q 'primitive ihp_latch ' $@.tmp && grep -q 'primitive ihp_latch_r ' $@.tmp
 	mv $@.tmp $@
 
 build/rtl/ctrl.vvp: rtl/ctrl_cosim.sv $(RTL) build/rtl/kit_cells.v
@@ -35,10 +36,13 @@ build/rtl/ctrl.vvp: rtl/ctrl_cosim.sv $(RTL) build/rtl/kit_cells.v
 # ctrl as kit cells for the supply testbench
 ctrl: build/ctrl/ctrl.spice
 
-build/ctrl/ctrl.spice: $(RTL) flow/synth.tcl flow/netlist_spice.py
+build/ctrl/ctrl.spice: $(RTL) flow/synth.tcl flow/netlist_spice.py flow/ctrl_top.spice
 	mkdir -p $(@D)
-	LIBERTY=$(LIBERTY) OUT=build/ctrl/ctrl_cells yosys -q -l build/ctrl/synth.log -c flow/synth.tcl
-	$(PYTHON) flow/netlist_spice.py build/ctrl/ctrl_cells.v $(KIT_CELLS)/spice/sg13g2_stdcell.spice $@
+	for part in ctrl_core ctrl_hold; do \
+	  LIBERTY=$(LIBERTY) OUT=build/ctrl/$$part TOP=$$part yosys -q -l build/ctrl/$$part.log -c flow/synth.tcl || exit 1; \
+	  $(PYTHON) flow/netlist_spice.py build/ctrl/$$part.v $(KIT_CELLS)/spice/sg13g2_stdcell.spice build/ctrl/$$part.spice || exit 1; \
+	done
+	cat flow/ctrl_top.spice build/ctrl/ctrl_core.spice build/ctrl/ctrl_hold.spice > $@
 
 # one wake-and-decide at tt: make decide CODE=3 TJ=70 (IB=open leaves the ib pin open)
 decide: build

@@ -5,7 +5,7 @@
 .include $ROOT/benches/lib/reference.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param t_en=0.2u t_off=2.4u
+.param t_en=0.2u t_off=2.8u
 
 vsupply vdd 0 {vdd}
 vsupply_ref vddref 0 {vdd}
@@ -44,21 +44,29 @@ ctrim6 trim6 0 10f
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(en) v(valid) i(vsupply) i(vsense_ib)
-tran 2n 4.0u
+save v(en) v(valid) v(vdd) v(xdut.xchannel.vdd_logic) i(vsupply) i(vsense_ib)
+tran 2n 4.4u
 
 meas tran ten when v(en)=0.6 rise=1
 meas tran tvalid when v(valid)=0.6 rise=1
 meas tran i_vdd_active avg i(vsupply) from=ten to=tvalid
 meas tran i_ib_active avg i(vsense_ib) from=ten to=tvalid
+
+* switched logic supply: droop at the core's clock edges, and valid only with the decision
+meas tran vdd_level find v(vdd) at=1u
+meas tran logic_min min v(xdut.xchannel.vdd_logic) from=1u to=tvalid
 * power-down from 0.8 us after en falls, which leaves the bias lines time to clamp
-meas tran i_vdd_pd avg i(vsupply) from=3.2u to=4.0u
-meas tran i_ib_pd avg i(vsense_ib) from=3.2u to=4.0u
+meas tran i_vdd_pd avg i(vsupply) from=3.6u to=4.4u
+meas tran i_ib_pd avg i(vsense_ib) from=3.6u to=4.4u
 
 * vdd delivers negative current in ngspice's convention; ib flows into the pin
 let active = (-i_vdd_active + i_ib_active) * 1e6
 let powerdown = (-i_vdd_pd + i_ib_pd) * 1e6
+let droop = (vdd_level - logic_min) * 1e3
+let wake = (tvalid - ten) * 1e6
 echo "i_active_ua = $&active"
 echo "i_pd_ua = $&powerdown"
+echo "logic_droop_mv = $&droop"
+echo "t_valid_us = $&wake"
 .endc
 .end

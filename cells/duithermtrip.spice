@@ -13,39 +13,43 @@ xchannel vdd vss ib en rst_n clk code0 code1 code2 code3 tmode
 * input pins
 xin_en en_i en vdd vss sg13g2_buf_1
 xin_rst rst_n_i rst_n vdd vss sg13g2_buf_1
-xin_code0 code0_i code0 vdd vss sg13g2_buf_1
-xin_code1 code1_i code1 vdd vss sg13g2_buf_1
-xin_code2 code2_i code2 vdd vss sg13g2_buf_1
-xin_code3 code3_i code3 vdd vss sg13g2_buf_1
-xin_tmode tmode_i tmode vdd vss sg13g2_buf_1
+xin_code0 code0_i code0 vdd_logic vss sg13g2_buf_1
+xin_code1 code1_i code1 vdd_logic vss sg13g2_buf_1
+xin_code2 code2_i code2 vdd_logic vss sg13g2_buf_1
+xin_code3 code3_i code3 vdd_logic vss sg13g2_buf_1
+xin_tmode tmode_i tmode vdd_logic vss sg13g2_buf_1
 
 * control
-xctrl clk en_i rst_n_i code0_i code1_i code2_i code3_i tmode_i dec_i ibok_i
+* ctrl's core, the buffers into it and those into the analog blocks run on
+* vdd_logic, which is off in power-down. pd, en, rst_n and the output pins
+* stay on vdd.
+xsupply en_i vdd vdd_logic logic_ok vss logic_supply
+xctrl clk en_i rst_n_i code0_i code1_i code2_i code3_i tmode_i dec_i ibok_i logic_ok
 + pd_c cal_c thr_on_c cq0_c cq1_c cq2_c cq3_c
-+ tr0_c tr1_c tr2_c tr3_c tr4_c tr5_c tr6_c half_c strobe_c
-+ flag_c valid_c fault_c vdd vss ctrl
++ dac0_c dac1_c dac2_c dac3_c dac4_c dac5_c dac6_c half_c strobe_c
++ flag_c valid_c fault_c tr0_c tr1_c tr2_c tr3_c tr4_c tr5_c tr6_c vdd vdd_logic vss ctrl
 
 * ctrl to analog
 xbuf_pd pd pd_c vdd vss sg13g2_buf_1
-xbuf_cal cal cal_c vdd vss sg13g2_buf_2
-xbuf_thr thr_on thr_on_c vdd vss sg13g2_buf_2
-xbuf_cq0 cq0 cq0_c vdd vss sg13g2_buf_1
-xbuf_cq1 cq1 cq1_c vdd vss sg13g2_buf_1
-xbuf_cq2 cq2 cq2_c vdd vss sg13g2_buf_1
-xbuf_cq3 cq3 cq3_c vdd vss sg13g2_buf_1
-xbuf_tr0 tr0 tr0_c vdd vss sg13g2_buf_1
-xbuf_tr1 tr1 tr1_c vdd vss sg13g2_buf_1
-xbuf_tr2 tr2 tr2_c vdd vss sg13g2_buf_1
-xbuf_tr3 tr3 tr3_c vdd vss sg13g2_buf_1
-xbuf_tr4 tr4 tr4_c vdd vss sg13g2_buf_1
-xbuf_tr5 tr5 tr5_c vdd vss sg13g2_buf_1
-xbuf_tr6 tr6 tr6_c vdd vss sg13g2_buf_1
-xbuf_half half half_c vdd vss sg13g2_buf_1
-xbuf_strobe strobe strobe_c vdd vss sg13g2_buf_4
+xbuf_cal cal cal_c vdd_logic vss sg13g2_buf_2
+xbuf_thr thr_on thr_on_c vdd_logic vss sg13g2_buf_2
+xbuf_cq0 cq0 cq0_c vdd_logic vss sg13g2_buf_1
+xbuf_cq1 cq1 cq1_c vdd_logic vss sg13g2_buf_1
+xbuf_cq2 cq2 cq2_c vdd_logic vss sg13g2_buf_1
+xbuf_cq3 cq3 cq3_c vdd_logic vss sg13g2_buf_1
+xbuf_tr0 tr0 dac0_c vdd_logic vss sg13g2_buf_1
+xbuf_tr1 tr1 dac1_c vdd_logic vss sg13g2_buf_1
+xbuf_tr2 tr2 dac2_c vdd_logic vss sg13g2_buf_1
+xbuf_tr3 tr3 dac3_c vdd_logic vss sg13g2_buf_1
+xbuf_tr4 tr4 dac4_c vdd_logic vss sg13g2_buf_1
+xbuf_tr5 tr5 dac5_c vdd_logic vss sg13g2_buf_1
+xbuf_tr6 tr6 dac6_c vdd_logic vss sg13g2_buf_1
+xbuf_half half half_c vdd_logic vss sg13g2_buf_1
+xbuf_strobe strobe strobe_c vdd_logic vss sg13g2_buf_4
 
 * analog to ctrl
-xbuf_dec dec_i dec vdd vss sg13g2_buf_1
-xbuf_ibok ibok_i ibok vdd vss sg13g2_buf_1
+xbuf_dec dec_i dec vdd_logic vss sg13g2_buf_1
+xbuf_ibok ibok_i ibok vdd_logic vss sg13g2_buf_1
 
 * output pins
 xout_flag flag flag_c vdd vss sg13g2_buf_2

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by working concrete cases
 through it, and fixed for every fault found. A second reading of the plan and
-the specification added two cases (S1, S2). The table keeps each finding with
+the specification added two cases (S1, S2). The switched logic supply, which
+the first supply runs called for, changes the plan; its cases were worked
+through in the same way before it was simulated (L1 to L3). The table keeps each finding with
 the test or run that covers it today. "Not yet covered" means the part that
 would cover it is on the pending list.
 
@@ -110,3 +112,27 @@ would cover it is on the pending list.
      - The bench reference is a regulated PMOS mirror, and the trip bench
        holds its ib pin current to the replica current.
      - trip bench at every corner (own row ib_copy, within ±0.1%)
+   * - L1
+     - When en falls, a core register cleared by en races the hold latches
+       closing, so a high flag can be lost at the start of power-down.
+     - fatal
+     - The decision, fault and trim registers are cleared only by rst_n and
+       the supply sense. The latches close on en itself, before the core's
+       supply collapses.
+     - tests/rtl/valid_tb.sv (hot flag and trim held in power-down)
+   * - L2
+     - At power-up the core's registers come up at random, and a valid that
+       comes up high opens the latches and shows a flag that was never
+       decided.
+     - serious
+     - The core is held in reset until its supply sense trips near 0.8 V,
+       and the latch enable and valid are gated with that sense as well.
+     - supply bench with ctrl as kit cells, first valid after en (own row
+       kit_logic_wake at tt and ff_hot)
+   * - L3
+     - The core's clock edges draw their charge through the header, and a
+       large dip on the switched supply could upset the registers.
+     - moderate
+     - 2 pF of cap_cmim on the switched supply and a 20 µm header.
+     - supply bench (own row logic_supply_droop, within 100 mV, at tt and
+       ff_hot)

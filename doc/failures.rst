@@ -80,3 +80,17 @@ Offset record had no staircase
   builds such an expression from the saved node voltages, so every run ended
   with "no such vector q1". The deck now saves q1 and q8_switch and writes
   their difference.
+
+Power-down current three times the limit at ff_hot
+  The supply bench gave 6.04 µA in power-down at ff_hot against the
+  specification's 2 µA. An operating point with each block on its own supply
+  source put 3.20 µA in ctrl's kit cells, 0.60 µA in the preamp's twelve tail
+  units at VGS = 0, 0.55 µA in the kit buffers and 0.47 µA in the core, and
+  the running clock added about 1.1 µA through the clock pin's input buffer
+  and the clock gate. A tail switch in the preamp and the clock pin taken
+  straight to the clock gate left 4.37 µA static, still dominated by the
+  logic. ctrl was then split into a core on a switched supply (a PMOS header
+  opened by en, with a clamp, a 2 pF decoupling capacitor and a supply sense
+  that holds the core in reset until its supply is up) and an always-on part
+  of nine kit latches that hold flag, fault and trim. The same operating
+  point now gives 1.21 µA.

@@ -4,12 +4,6 @@ import re
 import sys
 from pathlib import Path
 
-# the channel's port order for ctrl, shared with the RTL stand-in
-PORTS = (["clk", "en", "rst_n"] + [f"code{i}" for i in range(4)] + ["tmode", "dec", "ib_ok", "pd", "cal", "thr_on"]
-         + [f"code_q{i}" for i in range(4)] + [f"trim{i}" for i in range(7)]
-         + ["half", "strobe", "flag", "valid", "fault"])
-
-
 def kit_ports(spice_library):
     ports = {}
     for line in Path(spice_library).read_text().splitlines():
@@ -19,7 +13,7 @@ def kit_ports(spice_library):
     return ports
 
 
-def node_name(text):
+def node_name(text, buses=()):
     text = text.strip()
     if text.startswith("\\"):
         text = text[1:]
@@ -27,7 +21,7 @@ def node_name(text):
     if match:
         base, bit = match.groups()
         base = base.strip()
-        text = f"{base}{bit}" if base in ("code", "code_q", "trim") else f"{base}_{bit}"
+        text = f"{base}{bit}" if base in buses else f"{base}_{bit}"
     if text in ("1'h0", "1'b0"):
         return "vss"
     if text in ("1'h1", "1'b1"):
@@ -37,9 +31,32 @@ def node_name(text):
     return re.sub(r"[^A-Za-z0-9_]", "_", text)
 
 
+def module_ports(text):
+    """Port names of the first module in port order, buses as name0, name1, ..."""
+    header = re.search(r"\bmodule\s+(\w+)\s*\((.*?)\)\s*;", text, re.S)
+    if not header:
+        raise ValueError("no module header in the netlist")
+    widths = {}
+    for direction, msb, lsb, name in re.findall(
+            r"\b(input|output|inout)\s*(?:\[(\d+):(\d+)\])?\s*(\w+)\s*;", text):
+        widths[name] = (int(msb), int(lsb)) if msb else None
+    ports, buses = [], set()
+    for name in (field.strip() for field in header.group(2).split(",")):
+        if name not in widths:
+            raise ValueError(f"port without a direction: {name}")
+        if widths[name] is None:
+            ports.append(name)
+        else:
+            msb, lsb = widths[name]
+            buses.add(name)
+            ports += [f"{name}{bit}" for bit in range(min(msb, lsb), max(msb, lsb) + 1)]
+    return header.group(1), ports, buses
+
+
 def parse(verilog):
     text = re.sub(r"/\*.*?\*/", "", verilog, flags=re.S)
     text = re.sub(r"//[^\n]*", "", text)
+    module, ports, buses = module_ports(text)
     body = text[text.index(";") + 1:text.rindex("endmodule")]
     instances, aliases = [], []
     for statement in body.split(";"):
@@ -48,21 +65,22 @@ def parse(verilog):
             continue
         if statement.startswith("assign "):
             left, right = statement[len("assign "):].split("=", 1)
-            aliases.append((node_name(left), node_name(right)))
+            aliases.append((node_name(left, buses), node_name(right, buses)))
             continue
         match = re.fullmatch(r"(\S+)\s+(\S+)\s*\((.*)\)", statement)
         if not match:
             raise ValueError(f"unparsed statement: {statement}")
         cell, name, pins = match.groups()
         connections = dict(
-            (pin, node_name(net)) for pin, net in re.findall(r"\.(\w+)\s*\(\s*((?:\\\S+\s)?[^()]*?)\s*\)", pins))
+            (pin, node_name(net, buses))
+            for pin, net in re.findall(r"\.(\w+)\s*\(\s*((?:\\\S+\s)?[^()]*?)\s*\)", pins))
         instances.append((cell, name, connections))
-    return instances, aliases
+    return module, ports, instances, aliases
 
 
 def main(verilog_path, spice_library, out_path):
     ports = kit_ports(spice_library)
-    instances, aliases = parse(Path(verilog_path).read_text())
+    module, ports_in_order, instances, aliases = parse(Path(verilog_path).read_text())
 
     # merge assigned nets, keeping port names
     parent = {}
@@ -76,15 +94,15 @@ def main(verilog_path, spice_library, out_path):
         a, b = find(left), find(right)
         if a == b:
             continue
-        if b in PORTS and a in PORTS:
+        if b in ports_in_order and a in ports_in_order:
             raise ValueError(f"two ports joined: {a} {b}")
-        if a in PORTS or a in ("vdd", "vss"):
+        if a in ports_in_order or a in ("vdd", "vss"):
             parent[b] = a
         else:
             parent[a] = b
 
-    lines = ["* ctrl as kit cells, written by flow/netlist_spice.py from the Yosys netlist",
-             ".subckt ctrl " + " ".join(PORTS) + " vdd vss"]
+    lines = [f"* {module} as kit cells, written by flow/netlist_spice.py from the Yosys netlist",
+             f".subckt {module} " + " ".join(ports_in_order) + " vdd vss"]
     for cell, name, connections in instances:
         if cell not in ports:
             raise ValueError(f"cell not in the kit's SPICE: {cell}")
@@ -97,7 +115,7 @@ def main(verilog_path, spice_library, out_path):
             else:
                 nodes.append(f"nc_{name.strip('_')}_{pin}")
         lines.append(f"x{re.sub(r'[^A-Za-z0-9_]', '_', name)} " + " ".join(nodes) + f" {cell}")
-    lines.append(".ends ctrl")
+    lines.append(f".ends {module}")
     Path(out_path).write_text("\n".join(lines) + "\n")
     print(f"{len(instances)} cells written to {out_path}")
 

@@ -7,7 +7,8 @@ module valid_tb;
     logic [3:0] code = 4'd0;
     logic pd, cal, thr_on, half, strobe, flag, valid, fault;
     logic [3:0] code_q;
-    logic [6:0] trim;
+    logic [6:0] trim, dac;
+    logic logic_ok;
     int failures = 0;
     real balance = 40.3;
     logic hot = 1'b0;
@@ -16,9 +17,12 @@ module valid_tb;
 
     always #25 clk = ~clk;
 
+    // the switched supply comes up 20 ns after en and collapses 30 ns after it
+    assign #(20, 30) logic_ok = en;
+
     // comparator stand-in: hot in measure, offset near code 40 in calibration
     always @(posedge strobe)
-        dec <= cal ? (balance - (trim + (half ? 0.5 : 0.0)) > 0.0) : hot;
+        dec <= cal ? (balance - (dac + (half ? 0.5 : 0.0)) > 0.0) : hot;
 
     task automatic check(input logic condition, input string what);
         if (condition !== 1'b1) begin
@@ -66,10 +70,13 @@ module valid_tb;
         @(posedge valid);
         #10 check(flag === 1'b1, "decision after the glitch");
 
-        // offset out of range ends in a fault with flag low
+        // the latches keep a high flag after the core's supply is gone
         en = 1'b0;
+        #500 check(flag === 1'b1 && trim == 7'd40 && valid === 1'b0, "hot flag and trim held in power-down");
+
+        // offset out of range ends in a fault with flag low
         balance = 200.0;
-        #500 en = 1'b1;
+        en = 1'b1;
         @(posedge valid);
         #10 check(fault === 1'b1 && flag === 1'b0 && trim == 7'd127, "fault at trim 127, flag low");
 

@@ -1,0 +1,127 @@
+// Switched part of the channel control: clock gate, enable synchroniser,
+// sequencer and SAR. It runs on the switched logic supply, which is off in
+// power-down, and every register is cleared until logic_ok reports that
+// supply up, so each wake starts from reset. en clears the synchroniser, the
+// sequencer and valid at once, so any low pulse on en restarts the wake
+// count. The held pins live in ctrl_hold.
+`timescale 1ns/1ps
+
+module ctrl_core #(
+    parameter int WAKE_CYCLES = 16
+) (
+    input  logic       clk,
+    input  logic       en,
+    input  logic       rst_n,
+    input  logic       logic_ok,
+    input  logic [3:0] code,
+    input  logic       tmode,
+    input  logic       dec,
+    input  logic       ib_ok,
+    output logic       run,
+    output logic       cal,
+    output logic       thr_on,
+    output logic [3:0] code_q,
+    output logic [6:0] dac,
+    output logic       half,
+    output logic       strobe,
+    output logic       flag,
+    output logic       valid,
+    output logic       fault
+);
+
+    logic pd;
+    logic [6:0] trim;
+
+    logic gclk;
+    logic busy;
+    logic core_rst_n, en_clear_n;
+    logic en_meta, awake;
+    logic sar_load, sar_run, sar_strobe;
+    logic seq_strobe, decide;
+    logic trim_fault, bias_fault;
+
+    // clock gate
+    sg13g2_lgcp_1 clock_gate (
+        .GCLK(gclk),
+        .CLK (clk),
+        .GATE(en | busy)
+    );
+
+    // The decision, fault and trim registers are not cleared by en, so they
+    // hold until ctrl_hold has closed its latches on a falling en.
+    assign core_rst_n = rst_n & logic_ok;
+
+    // enable synchroniser
+    assign en_clear_n = core_rst_n & en;
+
+    always_ff @(posedge gclk or negedge en_clear_n) begin
+        if (!en_clear_n) begin
+            en_meta <= 1'b0;
+            awake   <= 1'b0;
+        end else begin
+            en_meta <= 1'b1;
+            awake   <= en_meta;
+        end
+    end
+
+    sequencer #(
+        .WAKE_CYCLES(WAKE_CYCLES)
+    ) phases (
+        .clk      (gclk),
+        .rst_n    (en_clear_n),
+        .awake    (awake),
+        .tmode    (tmode),
+        .code     (code),
+        .busy     (busy),
+        .pd       (pd),
+        .cal      (cal),
+        .thr_on   (thr_on),
+        .code_q   (code_q),
+        .sar_load (sar_load),
+        .sar_run  (sar_run),
+        .strobe_en(seq_strobe),
+        .decide   (decide)
+    );
+
+    sar search (
+        .clk      (gclk),
+        .rst_n    (core_rst_n),
+        .load     (sar_load),
+        .run      (sar_run),
+        .dec      (dec),
+        .trim     (trim),
+        .half     (half),
+        .strobe_en(sar_strobe),
+        .done     (),
+        .fault    (trim_fault)
+    );
+
+    // Strobe in the low half of the gated clock. The enables change just after
+    // the rising edge, while the inverted clock is low, so the AND is glitch free.
+    assign strobe = (seq_strobe | sar_strobe) & ~gclk;
+
+    // decision
+    // A missing ib can leave the SAR anywhere between its ends, so the bias
+    // detector is read with the decision as well.
+    always_ff @(posedge gclk or negedge core_rst_n) begin
+        if (!core_rst_n) begin
+            flag       <= 1'b0;
+            bias_fault <= 1'b0;
+        end else if (decide) begin
+            flag       <= dec & ~trim_fault & ib_ok;
+            bias_fault <= ~ib_ok;
+        end
+    end
+
+    assign fault = trim_fault | bias_fault;
+    assign run   = ~pd;
+    assign dac   = trim;
+
+    always_ff @(posedge gclk or negedge en_clear_n) begin
+        if (!en_clear_n)
+            valid <= 1'b0;
+        else if (decide)
+            valid <= 1'b1;
+    end
+
+endmodule

@@ -23,9 +23,15 @@ shorted, and then one decision is taken.
                                                     │ outp, outn
                                                     ▼
                                                  preamp ──► strongarm ──► dec
- clk, en, code ──► ctrl (sequencer and SAR, gated clock) ◄───────────────┘
-                     └──► pd, cal, thr_on, trim[6:0], strobe, flag, valid, fault
+ clk, en, code ──► ctrl core (sequencer and SAR, gated clock) ◄─────────┘
+                     │   on vdd_logic from logic_supply, off in power-down
+                     ├──► cal, thr_on, code, trim DAC, strobe
+                     └──► ctrl hold (always on) ──► pd, flag, valid, fault, trim[6:0]
 ```
+
+The logic is split in two. Its core runs on a supply switched by en, so in
+power-down it draws only the header's leakage, and a small always-on part
+holds flag, fault and trim in kit latches and keeps the bias clamped.
 
 | pin | direction | function |
 |---|---|---|
