@@ -63,6 +63,13 @@ meas tran flag2 find v(flag) at=at2
 meas tran fault1 find v(fault) at=at1
 meas tran fault2 find v(fault) at=at2
 
+* valid must read low from the second rise of en until its decision
+let early1 = ten2 + 2n
+let early2 = ten2 + 150n
+meas tran valid_early1 find v(valid) at=early1
+meas tran valid_early2 find v(valid) at=early2
+let stale = (valid_early1 gt 0.6) + (valid_early2 gt 0.6)
+
 * trim code at each decision
 let code1 = 0
 let code2 = 0
@@ -87,6 +94,7 @@ if wake2 gt wake1
 end
 
 echo "flag_errors = $&errors"
+echo "stale_valid = $&stale"
 echo "t_valid_us = $&worst"
 echo "trim_code0 = $&code1"
 echo "trim_code15 = $&code2"

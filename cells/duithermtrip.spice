@@ -21,8 +21,8 @@ xin_tmode tmode_i tmode vdd_logic vss sg13g2_buf_1
 
 * control
 * ctrl's core, the buffers into it and those into the analog blocks run on
-* vdd_logic, which is off in power-down. pd, en, rst_n and the output pins
-* stay on vdd.
+* vdd_logic, which is off in power-down. pd, en, rst_n, the output pins and
+* the strobe driver, whose load is the latch's large clock gates, stay on vdd.
 xsupply en_i vdd vdd_logic logic_ok vss logic_supply
 xctrl clk en_i rst_n_i code0_i code1_i code2_i code3_i tmode_i dec_i ibok_i logic_ok
 + pd_c cal_c thr_on_c cq0_c cq1_c cq2_c cq3_c
@@ -45,7 +45,7 @@ xbuf_tr4 tr4 dac4_c vdd_logic vss sg13g2_buf_1
 xbuf_tr5 tr5 dac5_c vdd_logic vss sg13g2_buf_1
 xbuf_tr6 tr6 dac6_c vdd_logic vss sg13g2_buf_1
 xbuf_half half half_c vdd_logic vss sg13g2_buf_1
-xbuf_strobe strobe strobe_c vdd_logic vss sg13g2_buf_4
+xbuf_strobe strobe strobe_c vdd vss sg13g2_buf_4
 
 * analog to ctrl
 xbuf_dec dec_i dec vdd_logic vss sg13g2_buf_1

@@ -9,7 +9,7 @@ xinvp enb en vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.6
 * Minimum length gives the highest threshold, hence the least leakage when off.
 xheader vdd_logic enb vdd vdd sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u   ; 0.3 mA at 50 mV at ss_cold, 50 nA off at ff_hot
 xclamp vdd_logic enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; holds the core at vss in power-down, so its outputs are clean zeros
-xdecap vdd_logic vss cap_cmim w=36.5u l=36.5u   ; 2 pF, takes a clock edge of the core within about 0.1 V
+xdecap vdd_logic vss cap_cmim w=51.6u l=51.6u   ; 4 pF, 2 pF let the core's clock edges pull the supply down by 225 mV at ff_hot
 
 * supply sense
 * The first stage trips high, near 0.8 V, so the core stays in reset until its supply is up.

@@ -103,7 +103,8 @@ would cover it is on the pending list.
      - valid is cleared asynchronously while en is low and rises only with
        the new decision; flag, fault and trim alone are held.
      - tests/rtl/valid_tb.sv samples valid 1 ns and three clocks after en
-       rises
+       rises; wake bench at every corner samples it 2 ns and 150 ns after
+       the second poll's en (own row stale_valid)
    * - S2
      - A bench mirror that delivers 2% too much current is built into the
        fitted thresholds, so an SoC with the specified current trips code 0
@@ -133,6 +134,8 @@ would cover it is on the pending list.
      - The core's clock edges draw their charge through the header, and a
        large dip on the switched supply could upset the registers.
      - moderate
-     - 2 pF of cap_cmim on the switched supply and a 20 µm header.
+     - 4 pF of cap_cmim on the switched supply, a 20 µm header, and the
+       strobe driver on vdd (2 pF with the driver on the switched supply
+       dipped by 225 mV at ff_hot).
      - supply bench (own row logic_supply_droop, within 100 mV, at tt and
        ff_hot)

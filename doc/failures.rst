@@ -88,9 +88,16 @@ Power-down current three times the limit at ff_hot
   units at VGS = 0, 0.55 µA in the kit buffers and 0.47 µA in the core, and
   the running clock added about 1.1 µA through the clock pin's input buffer
   and the clock gate. A tail switch in the preamp and the clock pin taken
-  straight to the clock gate left 4.37 µA static, still dominated by the
-  logic. ctrl was then split into a core on a switched supply (a PMOS header
+  straight to the clock gate left 4.37 µA static and 5.28 µA in the supply
+  bench, still dominated by the logic. ctrl was then split into a core on a switched supply (a PMOS header
   opened by en, with a clamp, a 2 pF decoupling capacitor and a supply sense
   that holds the core in reset until its supply is up) and an always-on part
   of nine kit latches that hold flag, fault and trim. The same operating
-  point now gives 1.21 µA.
+  point now gives 1.21 µA, and the supply bench 1.30 µA.
+
+Switched logic supply dipped by 225 mV
+  With 2 pF on the switched supply and the strobe driver on it, the supply
+  bench showed dips of 165 mV at tt and 225 mV at ff_hot during the wake.
+  The logic still decided correctly, but the margin was thin. The strobe
+  driver, whose load is the latch's clock gates, moved to vdd and the
+  capacitor grew to 4 pF.

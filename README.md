@@ -44,7 +44,7 @@ holds flag, fault and trim in kit latches and keeps the bias clamped.
 | tmode | in | test mode, decides every clock with the threshold at zero after calibration |
 | flag | out | junction above the threshold, held through power-down |
 | valid | out | rises with the decision, cleared while en is low |
-| fault | out | calibration ended at trim 0 or 127, flag held low |
+| fault | out | calibration ended at trim 0 or 127, or ib was missing at the decision, and flag is held low |
 | trim[6:0] | out | calibration code of the last wake, raw offset = (trim − 63.5) × 0.2 mV |
 
 ## Results
@@ -56,7 +56,8 @@ RESULTS
     make decide CODE=0 TJ=80    # one wake-and-decide at tt: flag, time to valid, trim
     make test                   # build, pytest, signoff run on each configuration, pending list
 
-`make blocks` runs the block testbenches at tt, outside CI.
+`make decide IB=open` runs the same wake with the ib pin open, which must end
+in fault. `make blocks` runs the block testbenches at tt, outside CI.
 
 The project needs ngspice with OSDI for the PDK's MOS models, the IHP SG13G2 PDK,
 Icarus Verilog, Yosys, Python 3 with numpy, scipy and pytest, and the
@@ -69,10 +70,10 @@ the list in signoff/pending, which `make test` prints.
 | folder | contents |
 |---|---|
 | cells | one SPICE subcircuit per block, the core and the channel |
-| rtl | ctrl: sequencer, SAR and the d_cosim wrapper |
+| rtl | ctrl: the switched core (sequencer, SAR), the always-on hold part and the d_cosim wrapper |
 | benches | sign-off testbenches and the block testbenches |
 | measure | trip bisection, record reading, offset staircase |
-| flow | Yosys synthesis of ctrl to kit cells and its SPICE netlister |
+| flow | Yosys synthesis of ctrl to kit cells, its SPICE netlister and the kit-cell top of ctrl |
 | signoff | the locked limits, the configuration and the pending list |
 | tests | pytest cases, RTL testbench, planted faults |
 | doc | design review table, design failures, wake description |
