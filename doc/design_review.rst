@@ -134,8 +134,8 @@ would cover it is on the pending list.
      - The core's clock edges draw their charge through the header, and a
        large dip on the switched supply could upset the registers.
      - moderate
-     - 4 pF of cap_cmim on the switched supply, a 20 µm header, and the
-       strobe driver on vdd (2 pF with the driver on the switched supply
-       dipped by 225 mV at ff_hot).
+     - 4 pF of cap_cmim on the switched supply, a header of one 60 µm
+       finger, and the strobe driver on vdd. The dip is still 139 mV at
+       ff_hot against the 100 mV aimed at, and is listed as pending.
      - supply bench (own row logic_supply_droop, within 100 mV, at tt and
        ff_hot)

@@ -97,7 +97,11 @@ Power-down current three times the limit at ff_hot
 
 Switched logic supply dipped by 225 mV
   With 2 pF on the switched supply and the strobe driver on it, the supply
-  bench showed dips of 165 mV at tt and 225 mV at ff_hot during the wake.
-  The logic still decided correctly, but the margin was thin. The strobe
-  driver, whose load is the latch's clock gates, moved to vdd and the
-  capacitor grew to 4 pF.
+  bench showed a dip of 225 mV at ff_hot during the wake. The logic still
+  decided correctly, but the margin was thin. Moving the strobe driver, whose
+  load is the latch's clock gates, to vdd and growing the capacitor to 4 pF
+  left 188 mV. A header of one 60 µm finger in place of 20 µm left 139 mV.
+  The dip is the charge of the core's clock tree at each edge, about 0.5 pC.
+  With 8 pF the ff_hot transient stopped at 2.81 µs, as the bias shut down,
+  on a time step too small in the npn array, so the capacitor went back to
+  4 pF. The dip stays on the pending list with its best figure.
