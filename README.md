@@ -49,7 +49,42 @@ holds flag, fault and trim in kit latches and keeps the bias clamped.
 
 ## Results
 
-RESULTS
+All figures are from the schematic, in the last signoff run: `.ci/run` on a
+clean clone of commit c314f78, 2026-12-25, which ended SIGNOFF OPEN. Each
+corner is the specification's: tt at 1.2 V and 27 °C, ss_cold at 1.08 V and
+−20 °C, ff_hot at 1.32 V and 110 °C.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| function_typical, wrong flags at −20 and 80 °C | 0 | 0 | | | met |
+| function, wrong flags at −20 and 80 °C | 0 | 0 | 0 | 0 | met |
+| trip_error, codes 0 and 15 | ±5 °C | 2.75 °C | 3.25 °C | 2.75 °C | met |
+| no_flag_below_50 | 0 | 0 | 0 | 0 | met |
+| residual_offset, 10 mismatch samples, worst | ±0.4 mV | ±0.15 mV | 0.15 mV | 0.25 mV | met |
+| wake_time | 3 µs | 2.40 µs | 2.40 µs | 2.40 µs | met |
+| active_current | 200 µA | 107.6 µA | | | met |
+| powerdown_current | 2 µA | | | 1.32 µA | met |
+| model_agreement | ±1 °C | | | | pending, the model is not built |
+| logic_bench, logic_reset | 0 | | | | pending, the logic bench is not built |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | | | pending, the flow is not built |
+| trip_error_stretch | ±2 °C | 2.75 °C | 3.25 °C | 2.75 °C | missed, a stretch row (code 0 is aimed at 52.5 °C) |
+| wake_time_stretch | 1 µs | 2.40 µs | 2.40 µs | 2.40 µs | missed, a stretch row |
+
+The project's own rows, from the design review:
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| tail_conductance, at 110 °C | 0.1 % | −0.078 % | −0.082 % | −0.086 % | met |
+| ib_copy | ±0.1 % | 0.0027 % | 0.0016 % | 0.0030 % | met |
+| stale_valid | 0 | 0 | 0 | 0 | met |
+| open_pin_fault, open_pin_flag, at 80 °C | fault 1, flag 0 | 1, 0 | 1, 0 | 1, 0 | met |
+| kit_logic_wake | 2.3 to 3 µs | 2.40 µs | | 2.40 µs | met |
+| logic_supply_droop | 100 mV | 104.7 mV | | 139.1 mV | pending, three attempts recorded |
+
+The planted fault (one npn unit moved from q8 to q1) fails function_typical
+as it must. The run took 38 minutes on 8 cores. What is not built yet (the
+model, the logic bench, the flow, the drawn core, the datasheet and three
+planted faults) is listed in signoff/pending.
 
 ## Use
 
