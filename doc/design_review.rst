@@ -136,6 +136,7 @@ would cover it is on the pending list.
      - moderate
      - 4 pF of cap_cmim on the switched supply, a header of one 60 µm
        finger, and the strobe driver on vdd. The dip is still 139 mV at
-       ff_hot against the 100 mV aimed at, and is listed as pending.
+       ff_hot in the supply bench of the clean-clone CI run, against the
+       100 mV aimed at, and is listed as pending.
      - supply bench (own row logic_supply_droop, within 100 mV, at tt and
        ff_hot)

@@ -105,3 +105,25 @@ Switched logic supply dipped by 225 mV
   With 8 pF the ff_hot transient stopped at 2.81 µs, as the bias shut down,
   on a time step too small in the npn array, so the capacitor went back to
   4 pF. The dip stays on the pending list with its best figure.
+
+Supply bench stalled at ff_hot on the clock node
+  The first supply transient at ff_hot stopped at 0.63 µs with a time step too
+  small at clk, which the bench drove through 100 Ω with nothing else on the
+  node. The clock pin's wire (20 fF) was added to the bench, after which the
+  run completes.
+
+Residual offset of 0.45 mV from unsettled trials
+  With one clock of settling per SAR bit, the offset bench at tt (two mismatch
+  samples) gave 0.25 and 0.45 mV. The wake record showed the pair outputs
+  still about 9% of a step from their final value at each strobe, always on
+  the side of the previous trial. Each bit now has two clocks of settling and
+  a strobe clock. The first two samples then gave 0.05 and 0.15 mV (the
+  mismatch draw had moved with the devices added in between), and the ten
+  samples of the clean-clone CI run stay within 0.25 mV at every corner.
+
+Benches ended before the longer calibration
+  With three clocks per bit valid rises 0.4 µs later, and the offset bench's
+  staircase began before valid ("valid did not rise before the staircase
+  started"). The staircase, the wake cycles, the trip and supply transients
+  were moved out by 0.4 µs.
+
