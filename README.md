@@ -50,7 +50,8 @@ holds flag, fault and trim in kit latches and keeps the bias clamped.
 ## Results
 
 All figures are from the schematic, in the last signoff run: `.ci/run` on a
-clean clone of commit c314f78, 2026-12-25, which ended SIGNOFF OPEN. Each
+clean clone of commit ab9d64d beside a copy of the locked limits,
+2026-12-25, which ended SIGNOFF OPEN with the lock check passed. Each
 corner is the specification's: tt at 1.2 V and 27 °C, ss_cold at 1.08 V and
 −20 °C, ff_hot at 1.32 V and 110 °C.
 
@@ -82,7 +83,7 @@ The project's own rows, from the design review:
 | logic_supply_droop | 100 mV | 104.7 mV | | 139.1 mV | pending, three attempts recorded |
 
 The planted fault (one npn unit moved from q8 to q1) fails function_typical
-as it must. The run took 38 minutes on 8 cores. What is not built yet (the
+as it must. The run took 41 minutes on 8 cores. What is not built yet (the
 model, the logic bench, the flow, the drawn core, the datasheet and three
 planted faults) is listed in signoff/pending.
 
