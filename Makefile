@@ -12,11 +12,11 @@ IB        ?= reference
 
 export TMPDIR := /tmp
 
-.PHONY: all build rtl ctrl decide test pytest signoff pending blocks clean
+.PHONY: all build rtl ctrl layout rules decide test pytest signoff pending blocks clean
 
 all: decide
 
-build: rtl ctrl
+build: rtl ctrl layout
 
 # RTL for d_cosim; the kit's clock gate and latch models are taken from the PDK at build time
 rtl: build/rtl/ctrl.vvp
@@ -43,6 +43,20 @@ build/ctrl/ctrl.spice: $(RTL) flow/synth.tcl flow/netlist_spice.py flow/ctrl_top
 	  $(PYTHON) flow/netlist_spice.py build/ctrl/$$part.v $(KIT_CELLS)/spice/sg13g2_stdcell.spice build/ctrl/$$part.spice || exit 1; \
 	done
 	cat flow/ctrl_top.spice build/ctrl/ctrl_core.spice build/ctrl/ctrl_hold.spice > $@
+
+# drawn core from its Magic script; EXTBlock is added afterwards, as Magic leaves it out of its GDS
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl layout/extblock.py
+	mkdir -p $(@D)
+	rm -f $@
+	OUT=$@ magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl > build/layout/magic.log 2>&1 < /dev/null
+	test -s $@ || { tail -n 20 build/layout/magic.log; exit 1; }
+	$(PYTHON) layout/extblock.py $@
+
+# latch-up and wide-metal spacing on the drawn core
+rules: layout
+	$(PYTHON) layout/rules.py build/layout/core.gds
 
 # one wake-and-decide at tt: make decide CODE=3 TJ=70 (IB=open leaves the ib pin open)
 decide: build

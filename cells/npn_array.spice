@@ -14,7 +14,4 @@ xring6 q8 q8 vss vss npn13G2 Nx=1   ; 8x diode unit
 xring7 q8 q8 vss vss npn13G2 Nx=1   ; 8x diode unit
 xring8 q8 q8 vss vss npn13G2 Nx=1   ; 8x diode unit
 
-* wire load estimates
-cwire_q1 q1 vss 2f
-cwire_q8 q8 vss 2f
 .ends npn_array

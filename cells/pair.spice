@@ -29,8 +29,11 @@ xrs2 sc st vss rppd w=2u l={step_len}   ; step segment, about 4.4 kOhm
 xrs3 st s2 vss rppd w=2u l={rs_half-step_len}   ; rest of the s2 half
 
 * output filter
-xcp1 outn vss cap_cmim w=31.6u l=31.6u   ; 1.5 pF, 22 ns with RD for about 0.1 mV rms noise
-xcp2 outp vss cap_cmim w=31.6u l=31.6u   ; same as xcp1
+* Each 1.5 pF is two MIM squares, because the layout generator stops at 30 um a side.
+xcp1a outn vss cap_cmim w=22.36u l=22.36u   ; 0.75 pF, with xcp1b 22 ns with RD for about 0.1 mV rms noise
+xcp1b outn vss cap_cmim w=22.36u l=22.36u   ; same as xcp1a
+xcp2a outp vss cap_cmim w=22.36u l=22.36u   ; same as xcp1a
+xcp2b outp vss cap_cmim w=22.36u l=22.36u   ; same as xcp1a
 
 * fixed tails and cascode bias
 xtail1 s1 vbn vcas vss pair_tail
@@ -44,7 +47,6 @@ xcascode inp vbn vcas vdd vss pair_cascode
 xunita t vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit, 2.5 uA
 xunitb t vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit
 xcascode s vcas t vss sg13_lv_nmos w=64u l=4u ng=16 as=21.76p ad=21.76p ps=128.68u pd=128.68u   ; two unit cascodes, holds t at vbn
-cw_t t vss 2f
 .ends pair_tail
 
 * cascode bias
@@ -62,7 +64,4 @@ xcopyp2 vcas vp vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.6
 xrepcas vcas vcas xr vss sg13_lv_nmos w=64u l=4u ng=16 as=21.76p ad=21.76p ps=128.68u pd=128.68u   ; two unit cascodes, replica
 xrepunit1 xr xr vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit replica
 xrepunit2 xr xr vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit replica
-cw_xf xf vss 2f
-cw_vp vp vss 2f
-cw_xr xr vss 2f
 .ends pair_cascode

@@ -52,24 +52,6 @@ xoff2 sc off2 y2 vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68
 xon3 st on3 y3 vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; same
 xoff3 sc off3 y3 vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; same
 
-* wire load estimates
-cw_thr_off thr_off vss 2f
-cw_bf bf vss 2f
-cw_bs bs vss 2f
-cw_ybs ybs vss 2f
-cw_xc xc vss 2f
-cw_y0 y0 vss 2f
-cw_y1 y1 vss 2f
-cw_y2 y2 vss 2f
-cw_y3 y3 vss 2f
-cw_off0 off0 vss 2f
-cw_off1 off1 vss 2f
-cw_off2 off2 vss 2f
-cw_off3 off3 vss 2f
-cw_on0 on0 vss 2f
-cw_on1 on1 vss 2f
-cw_on2 on2 vss 2f
-cw_on3 on3 vss 2f
 .ends thr_dac
 
 .subckt thr_nand y a b vdd vss
@@ -77,7 +59,6 @@ xpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   
 xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; logic size
 xna y a mid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; twice the inverter's, for the series pair
 xnb mid b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; same
-cw_mid mid vss 2f
 .ends thr_nand
 
 .subckt thr_inv y a vdd vss

@@ -55,28 +55,6 @@ xoffh ys1 halfb yh vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.
 xcas1 s1 vcas ys1 vss sg13_lv_nmos w=32u l=4u ng=8 as=10.88p ad=10.88p ps=64.68u pd=64.68u   ; unit cascode, carries up to 2.3 uA
 xcas2 s2 vcas ys2 vss sg13_lv_nmos w=32u l=4u ng=8 as=10.88p ad=10.88p ps=64.68u pd=64.68u   ; same
 
-* wire load estimates
-cw_xt xt vss 2f
-cw_ys1 ys1 vss 2f
-cw_ys2 ys2 vss 2f
-cw_y0 y0 vss 2f
-cw_y1 y1 vss 2f
-cw_y2 y2 vss 2f
-cw_y3 y3 vss 2f
-cw_y4 y4 vss 2f
-cw_y5 y5 vss 2f
-cw_y6 y6 vss 2f
-cw_yh yh vss 2f
-cw_hm1 hm1 vss 2f
-cw_hm2 hm2 vss 2f
-cw_trimb0 trimb0 vss 2f
-cw_trimb1 trimb1 vss 2f
-cw_trimb2 trimb2 vss 2f
-cw_trimb3 trimb3 vss 2f
-cw_trimb4 trimb4 vss 2f
-cw_trimb5 trimb5 vss 2f
-cw_trimb6 trimb6 vss 2f
-cw_halfb halfb vss 2f
 .ends trim_dac
 
 .subckt trim_inv y a vdd vss

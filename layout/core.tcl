@@ -1,0 +1,301 @@
+# core: pair, tails, cascode bias, thr_dac, trim_dac and npn_array of duithermtrip
+# magic -dnull -noconsole -rcfile <kit magicrc> layout/core.tcl  (OUT names the GDS)
+
+set out [expr {[info exists ::env(OUT)] ? $::env(OUT) : "build/layout/core.gds"}]
+
+gds readonly true
+gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+cellname create core
+load core
+
+set serial 0
+proc name {} { return d[incr ::serial] }
+
+proc um {v} { return [format %.3fum $v] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# every device is a list: kind name parameters... ; nets of S/D strips alternate d, s, d, ...
+set terminals {}
+proc terminal {x y net layer} {
+    lappend ::terminals [list $x $y $net $layer]
+}
+
+# MOS from the kit generator, gate taken out on the left
+proc mos {kind x y w l nf d g s} {
+    set dx 0.0
+    set dy 0.0
+    if {$kind eq "p"} { set dx 0.31; set dy 0.13 }
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sg13g2::sg13_lv_${kind}mos [name] w $w l $l nf $nf guard 0 topc 1 botc 0 \
+        conn_gates 1 viasrc 0 viadrn 0 viagate 0
+    set pitch [expr {$l + 0.38}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set cx [expr {$x + $dx + 0.15 + $k * $pitch}]
+        terminal $cx [expr {$y + $dy + 0.28}] [expr {$k % 2 ? $s : $d}] m1
+    }
+    set bar [expr {$y + $dy + $w + 0.32}]
+    rect metal1 [expr {$x + $dx - 1.0}] $bar [expr {$x + $dx + 0.3}] [expr {$bar + 0.16}]
+    rect metal1 [expr {$x + $dx - 1.0}] [expr {$bar - 0.07}] [expr {$x + $dx - 0.6}] [expr {$bar + 0.28}]
+    terminal [expr {$x + $dx - 0.8}] [expr {$bar - 0.05}] $g m1
+    return [list [expr {$x + $dx + 0.3 + $nf * $pitch + $dx}] [expr {$y + 2 * $dy + $w + 0.6}]]
+}
+
+# rppd standing up, bottom terminal brought out to the right
+proc res {x y w l top bottom} {
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sg13g2::rppd [name] w $w l $l guard 0 bar 0
+    set yt [expr {$y + $l + 0.43}]
+    terminal [expr {$x + $w / 2.0}] [expr {$yt + 0.1}] $top m2
+    rect metal2 [expr {$x + 0.07}] [expr {$y + 0.03}] [expr {$x + $w + 0.86}] [expr {$y + 0.35}]
+    terminal [expr {$x + $w + 0.6}] [expr {$y + 0.03}] $bottom m2
+    return [list [expr {$x + $w + 1.0}] [expr {$yt + 0.43}]]
+}
+
+# MIM with both plates brought down to Metal2 beside it
+proc cap {x y w top bottom} {
+    set px [expr {$x + 7.0}]
+    box [um $px] [um $y] [um $px] [um $y]
+    magic::gencell sg13g2::cap_cmim [name] w $w l $w
+    set edge [expr {$px + $w + 1.2}]
+    set mid [expr {$y + ($w + 1.2) / 2.0}]
+    rect metal6 [expr {$edge - 2.0}] [expr {$mid - 1.2}] [expr {$edge + 3.0}] [expr {$mid + 1.2}]
+    rect metal5 [expr {$edge + 0.9}] [expr {$mid - 0.8}] [expr {$edge + 4.4}] [expr {$mid + 0.8}]
+    rect via5 [expr {$edge + 1.0}] [expr {$mid - 0.65}] [expr {$edge + 2.3}] [expr {$mid + 0.65}]
+    stack_down [expr {$edge + 3.9}] $mid
+    terminal [expr {$edge + 2.3}] $mid $top m2
+    rect metal5 [expr {$px - 4.5}] [expr {$mid - 0.8}] [expr {$px + 0.5}] [expr {$mid + 0.8}]
+    stack_down [expr {$px - 4.0}] $mid
+    terminal [expr {$px - 5.6}] $mid $bottom m2
+    return [list [expr {$edge + 4.5}] [expr {$y + $w + 1.2}]]
+}
+
+# Metal5 at x down to Metal2 at x - 1.6, one step left for each via
+proc stack_down {x y} {
+    set layers {metal5 metal4 metal3 metal2}
+    set vias {via4 via3 via2}
+    for {set k 0} {$k < 3} {incr k} {
+        set vx [expr {$x - 0.8 * $k}]
+        rect [lindex $vias $k] [expr {$vx - 0.2}] [expr {$y - 0.2}] [expr {$vx + 0.2}] [expr {$y + 0.2}]
+        rect [lindex $layers [expr {$k + 1}]] [expr {$vx - 1.1}] [expr {$y - 0.3}] [expr {$vx + 0.3}] [expr {$y + 0.3}]
+    }
+}
+
+# kit npn13G2 as a diode, collector joined to base on the right
+proc npn {x y q} {
+    set cx [expr {$x + 3.35}]
+    set cy [expr {$y + 3.33}]
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell npn13G2 child 0 0 parent [um $cx] [um $cy]
+    rect metal1 [expr {$cx + 0.9}] [expr {$cy - 1.26}] [expr {$cx + 1.6}] [expr {$cy - 1.02}]
+    rect metal1 [expr {$cx + 0.9}] [expr {$cy + 1.01}] [expr {$cx + 1.6}] [expr {$cy + 1.25}]
+    rect metal1 [expr {$cx + 1.2}] [expr {$cy - 1.26}] [expr {$cx + 1.6}] [expr {$cy + 1.25}]
+    terminal [expr {$cx + 1.4}] [expr {$cy - 0.2}] $q m1
+    terminal $cx [expr {$cy + 0.5}] vss m2
+    return [list [expr {$x + 6.7}] [expr {$y + 7.1}]]
+}
+
+# substrate or well tie along a row
+proc tie {kind x1 x2 y net} {
+    rect ${kind} $x1 $y $x2 [expr {$y + 1.0}]
+    rect [dict get {ptap ptapc ntap ntapc psd psc} $kind] [expr {$x1 + 0.2}] [expr {$y + 0.2}] [expr {$x2 - 0.2}] [expr {$y + 0.8}]
+    terminal [expr {$x1 + 0.5}] [expr {$y + 0.35}] $net m1
+}
+
+# isolated tub: p-well in nBuLay with an NWell ring on vdd, body tie on net
+proc tub {x y devices body} {
+    set inner [expr {$x + 4.0}]
+    set cx [expr {$inner + 2.0}]
+    set base [expr {$y + 4.0}]
+    set top $base
+    foreach device $devices {
+        lassign [place $device $cx [expr {$base + 2.0}]] right height
+        set cx [expr {$right + 2.0}]
+        if {$height > $top} { set top $height }
+    }
+    set x2 [expr {$cx + 0.0}]
+    tie psd $inner $x2 $base $body
+    set y2 [expr {$top + 0.5}]
+    rect dnwell [expr {$inner - 2.3}] [expr {$base - 2.3}] [expr {$x2 + 2.3}] [expr {$y2 + 2.3}]
+    rect nwell [expr {$inner - 3.8}] [expr {$base - 3.8}] [expr {$x2 + 3.8}] [expr {$y2 + 3.8}]
+    box [um [expr {$inner - 1.3}]] [um [expr {$base - 1.3}]] [um [expr {$x2 + 1.3}]] [um [expr {$y2 + 1.3}]]
+    erase nwell
+    paint pwell
+    tie ntap [expr {$inner - 3.2}] [expr {$x2 + 3.2}] [expr {$y2 + 2.0}] vdd
+    return [list [expr {$x2 + 3.8}] [expr {$y2 + 3.8}]]
+}
+
+proc place {device x y} {
+    set rest [lassign $device kind]
+    switch $kind {
+        n - p { return [mos $kind $x $y {*}$rest] }
+        r { return [res $x $y {*}$rest] }
+        c { return [cap $x $y {*}$rest] }
+        q { return [npn $x $y {*}$rest] }
+        tub { return [tub $x $y {*}$rest] }
+    }
+}
+
+# rows, bottom to top: tie kind, then devices
+set rows {}
+
+# npn array, 1x unit in the centre
+lappend rows [list ptap {q q8} {q q8} {q q8}]
+lappend rows [list ptap {q q8} {q q1} {q q8}]
+lappend rows [list ptap {q q8} {q q8} {q q8}]
+
+# output capacitors
+lappend rows [list ptap {c 22.36 outn vss} {c 22.36 outp vss} {c 22.36 outp vss} {c 22.36 outn vss}]
+
+# loads and degeneration chain
+lappend rows [list ptap {r 1 58.3 vdd outn} {r 2 44.75 s1 sc} {r 2 33.81 sc st} {r 2 10.94 st s2} {r 1 58.3 vdd outp}]
+
+# input pair, common centroid, each half in its own tub with end dummies
+set m1 {n 10 1 40 outn inp s1}
+set m2 {n 10 1 40 outp inn s2}
+set dummy1 {n 10 1 1 s1 s1 s1}
+set dummy2 {n 10 1 1 s2 s2 s2}
+lappend rows [list ptap [list tub [list $dummy1 $m1 $dummy1] s1] [list tub [list $dummy2 $m2 $m2 $dummy2] s2] \
+    [list tub [list $dummy1 $m1 $dummy1] s1]]
+
+# cascodes
+lappend rows [list ptap {n 4 4 16 s1 vcas ta} {n 4 4 16 s2 vcas tb} {n 4 4 16 s2 vcas bf}]
+lappend rows [list ptap {n 4 4 16 ybs vcas bs} {n 4 4 16 vcas vcas xr} {n 4 4 1 vp inp xf} \
+    {n 4 4 8 s1 vcas ys1} {n 4 4 8 s2 vcas ys2}]
+
+# bias units, common centroid about the code unit
+lappend rows [list ptap {n 4 4 1 vss vss vss} {n 4 4 1 ta vbn vss} {n 4 4 1 tb vbn vss} {n 4 4 1 bf vbn vss} \
+    {n 4 4 1 bs vbn vss} {n 4 4 1 xr xr vss} {n 4 4 1 xf vbn vss} {n 4 4 1 xc vbn vss} {n 4 4 1 xt vbn vss} \
+    {n 4 4 1 xr xr vss} {n 4 4 1 bs vbn vss} {n 4 4 1 bf vbn vss} {n 4 4 1 tb vbn vss} {n 4 4 1 ta vbn vss} \
+    {n 4 4 1 vss vss vss}]
+
+# code fingers, binary and mirrored about bit 0
+lappend rows [list ptap {n 1.5 8 4 cy3 vcas xc} {n 1.5 8 2 cy2 vcas xc} {n 1.5 8 1 cy1 vcas xc} \
+    {n 1.5 8 1 cy0 vcas xc} {n 1.5 8 1 cy1 vcas xc} {n 1.5 8 2 cy2 vcas xc} {n 1.5 8 4 cy3 vcas xc}]
+
+# trim fingers, binary and mirrored about bit 0 and the half elements
+set fingers {}
+foreach {bit nf} {6 32 5 16 4 8 3 4 2 2 1 1} { lappend fingers [list n 1 1 $nf ty$bit vbn xt] }
+lappend fingers {n 1 1 1 yh vbn hm1} {n 1 1 1 hm1 vbn xt} {n 1 1 1 ty0 vbn xt} {n 1 1 1 hm2 vbn xt} {n 1 1 1 ys2 vbn hm2}
+foreach {bit nf} {1 1 2 2 3 4 4 8 5 16 6 32} { lappend fingers [list n 1 1 $nf ty$bit vbn xt] }
+lappend rows [list ptap {*}$fingers]
+
+# steering switches
+set switches [list {n 16 0.5 1 s2 thr_on ybs} {n 16 0.5 1 s1 thr_off ybs}]
+for {set k 0} {$k < 4} {incr k} {
+    lappend switches [list n 4 0.5 1 st on$k cy$k] [list n 4 0.5 1 sc off$k cy$k]
+}
+for {set k 0} {$k < 7} {incr k} {
+    lappend switches [list n 2 0.5 1 ys2 trim$k ty$k] [list n 2 0.5 1 ys1 tb$k ty$k]
+}
+lappend switches {n 2 0.5 1 ys2 half yh} {n 2 0.5 1 ys1 halfb yh}
+lappend rows [list ptap {*}$switches]
+
+# logic, NMOS then PMOS
+set nlogic [list {n 0.5 0.13 1 thr_off thr_on vss}]
+set plogic [list {p 1 0.13 1 thr_off thr_on vdd}]
+for {set k 0} {$k < 4} {incr k} {
+    lappend nlogic [list n 1 0.13 1 off$k thr_on mid$k] [list n 1 0.13 1 mid$k code$k vss] [list n 0.5 0.13 1 on$k off$k vss]
+    lappend plogic [list p 1 0.13 1 off$k thr_on vdd] [list p 1 0.13 1 off$k code$k vdd] [list p 1 0.13 1 on$k off$k vdd]
+}
+for {set k 0} {$k < 7} {incr k} {
+    lappend nlogic [list n 0.5 0.13 1 tb$k trim$k vss]
+    lappend plogic [list p 1 0.13 1 tb$k trim$k vdd]
+}
+lappend nlogic {n 0.5 0.13 1 halfb half vss}
+lappend plogic {p 1 0.13 1 halfb half vdd}
+lappend rows [list ptap {*}$nlogic]
+lappend plogic {p 4 4 1 vcas vp vdd} {p 4 4 1 vp vp vdd} {p 4 4 1 vcas vp vdd}
+lappend rows [list ntap {*}$plogic]
+
+set ports {q1 q8 inp inn outp outn vbn thr_on code0 code1 code2 code3 trim0 trim1 trim2 trim3 trim4 trim5 trim6 half vdd vss}
+
+# place rows and route each one into the channel above it
+set pitch 0.8
+set y 0.0
+set xmax 0.0
+set channels {}
+foreach row $rows {
+    set rest [lassign $row tiekind]
+    set ::terminals {}
+    set x 3.0
+    set top [expr {$y + 1.0}]
+    set gap [expr {$tiekind eq "ntap" ? 2.0 : 2.0}]
+    foreach device $rest {
+        lassign [place $device $x [expr {$y + 2.0}]] right height
+        set x [expr {$right + $gap}]
+        if {$height > $top} { set top $height }
+    }
+    tie $tiekind 0.5 $x $y [expr {$tiekind eq "ntap" ? "vdd" : "vss"}]
+    if {$tiekind eq "ntap"} {
+        rect nwell 0.0 [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$top + 0.5}]
+    }
+    if {$x > $xmax} { set xmax $x }
+
+    # one Metal3 track for each net of the row
+    set nets [lsort -unique [lmap t $::terminals {lindex $t 2}]]
+    set base [expr {$top + 1.5}]
+    set tracks [dict create]
+    set k 0
+    foreach net $nets {
+        dict set tracks $net [expr {$base + $k * $pitch}]
+        incr k
+    }
+    foreach t $::terminals {
+        lassign $t tx ty net layer
+        set ny [dict get $tracks $net]
+        if {$layer eq "m1"} {
+            rect via1 [expr {$tx - 0.13}] $ty [expr {$tx + 0.13}] [expr {$ty + 0.3}]
+        }
+        rect metal2 [expr {$tx - 0.13}] [expr {$ty - 0.1}] [expr {$tx + 0.13}] [expr {$ny + 0.4}]
+        rect via2 [expr {$tx - 0.13}] $ny [expr {$tx + 0.13}] [expr {$ny + 0.3}]
+    }
+    dict for {net ny} $tracks {
+        set xs [lmap t $::terminals {if {[lindex $t 2] eq $net} {lindex $t 0} else continue}]
+        lappend channels [list $net $ny [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    set y [expr {$base + $k * $pitch + 2.0}]
+}
+
+# Metal4 spine on the right for every net in two channels or more, and every port
+set count [dict create]
+foreach c $channels { dict incr count [lindex $c 0] }
+set spines {}
+foreach net [lsort [dict keys $count]] {
+    if {[dict get $count $net] > 1 || $net in $ports} { lappend spines $net }
+}
+set spinex [dict create]
+set k 0
+foreach net $spines {
+    dict set spinex $net [expr {$xmax + 4.0 + $k * 1.0}]
+    incr k
+}
+foreach c $channels {
+    lassign $c net ny x1 x2
+    if {[dict exists $spinex $net]} {
+        set sx [dict get $spinex $net]
+        rect metal3 [expr {$x1 - 0.3}] $ny [expr {$sx + 0.3}] [expr {$ny + 0.3}]
+        rect via3 [expr {$sx - 0.15}] $ny [expr {$sx + 0.15}] [expr {$ny + 0.3}]
+        dict lappend ends $net $ny
+    } else {
+        rect metal3 [expr {$x1 - 0.3}] $ny [expr {$x2 + 0.3}] [expr {$ny + 0.3}]
+    }
+}
+dict for {net sx} $spinex {
+    set ys [dict get $ends $net]
+    set y1 [tcl::mathfunc::min {*}$ys]
+    set y2 [tcl::mathfunc::max {*}$ys]
+    rect metal4 [expr {$sx - 0.18}] [expr {$y1 - 0.1}] [expr {$sx + 0.18}] [expr {$y2 + 0.4}]
+    if {$net in $ports} {
+        box [um [expr {$sx - 0.1}]] [um [expr {$y2}]] [um [expr {$sx + 0.1}]] [um [expr {$y2 + 0.2}]]
+        label $net c metal4
+    }
+}
+
+select top cell
+file mkdir [file dirname $out]
+gds write $out
+quit -noprompt
