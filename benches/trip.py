@@ -103,7 +103,7 @@ class Channel:
 
 def main():
     channel = Channel()
-    workers = max(1, min(8, (os.cpu_count() or 2) // 2))
+    workers = max(1, min(8, len(os.sched_getaffinity(0))))
 
     # cool checks and bracket ends together
     first = [(code, t) for code in CODES for t in COOL_CHECKS]
