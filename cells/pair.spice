@@ -7,11 +7,11 @@
 
 * M1 and M2 are isolated NMOS (nBuLay with an NWell ring on vdd) with each
 * body on its own source, so the 60 mV between s1 and s2 at the trip puts no
-* body effect into the threshold. The kit's KLayout LVS deck, as read, derives
-* the p-well inside nBuLay and an NWell ring as a region apart from the
-* substrate; extraction of such a device by Magic and the deck has not been
-* run yet and is part of the drawn core. The body to nBuLay junction is not
-* in the model and is left to the drawn core.
+* body effect into the threshold. In the drawn core each isolated well is
+* nBuLay under an NWell ring on vdd, with a p+ tie on the well's own source;
+* Magic extracts the p-well as a net apart from the substrate and the kit's
+* DRC deck takes it. The body to nBuLay junction has no device in the model
+* and shows only as wiring capacitance in the extracted netlist.
 
 * input devices
 xm1 d1 inp s1 s1 sg13_lv_nmos w=800u l=1u ng=80 as=272p ad=272p ps=1600.68u pd=1600.68u   ; weak inversion at 12 uA keeps s1 near 0.49 V at ss, 110 C
@@ -42,12 +42,6 @@ xrs1 s1 sc vss rppd w=2u l={rs_half}   ; Rs/2, about 5.8 kOhm
 xrs2 sc st vss rppd w=2u l={step_len}   ; step segment, about 4.4 kOhm
 xrs3 st s2 vss rppd w=2u l={rs_half-step_len}   ; rest of the s2 half
 
-* wire load estimates, cascodes
-cw_d1 d1 vss 2f
-cw_d2 d2 vss 2f
-cw_g1 g1 vss 2f
-cw_g2 g2 vss 2f
-cw_vps vps vss 2f
 
 * output filter
 * Each 1.5 pF is two MIM squares, because the layout generator stops at 30 um a side.
@@ -75,8 +69,6 @@ xdiode top top level level sg13_lv_nmos w=40u l=2u ng=4 as=13.6p ad=13.6p ps=80.
 xfollow vdd in level level sg13_lv_nmos w=160u l=1u ng=16 as=54.4p ad=54.4p ps=320.68u pd=320.68u   ; xm1 density at 2.5 uA
 xsink1 level vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit, 2.5 uA
 xsink2 level vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit, 5 uA in all
-cw_top top vss 2f
-cw_level level vss 2f
 .ends pair_shift
 
 * one fixed tail, two bias units under a cascode

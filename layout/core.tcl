@@ -150,27 +150,45 @@ lappend rows [list ptap {q q8} {q q8} {q q8}]
 # output capacitors
 lappend rows [list ptap {c 22.36 outn vss} {c 22.36 outp vss} {c 22.36 outp vss} {c 22.36 outn vss}]
 
-# loads and degeneration chain
-lappend rows [list ptap {r 1 58.3 vdd outn} {r 2 44.75 s1 sc} {r 2 33.81 sc st} {r 2 10.94 st s2} {r 1 58.3 vdd outp}]
+# loads, degeneration chain and the cascode gate shifts
+lappend rows [list ptap {r 1 58.3 vdd outn} {r 2 45.93 s1 sc} {r 2 35.08 sc st} {r 2 10.85 st s2} \
+    {r 1 58.3 vdd outp} {r 1 170 g1 top1} {r 1 170 g2 top2}]
 
 # input pair, common centroid, each half in its own tub with end dummies
-set m1 {n 10 1 40 outn inp s1}
-set m2 {n 10 1 40 outp inn s2}
+set m1 {n 10 1 40 d1 inp s1}
+set m2 {n 10 1 40 d2 inn s2}
 set dummy1 {n 10 1 1 s1 s1 s1}
 set dummy2 {n 10 1 1 s2 s2 s2}
 lappend rows [list ptap [list tub [list $dummy1 $m1 $dummy1] s1] [list tub [list $dummy2 $m2 $m2 $dummy2] s2] \
     [list tub [list $dummy1 $m1 $dummy1] s1]]
+
+# input cascodes, the same way
+set c1 {n 10 2 10 outn g1 d1}
+set c2 {n 10 2 10 outp g2 d2}
+set dummy1 {n 10 2 1 d1 d1 d1}
+set dummy2 {n 10 2 1 d2 d2 d2}
+lappend rows [list ptap [list tub [list $dummy1 $c1 $dummy1] d1] [list tub [list $dummy2 $c2 $c2 $dummy2] d2] \
+    [list tub [list $dummy1 $c1 $dummy1] d1]]
+
+# followers and shift diodes, one tub for each input
+lappend rows [list ptap [list tub {{n 10 2 4 top1 top1 level1} {n 10 1 16 vdd inp level1}} level1] \
+    [list tub {{n 10 2 4 top2 top2 level2} {n 10 1 16 vdd inn level2}} level2]]
 
 # cascodes
 lappend rows [list ptap {n 4 4 16 s1 vcas ta} {n 4 4 16 s2 vcas tb} {n 4 4 16 s2 vcas bf}]
 lappend rows [list ptap {n 4 4 16 ybs vcas bs} {n 4 4 16 vcas vcas xr} {n 4 4 1 vp inp xf} \
     {n 4 4 8 s1 vcas ys1} {n 4 4 8 s2 vcas ys2}]
 
-# bias units, common centroid about the code unit
-lappend rows [list ptap {n 4 4 1 vss vss vss} {n 4 4 1 ta vbn vss} {n 4 4 1 tb vbn vss} {n 4 4 1 bf vbn vss} \
-    {n 4 4 1 bs vbn vss} {n 4 4 1 xr xr vss} {n 4 4 1 xf vbn vss} {n 4 4 1 xc vbn vss} {n 4 4 1 xt vbn vss} \
-    {n 4 4 1 xr xr vss} {n 4 4 1 bs vbn vss} {n 4 4 1 bf vbn vss} {n 4 4 1 tb vbn vss} {n 4 4 1 ta vbn vss} \
-    {n 4 4 1 vss vss vss}]
+# bias units, pairs mirrored about the code unit
+set units {}
+foreach drain {vss ta tb level1 level2 bf bs xr xf xc xt xr bs bf level2 level1 tb ta vps vss} {
+    switch $drain {
+        vss { lappend units {n 4 4 1 vss vss vss} }
+        xr { lappend units {n 4 4 1 xr xr vss} }
+        default { lappend units [list n 4 4 1 $drain vbn vss] }
+    }
+}
+lappend rows [list ptap {*}$units]
 
 # code fingers, binary and mirrored about bit 0
 lappend rows [list ptap {n 1.5 8 4 cy3 vcas xc} {n 1.5 8 2 cy2 vcas xc} {n 1.5 8 1 cy1 vcas xc} \
@@ -208,7 +226,8 @@ for {set k 0} {$k < 7} {incr k} {
 lappend nlogic {n 0.5 0.13 1 halfb half vss}
 lappend plogic {p 1 0.13 1 halfb half vdd}
 lappend rows [list ptap {*}$nlogic]
-lappend plogic {p 4 4 1 vcas vp vdd} {p 4 4 1 vp vp vdd} {p 4 4 1 vcas vp vdd}
+lappend plogic {p 4 4 1 vcas vp vdd} {p 4 4 1 vp vp vdd} {p 4 4 1 vcas vp vdd} \
+    {p 10 2 8 g1 vps vdd} {p 10 2 8 vps vps vdd} {p 10 2 8 g2 vps vdd}
 lappend rows [list ntap {*}$plogic]
 
 set ports {q1 q8 inp inn outp outn vbn thr_on code0 code1 code2 code3 trim0 trim1 trim2 trim3 trim4 trim5 trim6 half vdd vss}
