@@ -16,7 +16,7 @@ xptat vbp q1 q8 vdd 0 ptat_mirror
 vcommon inp q1 0
 vid inp inn 0
 
-* threshold on, trim at its centre (63 with the half step set)
+* trim at its centre (63 with the half step set)
 vthr thr_on 0 {vdd}
 vcode0 code0 0 0
 vcode1 code1 0 0
@@ -34,19 +34,28 @@ op
 let vdd_now = v(vdd)
 set vdd_high = $&vdd_now
 
-* the output balances where vid equals the threshold
-dc vid 0.03 0.1 0.0002
-meas dc thr0 when v(outp)=v(outn)
-let thr0_mv = 1000 * thr0
+* Calibration: threshold off, where the output balances is the offset that the trim nulls.
+alter vthr dc = 0
+dc vid -0.005 0.005 0.0005
+meas dc balance_cal when v(outp)=v(outn)
+let offset_mv = 1000 * balance_cal
+set offset_text = $&offset_mv
+
+* threshold on at codes 0 and 15, each less the offset
+alter vthr dc = $vdd_high
+dc vid 0.055 0.065 0.0005
+meas dc balance0 when v(outp)=v(outn)
+let thr0_mv = 1000 * balance0 - $offset_text
 set thr0_text = $&thr0_mv
 alter vcode0 dc = $vdd_high
 alter vcode1 dc = $vdd_high
 alter vcode2 dc = $vdd_high
 alter vcode3 dc = $vdd_high
-dc vid 0.03 0.1 0.0002
-meas dc thr15 when v(outp)=v(outn)
+dc vid 0.066 0.076 0.0005
+meas dc balance15 when v(outp)=v(outn)
+let thr15_mv = 1000 * balance15 - $offset_text
 
-let thr15_mv = 1000 * thr15
+echo "offset_mv = $offset_text"
 echo "thr0_mv = $thr0_text"
 echo "thr15_mv = $&thr15_mv"
 .endc

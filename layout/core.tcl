@@ -20,8 +20,8 @@ proc rect {layer x1 y1 x2 y2} {
 
 # every device is a list: kind name parameters... ; nets of S/D strips alternate d, s, d, ...
 set terminals {}
-proc terminal {x y net layer} {
-    lappend ::terminals [list $x $y $net $layer]
+proc terminal {x y net layer {width 0.26}} {
+    lappend ::terminals [list $x $y $net $layer $width]
 }
 
 # MOS from the kit generator, gate taken out on the left
@@ -44,15 +44,17 @@ proc mos {kind x y w l nf d g s} {
     return [list [expr {$x + $dx + 0.3 + $nf * $pitch + $dx}] [expr {$y + 2 * $dy + $w + 0.6}]]
 }
 
-# rppd standing up, bottom terminal brought out to the right
+# rppd standing up, bottom terminal brought out to the right on a Metal2 as wide as the head
 proc res {x y w l top bottom} {
     box [um $x] [um $y] [um $x] [um $y]
     magic::gencell sg13g2::rppd [name] w $w l $l guard 0 bar 0
     set yt [expr {$y + $l + 0.43}]
-    terminal [expr {$x + $w / 2.0}] [expr {$yt + 0.1}] $top m2
-    rect metal2 [expr {$x + 0.07}] [expr {$y + 0.03}] [expr {$x + $w + 0.86}] [expr {$y + 0.35}]
-    terminal [expr {$x + $w + 0.6}] [expr {$y + 0.03}] $bottom m2
-    return [list [expr {$x + $w + 1.0}] [expr {$yt + 0.43}]]
+    set wide [expr {$w - 0.14}]
+    terminal [expr {$x + $w / 2.0}] [expr {$yt + 0.1}] $top m2 $wide
+    set right [expr {$x + $w + 0.6 + $wide}]
+    rect metal2 [expr {$x + 0.07}] [expr {$y - 0.6}] $right [expr {$y + 0.35}]
+    terminal [expr {$right - $wide / 2.0}] [expr {$y - 0.5}] $bottom m2 $wide
+    return [list [expr {$right + 0.2}] [expr {$yt + 0.43}]]
 }
 
 # MIM with both plates brought down to Metal2 beside it
@@ -150,9 +152,10 @@ lappend rows [list ptap {q q8} {q q8} {q q8}]
 # output capacitors
 lappend rows [list ptap {c 22.36 outn vss} {c 22.36 outp vss} {c 22.36 outp vss} {c 22.36 outn vss}]
 
-# loads, degeneration chain and the cascode gate shifts
+# loads, degeneration chain and the cascode gate shifts, each shift in three series pieces
 lappend rows [list ptap {r 1 58.3 vdd outn} {r 2 45.93 s1 sc} {r 2 35.08 sc st} {r 2 10.85 st s2} \
-    {r 1 58.3 vdd outp} {r 1 170 g1 top1} {r 1 170 g2 top2}]
+    {r 1 58.3 vdd outp} {r 1 56.67 g1 fold1a} {r 1 56.67 fold1a fold1b} {r 1 56.67 fold1b top1} \
+    {r 1 56.67 g2 fold2a} {r 1 56.67 fold2a fold2b} {r 1 56.67 fold2b top2}]
 
 # input pair, common centroid, each half in its own tub with end dummies
 set m1 {n 10 1 40 d1 inp s1}
@@ -232,8 +235,14 @@ lappend rows [list ntap {*}$plogic]
 
 set ports {q1 q8 inp inn outp outn vbn thr_on code0 code1 code2 code3 trim0 trim1 trim2 trim3 trim4 trim5 trim6 half vdd vss}
 
+# Rs chain nets carry the threshold current, so their tracks and spines are wide to keep wire
+# resistance out of the threshold.
+set widths {s1 2.0 s2 2.0 sc 2.0 st 2.0}
+proc width {net} {
+    return [expr {[dict exists $::widths $net] ? [dict get $::widths $net] : 0.3}]
+}
+
 # place rows and route each one into the channel above it
-set pitch 0.8
 set y 0.0
 set xmax 0.0
 set channels {}
@@ -242,10 +251,9 @@ foreach row $rows {
     set ::terminals {}
     set x 3.0
     set top [expr {$y + 1.0}]
-    set gap [expr {$tiekind eq "ntap" ? 2.0 : 2.0}]
     foreach device $rest {
         lassign [place $device $x [expr {$y + 2.0}]] right height
-        set x [expr {$right + $gap}]
+        set x [expr {$right + 2.0}]
         if {$height > $top} { set top $height }
     }
     tie $tiekind 0.5 $x $y [expr {$tiekind eq "ntap" ? "vdd" : "vss"}]
@@ -256,60 +264,65 @@ foreach row $rows {
 
     # one Metal3 track for each net of the row
     set nets [lsort -unique [lmap t $::terminals {lindex $t 2}]]
-    set base [expr {$top + 1.5}]
+    set ny [expr {$top + 1.5}]
     set tracks [dict create]
-    set k 0
     foreach net $nets {
-        dict set tracks $net [expr {$base + $k * $pitch}]
-        incr k
+        dict set tracks $net $ny
+        set ny [expr {$ny + [width $net] + 0.5}]
     }
     foreach t $::terminals {
-        lassign $t tx ty net layer
-        set ny [dict get $tracks $net]
+        lassign $t tx ty net layer wide
+        set track [dict get $tracks $net]
+        set half [expr {$wide / 2.0}]
         if {$layer eq "m1"} {
             rect via1 [expr {$tx - 0.13}] $ty [expr {$tx + 0.13}] [expr {$ty + 0.3}]
         }
-        rect metal2 [expr {$tx - 0.13}] [expr {$ty - 0.1}] [expr {$tx + 0.13}] [expr {$ny + 0.4}]
-        rect via2 [expr {$tx - 0.13}] $ny [expr {$tx + 0.13}] [expr {$ny + 0.3}]
+        rect metal2 [expr {$tx - $half}] [expr {$ty - 0.1}] [expr {$tx + $half}] [expr {$track + [width $net] + 0.1}]
+        rect via2 [expr {$tx - $half}] $track [expr {$tx + $half}] [expr {$track + [width $net]}]
     }
-    dict for {net ny} $tracks {
-        set xs [lmap t $::terminals {if {[lindex $t 2] eq $net} {lindex $t 0} else continue}]
-        lappend channels [list $net $ny [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    dict for {net track} $tracks {
+        set xs {}
+        foreach t $::terminals {
+            if {[lindex $t 2] eq $net} { lappend xs [expr {[lindex $t 0] - [lindex $t 4] / 2.0}] [expr {[lindex $t 0] + [lindex $t 4] / 2.0}] }
+        }
+        lappend channels [list $net $track [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     }
-    set y [expr {$base + $k * $pitch + 2.0}]
+    set y [expr {$ny + 1.5}]
 }
 
 # Metal4 spine on the right for every net in two channels or more, and every port
 set count [dict create]
 foreach c $channels { dict incr count [lindex $c 0] }
-set spines {}
-foreach net [lsort [dict keys $count]] {
-    if {[dict get $count $net] > 1 || $net in $ports} { lappend spines $net }
-}
 set spinex [dict create]
-set k 0
-foreach net $spines {
-    dict set spinex $net [expr {$xmax + 4.0 + $k * 1.0}]
-    incr k
-}
-foreach c $channels {
-    lassign $c net ny x1 x2
-    if {[dict exists $spinex $net]} {
-        set sx [dict get $spinex $net]
-        rect metal3 [expr {$x1 - 0.3}] $ny [expr {$sx + 0.3}] [expr {$ny + 0.3}]
-        rect via3 [expr {$sx - 0.15}] $ny [expr {$sx + 0.15}] [expr {$ny + 0.3}]
-        dict lappend ends $net $ny
-    } else {
-        rect metal3 [expr {$x1 - 0.3}] $ny [expr {$x2 + 0.3}] [expr {$ny + 0.3}]
+set sx [expr {$xmax + 4.0}]
+foreach net [lsort [dict keys $count]] {
+    if {[dict get $count $net] > 1 || $net in $ports} {
+        set half [expr {[width $net] / 2.0 + 0.03}]
+        dict set spinex $net [expr {$sx + $half}]
+        set sx [expr {$sx + 2 * $half + 0.7}]
     }
 }
-dict for {net sx} $spinex {
+foreach c $channels {
+    lassign $c net track x1 x2
+    set high [expr {$track + [width $net]}]
+    if {[dict exists $spinex $net]} {
+        set spine [dict get $spinex $net]
+        set half [expr {[width $net] / 2.0 + 0.03}]
+        rect metal3 [expr {$x1 - 0.2}] $track [expr {$spine + $half + 0.1}] $high
+        rect via3 [expr {$spine - $half}] $track [expr {$spine + $half}] $high
+        dict lappend ends $net $track
+    } else {
+        rect metal3 [expr {$x1 - 0.2}] $track [expr {$x2 + 0.2}] $high
+    }
+}
+dict for {net spine} $spinex {
     set ys [dict get $ends $net]
     set y1 [tcl::mathfunc::min {*}$ys]
-    set y2 [tcl::mathfunc::max {*}$ys]
-    rect metal4 [expr {$sx - 0.18}] [expr {$y1 - 0.1}] [expr {$sx + 0.18}] [expr {$y2 + 0.4}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + [width $net]}]
+    set half [expr {[width $net] / 2.0 + 0.03}]
+    rect metal4 [expr {$spine - $half}] [expr {$y1 - 0.1}] [expr {$spine + $half}] [expr {$y2 + 0.1}]
     if {$net in $ports} {
-        box [um [expr {$sx - 0.1}]] [um [expr {$y2}]] [um [expr {$sx + 0.1}]] [um [expr {$y2 + 0.2}]]
+        box [um [expr {$spine - 0.1}]] [um [expr {$y2 - 0.2}]] [um [expr {$spine + 0.1}]] [um $y2]
         label $net c metal4
     }
 }
