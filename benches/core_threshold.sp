@@ -29,7 +29,8 @@ xcore q1 q8 inp inn outp outn vbn thr_on code0 code1 code2 code3
 
 .control
 set num_threads=1
-option reltol=1e-5
+* KLU solves the netlist with wire resistance about ten times faster than the default solver
+option reltol=1e-5 klu
 op
 let vdd_now = v(vdd)
 set vdd_high = $&vdd_now
