@@ -68,6 +68,8 @@ test:
 	echo "== build took $$(( $$(date +%s) - start )) s"; start=$$(date +%s); \
 	$(MAKE) --no-print-directory pytest || exit 1; \
 	echo "== pytest took $$(( $$(date +%s) - start )) s"; start=$$(date +%s); \
+	$(MAKE) --no-print-directory rules || exit 1; \
+	echo "== rules took $$(( $$(date +%s) - start )) s"; start=$$(date +%s); \
 	$(MAKE) --no-print-directory signoff; status=$$?; \
 	echo "== signoff took $$(( $$(date +%s) - start )) s"; \
 	$(MAKE) --no-print-directory pending; exit $$status

@@ -94,9 +94,11 @@ planted faults) is listed in signoff/pending.
 
 `make decide IB=open` runs the same wake with the ib pin open, which must end
 in fault. `make blocks` runs the block testbenches at tt, outside CI.
+`make layout` draws the core into build/layout/core.gds, and `make rules` runs
+our own latch-up and wide-metal spacing check on it.
 
 The project needs ngspice with OSDI for the PDK's MOS models, the IHP SG13G2 PDK,
-Icarus Verilog, Yosys, Python 3 with numpy, scipy and pytest, and the
+Icarus Verilog, Yosys, Magic, Python 3 with numpy, scipy, pytest and klayout, and the
 `signoff` command, which is the project's sign-off. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
 the list in signoff/pending, which `make test` prints.
@@ -110,6 +112,7 @@ the list in signoff/pending, which `make test` prints.
 | benches | sign-off testbenches and the block testbenches |
 | measure | trip bisection, record reading, offset staircase |
 | flow | Yosys synthesis of ctrl to kit cells, its SPICE netlister and the kit-cell top of ctrl |
+| layout | the Magic script of the drawn core, its EXTBlock fix-up, our own rules check and the picture script |
 | signoff | the locked limits, the configuration and the pending list |
 | tests | pytest cases, RTL testbench, planted faults |
 | doc | design review table, design failures, wake description |
