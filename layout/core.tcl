@@ -18,18 +18,19 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# every device is a list: kind name parameters... ; nets of S/D strips alternate d, s, d, ...
+# risers of the row being drawn: start, net, and whether they start on Metal1
 set terminals {}
 proc terminal {x y net layer {width 0.26}} {
     lappend ::terminals [list $x $y $net $layer $width]
 }
 
-# MOS from the kit generator, gate taken out on the left
+# MOS from the kit generator, gate taken out on the left; strips alternate drain, source, drain, ...
 proc mos {kind x y w l nf d g s} {
     set dx 0.0
     set dy 0.0
     if {$kind eq "p"} { set dx 0.31; set dy 0.13 }
     box [um $x] [um $y] [um $x] [um $y]
+    # gates joined along the top and none of the generator's own vias, so every riser is ours
     magic::gencell sg13g2::sg13_lv_${kind}mos [name] w $w l $l nf $nf guard 0 topc 1 botc 0 \
         conn_gates 1 viasrc 0 viadrn 0 viagate 0
     set pitch [expr {$l + 0.38}]
@@ -118,7 +119,10 @@ proc tub {x y devices body} {
         set cx [expr {$right + 2.0}]
         if {$height > $top} { set top $height }
     }
-    set x2 [expr {$cx + 0.0}]
+    set x2 $cx
+
+    # The body tie is psd, not ptap, and the well is painted pwell: Magic joins a ptap only to the
+    # global substrate, and a p+ contact to the isolated well only where pwell is painted.
     tie psd $inner $x2 $base $body
     set y2 [expr {$top + 0.5}]
     rect dnwell [expr {$inner - 2.3}] [expr {$base - 2.3}] [expr {$x2 + 2.3}] [expr {$y2 + 2.3}]
