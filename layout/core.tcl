@@ -148,6 +148,13 @@ proc place {device x y} {
 # rows, bottom to top: tie kind, then devices
 set rows {}
 
+# a short row shares the row below it, left to right
+proc share {} {
+    set below [lindex $::rows end-1]
+    set above [lrange [lindex $::rows end] 1 end]
+    set ::rows [lreplace $::rows end-1 end [concat $below $above]]
+}
+
 # npn array, 1x unit in the centre
 lappend rows [list ptap {q q8} {q q8} {q q8}]
 lappend rows [list ptap {q q8} {q q1} {q q8}]
@@ -160,6 +167,7 @@ lappend rows [list ptap {c 22.36 outn vss} {c 22.36 outp vss} {c 22.36 outp vss}
 lappend rows [list ptap {r 1 58.3 vdd outn} {r 2 45.93 s1 sc} {r 2 35.08 sc st} {r 2 10.85 st s2} \
     {r 1 58.3 vdd outp} {r 1 56.67 g1 fold1a} {r 1 56.67 fold1a fold1b} {r 1 56.67 fold1b top1} \
     {r 1 56.67 g2 fold2a} {r 1 56.67 fold2a fold2b} {r 1 56.67 fold2b top2}]
+share
 
 # input pair, common centroid, each half in its own tub with end dummies
 set m1 {n 10 1 40 d1 inp s1}
@@ -180,6 +188,7 @@ lappend rows [list ptap [list tub [list $dummy1 $c1 $dummy1] d1] [list tub [list
 # followers and shift diodes, one tub for each input
 lappend rows [list ptap [list tub {{n 10 2 4 top1 top1 level1} {n 10 1 16 vdd inp level1}} level1] \
     [list tub {{n 10 2 4 top2 top2 level2} {n 10 1 16 vdd inn level2}} level2]]
+share
 
 # cascodes
 lappend rows [list ptap {n 4 4 16 s1 vcas ta} {n 4 4 16 s2 vcas tb} {n 4 4 16 s2 vcas bf}]
@@ -197,9 +206,10 @@ foreach drain {vss ta tb level1 level2 bf bs xr xf xc xt xr bs bf level2 level1 
 }
 lappend rows [list ptap {*}$units]
 
-# code fingers, binary and mirrored about bit 0
+# code fingers beside the units, binary and mirrored about bit 0
 lappend rows [list ptap {n 1.5 8 4 cy3 vcas xc} {n 1.5 8 2 cy2 vcas xc} {n 1.5 8 1 cy1 vcas xc} \
     {n 1.5 8 1 cy0 vcas xc} {n 1.5 8 1 cy1 vcas xc} {n 1.5 8 2 cy2 vcas xc} {n 1.5 8 4 cy3 vcas xc}]
+share
 
 # trim fingers, binary and mirrored about bit 0 and the half elements
 set fingers {}
@@ -233,6 +243,7 @@ for {set k 0} {$k < 7} {incr k} {
 lappend nlogic {n 0.5 0.13 1 halfb half vss}
 lappend plogic {p 1 0.13 1 halfb half vdd}
 lappend rows [list ptap {*}$nlogic]
+share
 lappend plogic {p 4 4 1 vcas vp vdd} {p 4 4 1 vp vp vdd} {p 4 4 1 vcas vp vdd} \
     {p 10 2 8 g1 vps vdd} {p 10 2 8 vps vps vdd} {p 10 2 8 g2 vps vdd}
 lappend rows [list ntap {*}$plogic]
