@@ -253,7 +253,7 @@ set ports {q1 q8 inp inn outp outn vbn thr_on code0 code1 code2 code3 trim0 trim
 # Rs chain nets carry the threshold current, so their tracks and spines are wide to keep wire
 # resistance out of the threshold. vss is wider still, because a drop along it between the bias
 # units moves their currents apart (about 2 % a millivolt).
-set widths {s1 2.0 s2 2.0 sc 2.0 st 2.0 vdd 2.0 vss 4.0}
+set widths {s1 3.0 s2 3.0 sc 3.0 st 3.0 vdd 2.0 vss 6.0}
 proc width {net} {
     return [expr {[dict exists $::widths $net] ? [dict get $::widths $net] : 0.3}]
 }
