@@ -3,7 +3,7 @@
 
 * Rs chain lengths at w=2u, fitted at tt (see thr_dac)
 * rs_half sets Rs/2 (base weight), step_len the centre-to-step segment (code weight)
-.param rs_half=45.93u step_len=35.08u shift_len=170u
+.param rs_half=45.89u step_len=35.01u shift_len=57u
 
 * M1 and M2 are isolated NMOS (nBuLay with an NWell ring on vdd) with each
 * body on its own source, so the 60 mV between s1 and s2 at the trip puts no
@@ -24,12 +24,12 @@ xm2 d2 inn s2 s2 sg13_lv_nmos w=800u l=1u ng=80 as=272p ad=272p ps=1600.68u pd=1
 * follows vdd. With the drains on RD alone the threshold moved 2.3 mV/V with
 * vdd. The cascodes, followers and shift diodes are isolated NMOS like M1,
 * each body on its own source.
-xc1 outn g1 d1 d1 sg13_lv_nmos w=200u l=2u ng=20 as=68p ad=68p ps=400.68u pd=400.68u   ; 0.14 V of VDS at ff, 110 C, 1.08 V; l=1u left 6 mV between the pair's VDS
+xc1 outn g1 d1 d1 sg13_lv_nmos w=200u l=2u ng=20 as=68p ad=68p ps=400.68u pd=400.68u   ; 0.13 V of VDS at ff, 110 C, 1.08 V; l=1u left 6 mV between the pair's VDS
 xc2 outp g2 d2 d2 sg13_lv_nmos w=200u l=2u ng=20 as=68p ad=68p ps=400.68u pd=400.68u   ; same as xc1
 xshift1 inp g1 vps vbn vdd vss pair_shift
 xshift2 inn g2 vps vbn vdd vss pair_shift
 xshiftn vps vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit, 2.5 uA into the shift sources' diode
-xshiftp vps vps vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=27.2p ad=27.2p ps=160.68u pd=160.68u   ; weak inversion, the copies keep 0.14 V of VDS at ss, -20 C, 1.08 V
+xshiftp vps vps vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=27.2p ad=27.2p ps=160.68u pd=160.68u   ; weak inversion, the copies keep 0.15 V of VDS at ss, -20 C, 1.08 V
 
 * loads
 xrd1 vdd outn vss rppd w=1u l=58.3u   ; 15 kOhm, 0.19 V drop at 12.5 uA
@@ -65,13 +65,20 @@ xcascode inp vbn vcas vdd vss pair_cascode
 * restores a cascode's VGS and the resistor adds the shift. The follower runs
 * at xm1's current density and the diode at the cascode's, so the cascode's
 * source sits shift_len's drop above its pair device's source.
+* Noise on the gate reaches the pair's output through the drain capacitance
+* of M1, so the gate is filtered with 1 pF. That leaves 1.2 mV of VDS error
+* 200 ns after the 60 mV step of inn at measure, against 7 mV with 2.5 uA
+* and 44 kOhm behind the same capacitor.
 .subckt pair_shift in gate vps vbn vdd vss
-xsource gate vps vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=27.2p ad=27.2p ps=160.68u pd=160.68u   ; copy of the shift diode, 2.5 uA
-xshift gate top vss rppd w=1u l={shift_len}   ; about 44 kOhm, 0.11 V at 2.5 uA, VDS of M1 0.14 to 0.16 V
-xdiode top top level level sg13_lv_nmos w=40u l=2u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u   ; cascode density at 2.5 uA
+xsource gate vps vdd vdd sg13_lv_pmos w=240u l=2u ng=24 as=81.6p ad=81.6p ps=480.68u pd=480.68u   ; three copies of the shift diode, 7.5 uA
+xshift gate top vss rppd w=1u l={shift_len}   ; about 15 kOhm, 0.11 V at 7.5 uA, VDS of M1 0.13 to 0.18 V
+xfilter gate vss cap_cmim w=25.8u l=25.8u   ; 1 pF
+xdiode top top level level sg13_lv_nmos w=120u l=2u ng=12 as=40.8p ad=40.8p ps=240.68u pd=240.68u   ; cascode density at 7.5 uA
 xfollow vdd in level level sg13_lv_nmos w=160u l=1u ng=16 as=54.4p ad=54.4p ps=320.68u pd=320.68u   ; xm1 density at 2.5 uA
 xsink1 level vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit, 2.5 uA
-xsink2 level vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit, 5 uA in all
+xsink2 level vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit
+xsink3 level vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit
+xsink4 level vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit, 10 uA in all
 cw_top top vss 2f
 cw_level level vss 2f
 .ends pair_shift
