@@ -3,7 +3,7 @@
 
 * Rs chain lengths at w=2u, fitted at tt (see thr_dac)
 * rs_half sets Rs/2 (base weight), step_len the centre-to-step segment (code weight)
-.param rs_half=45.89u step_len=35.01u shift_len=57u
+.param rs_half=46.00u step_len=35.35u shift_len=57u
 
 * M1 and M2 are isolated NMOS (nBuLay with an NWell ring on vdd) with each
 * body on its own source, so the 60 mV between s1 and s2 at the trip puts no
@@ -50,8 +50,8 @@ cw_g2 g2 vss 2f
 cw_vps vps vss 2f
 
 * output filter
-xcp1 outn vss cap_cmim w=31.6u l=31.6u   ; 1.5 pF, 22 ns with RD for about 0.1 mV rms noise
-xcp2 outp vss cap_cmim w=31.6u l=31.6u   ; same as xcp1
+xcp1 outn vss cap_cmim w=33.64u l=33.64u   ; 1.7 pF, 25 ns with RD; 1.5 pF gave 0.101 mV rms of decision noise at tt
+xcp2 outp vss cap_cmim w=33.64u l=33.64u   ; same as xcp1
 
 * fixed tails and cascode bias
 xtail1 s1 vbn vcas vss pair_tail

@@ -16,11 +16,10 @@ xrd1 vdd outn vss rppd w=1u l=77.5u
 xrd2 vdd outp vss rppd w=1u l=77.5u
 
 * output filter
-* 500 fF a side: pole near 20 MHz to limit the noise bandwidth, and it takes
-* most of the latch kickback before it reaches the pair's drains. At 200 fF
-* the preamp's own noise was 75 uV rms of the 144 uV at ff_hot.
-xcf1 outn vss cap_cmim w=18.26u l=18.26u
-xcf2 outp vss cap_cmim w=18.26u l=18.26u
+* 200 fF a side: pole near 50 MHz to limit the noise bandwidth, and it takes
+* most of the latch kickback before it reaches the pair's drains
+xcf1 outn vss cap_cmim w=11.55u l=11.55u
+xcf2 outp vss cap_cmim w=11.55u l=11.55u
 
 * tail switch
 * The 12 units leak about 50 nA each at VGS = 0 at ff_hot, so a short switch
