@@ -103,8 +103,6 @@ let shift = shift + onoise_n.xcore.xpair.xshift1.xfollow.nsg13_lv_nmos^2 + onois
 let shift = shift + onoise_n.xcore.xpair.xshift1.xdiode.nsg13_lv_nmos^2 + onoise_n.xcore.xpair.xshift2.xdiode.nsg13_lv_nmos^2
 let shift = shift + onoise_n.xcore.xpair.xshift1.xsink1.nsg13_lv_nmos^2 + onoise_n.xcore.xpair.xshift2.xsink1.nsg13_lv_nmos^2
 let shift = shift + onoise_n.xcore.xpair.xshift1.xsink2.nsg13_lv_nmos^2 + onoise_n.xcore.xpair.xshift2.xsink2.nsg13_lv_nmos^2
-let shift = shift + onoise_n.xcore.xpair.xshift1.xsink3.nsg13_lv_nmos^2 + onoise_n.xcore.xpair.xshift2.xsink3.nsg13_lv_nmos^2
-let shift = shift + onoise_n.xcore.xpair.xshift1.xsink4.nsg13_lv_nmos^2 + onoise_n.xcore.xpair.xshift2.xsink4.nsg13_lv_nmos^2
 let shift = shift + onoise_n.xcore.xpair.xshiftp.nsg13_lv_pmos^2 + onoise_n.xcore.xpair.xshiftn.nsg13_lv_nmos^2
 let dacs = onoise_n.xcore.xtrim.xunit.nsg13_lv_nmos^2 + onoise_n.xcore.xthr.xcodeunit.nsg13_lv_nmos^2
 let whole = onoise_spectrum^2

@@ -3,7 +3,7 @@
 
 * Rs chain lengths at w=2u, fitted at tt (see thr_dac)
 * rs_half sets Rs/2 (base weight), step_len the centre-to-step segment (code weight)
-.param rs_half=46.00u step_len=35.35u shift_len=57u
+.param rs_half=45.98u step_len=35.25u shift_len=170u
 
 * M1 and M2 are isolated NMOS (nBuLay with an NWell ring on vdd) with each
 * body on its own source, so the 60 mV between s1 and s2 at the trip puts no
@@ -65,20 +65,16 @@ xcascode inp vbn vcas vdd vss pair_cascode
 * restores a cascode's VGS and the resistor adds the shift. The follower runs
 * at xm1's current density and the diode at the cascode's, so the cascode's
 * source sits shift_len's drop above its pair device's source.
-* Noise on the gate reaches the pair's output through the drain capacitance
-* of M1, so the gate is filtered with 1 pF. That leaves 1.2 mV of VDS error
-* 200 ns after the 60 mV step of inn at measure, against 7 mV with 2.5 uA
-* and 44 kOhm behind the same capacitor.
+* The gate is left unfiltered on purpose. When it lags the 60 mV step of inn
+* at measure, its slew current through the drain capacitance of M2 reaches
+* the output, and 1 pF to vss cost 0.3 mV at the code 15 decision (ss, 108 C).
 .subckt pair_shift in gate vps vbn vdd vss
-xsource gate vps vdd vdd sg13_lv_pmos w=240u l=2u ng=24 as=81.6p ad=81.6p ps=480.68u pd=480.68u   ; three copies of the shift diode, 7.5 uA
-xshift gate top vss rppd w=1u l={shift_len}   ; about 15 kOhm, 0.11 V at 7.5 uA, VDS of M1 0.13 to 0.18 V
-xfilter gate vss cap_cmim w=25.8u l=25.8u   ; 1 pF
-xdiode top top level level sg13_lv_nmos w=120u l=2u ng=12 as=40.8p ad=40.8p ps=240.68u pd=240.68u   ; cascode density at 7.5 uA
+xsource gate vps vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=27.2p ad=27.2p ps=160.68u pd=160.68u   ; copy of the shift diode, 2.5 uA
+xshift gate top vss rppd w=1u l={shift_len}   ; about 44 kOhm, 0.11 V at 2.5 uA, VDS of M1 0.13 to 0.18 V
+xdiode top top level level sg13_lv_nmos w=40u l=2u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u   ; cascode density at 2.5 uA
 xfollow vdd in level level sg13_lv_nmos w=160u l=1u ng=16 as=54.4p ad=54.4p ps=320.68u pd=320.68u   ; xm1 density at 2.5 uA
 xsink1 level vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit, 2.5 uA
-xsink2 level vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit
-xsink3 level vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit
-xsink4 level vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit, 10 uA in all
+xsink2 level vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit, 5 uA in all
 cw_top top vss 2f
 cw_level level vss 2f
 .ends pair_shift
