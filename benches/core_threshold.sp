@@ -29,8 +29,9 @@ xcore q1 q8 inp inn outp outn vbn thr_on code0 code1 code2 code3
 
 .control
 set num_threads=1
-* KLU solves the netlist with wire resistance about ten times faster than the default solver
-option reltol=1e-5 klu
+* KLU solves the netlist with wire resistance about ten times faster than the default solver;
+* with it the operating point at ff_hot needs the 1 TOhm shunts to converge.
+option reltol=1e-5 klu rshunt=1e12
 op
 let vdd_now = v(vdd)
 set vdd_high = $&vdd_now

@@ -6,9 +6,9 @@ import sys
 # thresholds of the schematic less its calibration offset (mV at codes 0 and 15), from
 # signoff sim signoff/core.toml core_threshold --corner CORNER --schematic
 SCHEMATIC = {
-    "tt": (60.0457, 71.3086),
-    "ss_cold": (59.8840, 71.1368),
-    "ff_hot": (60.1854, 71.4066),
+    "tt": (60.1104, 71.4274),
+    "ss_cold": (59.9485, 71.2553),
+    "ff_hot": (60.2502, 71.5253),
 }
 
 
