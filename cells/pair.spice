@@ -50,7 +50,7 @@ cw_g2 g2 vss 2f
 cw_vps vps vss 2f
 
 * output filter
-xcp1 outn vss cap_cmim w=33.64u l=33.64u   ; 1.7 pF, 25 ns with RD; 1.5 pF gave 0.101 mV rms of decision noise at tt
+xcp1 outn vss cap_cmim w=33.64u l=33.64u   ; 1.7 pF, 25 ns with RD, 0.111 mV rms of decision noise at tt against 0.116 at 1.5 pF
 xcp2 outp vss cap_cmim w=33.64u l=33.64u   ; same as xcp1
 
 * fixed tails and cascode bias
@@ -67,7 +67,8 @@ xcascode inp vbn vcas vdd vss pair_cascode
 * source sits shift_len's drop above its pair device's source.
 * The gate is left unfiltered on purpose. When it lags the 60 mV step of inn
 * at measure, its slew current through the drain capacitance of M2 reaches
-* the output, and 1 pF to vss cost 0.3 mV at the code 15 decision (ss, 108 C).
+* the output. With 1 pF to vss the pair output still held 0.59 mV at the
+* code 15 decision (ss, 108 C), against 0.19 mV without it.
 .subckt pair_shift in gate vps vbn vdd vss
 xsource gate vps vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=27.2p ad=27.2p ps=160.68u pd=160.68u   ; copy of the shift diode, 2.5 uA
 xshift gate top vss rppd w=1u l={shift_len}   ; about 44 kOhm, 0.11 V at 2.5 uA, VDS of M1 0.13 to 0.18 V
