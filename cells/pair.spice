@@ -42,7 +42,6 @@ xrs1 s1 sc vss rppd w=2u l={rs_half}   ; Rs/2, about 5.8 kOhm
 xrs2 sc st vss rppd w=2u l={step_len}   ; step segment, about 4.4 kOhm
 xrs3 st s2 vss rppd w=2u l={rs_half-step_len}   ; rest of the s2 half
 
-
 * output filter
 * Each output's capacitance is two MIM squares, because the layout generator stops at 30 um a side.
 xcp1a outn vss cap_cmim w=23.79u l=23.79u   ; with xcp1b 1.7 pF, 25 ns with RD, 0.111 mV rms of decision noise at tt against 0.116 at 1.5 pF
