@@ -45,6 +45,19 @@ proc mos {kind x y w l nf d g s} {
     return [list [expr {$x + $dx + 0.3 + $nf * $pitch + $dx}] [expr {$y + 2 * $dy + $w + 0.6}]]
 }
 
+# dummy MOS: gate and strips shorted on Metal1 under the gate bar, no gate riser
+proc dummy {x y w l nf net} {
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sg13g2::sg13_lv_nmos [name] w $w l $l nf $nf guard 0 topc 1 botc 0 \
+        conn_gates 1 viasrc 0 viadrn 0 viagate 0
+    set pitch [expr {$l + 0.38}]
+    rect metal1 [expr {$x + 0.02}] [expr {$y + $w}] [expr {$x + 0.28 + $nf * $pitch}] [expr {$y + $w + 0.48}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        terminal [expr {$x + 0.15 + $k * $pitch}] [expr {$y + 0.28}] $net m1
+    }
+    return [list [expr {$x + 0.3 + $nf * $pitch}] [expr {$y + $w + 0.6}]]
+}
+
 # rppd standing up, bottom terminal brought out to the right on a Metal2 as wide as the head
 proc res {x y w l top bottom} {
     box [um $x] [um $y] [um $x] [um $y]
@@ -114,9 +127,17 @@ proc tub {x y devices body} {
     set cx [expr {$inner + 2.0}]
     set base [expr {$y + 4.0}]
     set top $base
-    foreach device $devices {
+    # A dummy sits 0.4 um from the device after it and 1.3 um before the next one, whose gate
+    # riser passes between them.
+    foreach device $devices next [lrange $devices 1 end] {
         lassign [place $device $cx [expr {$base + 2.0}]] right height
-        set cx [expr {$right + 2.0}]
+        if {[lindex $next 0] eq "dummy"} {
+            set cx [expr {$right + 0.4}]
+        } elseif {[lindex $device 0] eq "dummy" && $next ne ""} {
+            set cx [expr {$right + 1.3}]
+        } else {
+            set cx [expr {$right + 2.0}]
+        }
         if {$height > $top} { set top $height }
     }
     set x2 $cx
@@ -138,6 +159,7 @@ proc place {device x y} {
     set rest [lassign $device kind]
     switch $kind {
         n - p { return [mos $kind $x $y {*}$rest] }
+        dummy { return [dummy $x $y {*}$rest] }
         r { return [res $x $y {*}$rest] }
         c { return [cap $x $y {*}$rest] }
         q { return [npn $x $y {*}$rest] }
@@ -172,16 +194,16 @@ share
 # input pair, common centroid, each half in its own tub with end dummies
 set m1 {n 10 1 40 d1 inp s1}
 set m2 {n 10 1 40 d2 inn s2}
-set dummy1 {n 10 1 1 s1 s1 s1}
-set dummy2 {n 10 1 1 s2 s2 s2}
+set dummy1 {dummy 10 1 1 s1}
+set dummy2 {dummy 10 1 1 s2}
 lappend rows [list ptap [list tub [list $dummy1 $m1 $dummy1] s1] [list tub [list $dummy2 $m2 $m2 $dummy2] s2] \
     [list tub [list $dummy1 $m1 $dummy1] s1]]
 
 # input cascodes, the same way
 set c1 {n 10 2 10 outn g1 d1}
 set c2 {n 10 2 10 outp g2 d2}
-set dummy1 {n 10 2 1 d1 d1 d1}
-set dummy2 {n 10 2 1 d2 d2 d2}
+set dummy1 {dummy 10 2 1 d1}
+set dummy2 {dummy 10 2 1 d2}
 lappend rows [list ptap [list tub [list $dummy1 $c1 $dummy1] d1] [list tub [list $dummy2 $c2 $c2 $dummy2] d2] \
     [list tub [list $dummy1 $c1 $dummy1] d1]]
 
