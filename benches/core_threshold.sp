@@ -1,5 +1,4 @@
 * core_threshold: input-referred threshold of the core at codes 0 and 15, DC
-.include $ROOT/cells/core.spice
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/ptat_mirror.spice
 .include $ROOT/benches/lib/reference.spice

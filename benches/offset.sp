@@ -1,5 +1,4 @@
 * offset: calibration, then tmode decisions on a staircase of input offset
-.include $ROOT/cells/core.spice
 .include $ROOT/cells/duithermtrip.spice
 .include $ROOT/benches/lib/ctrl_rtl.spice
 .include $ROOT/benches/lib/reference.spice

@@ -1,5 +1,4 @@
 * supply: one wake with ctrl as kit cells, then power-down with the clock running
-.include $ROOT/cells/core.spice
 .include $ROOT/cells/duithermtrip.spice
 .include $ROOT/build/ctrl/ctrl.spice
 .include $ROOT/benches/lib/reference.spice

@@ -1,5 +1,7 @@
 * tail: tail 2 and its DAC units at the calibration and trip source voltages
-.include $ROOT/cells/core.spice
+.include $ROOT/cells/pair.spice
+.include $ROOT/cells/thr_dac.spice
+.include $ROOT/cells/trim_dac.spice
 .include $ROOT/benches/lib/reference.spice
 
 vsupply vdd 0 {vdd}

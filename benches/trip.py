@@ -19,7 +19,7 @@ COOL_CHECKS = (-20.0, 49.5)
 RESOLUTION = 0.5
 T_STOP = 2.8e-6
 KIT = os.path.expandvars("$PDK_ROOT/ihp-sg13g2")
-INCLUDES = ["cells/core.spice", "cells/duithermtrip.spice", "benches/lib/ctrl_rtl.spice",
+INCLUDES = ["cells/duithermtrip.spice", "benches/lib/ctrl_rtl.spice",
             "benches/lib/reference.spice"]
 
 

@@ -1,5 +1,4 @@
 * wake: two wake-and-decide cycles, code 0 then code 15
-.include $ROOT/cells/core.spice
 .include $ROOT/cells/duithermtrip.spice
 .include $ROOT/benches/lib/ctrl_rtl.spice
 .include $ROOT/benches/lib/reference.spice
