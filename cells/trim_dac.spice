@@ -1,11 +1,11 @@
 * trim_dac: 7-bit binary trim and half-step centring element
 .subckt trim_dac trim0 trim1 trim2 trim3 trim4 trim5 trim6 half s1 s2 vbn vcas vdd vss
 
-* One bias unit is split into 142 equal fingers of about 16 nA. Bit k has
-* 2^k fingers and goes to s2 when set, to s1 when clear. The half element is
-* two fingers of half current (two in series), one always on s2. The other
-* 14 fingers are shared evenly by both sides. Each side reaches its pair
-* source through one cascode, so the fingers never see the 60 mV step of s2.
+* One bias unit is shared by 127 equal fingers and two half-current
+* elements. Bit k has 2^k fingers and goes to s2 when set, to s1 when clear.
+* A half element is two fingers in series, and one of them is always on s2.
+* Each side reaches its pair source through one cascode, so the fingers
+* never see the 60 mV step of s2.
 
 * control inverters
 xinv0 trimb0 trim0 vdd vss trim_inv
