@@ -5,7 +5,7 @@ The specification's three corners tie each process to one supply and one
 temperature. We also ran the shortest testbench of every block once at the
 crossings that the corners leave out: ss at 1.32 V, ff at 1.08 V, tt at
 1.08 V, and the rppd corners against MOS ss and ff. These runs are outside CI
-and were made on the schematic of commit c1956a4 on 2026-12-25.
+and were made on the schematic of commit fea0b0f on 2026-12-25.
 
 The supply crossings keep the corner's own process, temperature and resistor
 corner (ss_cold is ss, −20 °C, rppd, cap and hbt wcs; ff_hot is ff, 110 °C,
@@ -42,59 +42,59 @@ The figure judged for each testbench is:
 =======================  ==========  ==================  =================  ========
 block                    bench       crossing            figure             result
 =======================  ==========  ==================  =================  ========
-pair, thr_dac, trim_dac  threshold   ss, -20 °C, 1.32 V  -0.04 mV/V         pass
-pair, thr_dac, trim_dac  threshold   ff, 110 °C, 1.08 V  -0.33 mV/V         pass
-pair, thr_dac, trim_dac  threshold   tt, 27 °C, 1.08 V   -0.11 mV/V         pass
-pair, thr_dac, trim_dac  threshold   ss, rppd bcs        -0.06 mV/V         pass
-pair, thr_dac, trim_dac  threshold   ss, rppd wcs        -0.04 mV/V         pass
-pair, thr_dac, trim_dac  threshold   ff, rppd bcs        -0.33 mV/V         pass
-pair, thr_dac, trim_dac  threshold   ff, rppd wcs        -0.33 mV/V         pass
-pair tails, DAC units    tail        ss, -20 °C, 1.32 V  -0.087 %           pass
-pair tails, DAC units    tail        ff, 110 °C, 1.08 V  -0.084 %           pass
-pair tails, DAC units    tail        tt, 27 °C, 1.08 V   -0.081 %           pass
-pair tails, DAC units    tail        ss, rppd bcs        -0.086 %           pass
-pair tails, DAC units    tail        ss, rppd wcs        -0.086 %           pass
-pair tails, DAC units    tail        ff, rppd bcs        -0.090 %           pass
-pair tails, DAC units    tail        ff, rppd wcs        -0.098 %           pass
-ptat_mirror, npn_array   dvbe        ss, -20 °C, 1.32 V  60.10 mV           pass
+pair, thr_dac, trim_dac  threshold   ss, −20 °C, 1.32 V  −0.09 mV/V         pass
+pair, thr_dac, trim_dac  threshold   ff, 110 °C, 1.08 V  −0.35 mV/V         pass
+pair, thr_dac, trim_dac  threshold   tt, 27 °C, 1.08 V   −0.15 mV/V         pass
+pair, thr_dac, trim_dac  threshold   ss, rppd bcs        −0.10 mV/V         pass
+pair, thr_dac, trim_dac  threshold   ss, rppd wcs        −0.09 mV/V         pass
+pair, thr_dac, trim_dac  threshold   ff, rppd bcs        −0.35 mV/V         pass
+pair, thr_dac, trim_dac  threshold   ff, rppd wcs        −0.35 mV/V         pass
+pair tails, DAC units    tail        ss, −20 °C, 1.32 V  −0.087 %           pass
+pair tails, DAC units    tail        ff, 110 °C, 1.08 V  −0.084 %           pass
+pair tails, DAC units    tail        tt, 27 °C, 1.08 V   −0.081 %           pass
+pair tails, DAC units    tail        ss, rppd bcs        −0.086 %           pass
+pair tails, DAC units    tail        ss, rppd wcs        −0.086 %           pass
+pair tails, DAC units    tail        ff, rppd bcs        −0.090 %           pass
+pair tails, DAC units    tail        ff, rppd wcs        −0.098 %           pass
+ptat_mirror, npn_array   dvbe        ss, −20 °C, 1.32 V  60.10 mV           pass
 ptat_mirror, npn_array   dvbe        ff, 110 °C, 1.08 V  60.02 mV           pass
 ptat_mirror, npn_array   dvbe        tt, 27 °C, 1.08 V   60.04 mV           pass
 ptat_mirror, npn_array   dvbe        ss, rppd bcs        60.09 mV           pass
 ptat_mirror, npn_array   dvbe        ss, rppd wcs        60.06 mV           pass
 ptat_mirror, npn_array   dvbe        ff, rppd bcs        60.05 mV           pass
 ptat_mirror, npn_array   dvbe        ff, rppd wcs        60.03 mV           pass
-preamp                   noise       ss, -20 °C, 1.32 V  62 uV rms          recorded
+preamp                   noise       ss, −20 °C, 1.32 V  62 uV rms          recorded
 preamp                   noise       ff, 110 °C, 1.08 V  110 uV rms         recorded
 preamp                   noise       tt, 27 °C, 1.08 V   79 uV rms          recorded
 preamp                   noise       ss, rppd bcs        67 uV rms          recorded
 preamp                   noise       ss, rppd wcs        63 uV rms          recorded
 preamp                   noise       ff, rppd bcs        109 uV rms         recorded
 preamp                   noise       ff, rppd wcs        120 uV rms         recorded
-preamp, strongarm        comparator  ss, -20 °C, 1.32 V  0 errors           pass
+preamp, strongarm        comparator  ss, −20 °C, 1.32 V  0 errors           pass
 preamp, strongarm        comparator  ff, 110 °C, 1.08 V  0 errors           pass
 preamp, strongarm        comparator  tt, 27 °C, 1.08 V   0 errors           pass
 preamp, strongarm        comparator  ss, rppd bcs        0 errors           pass
 preamp, strongarm        comparator  ss, rppd wcs        0 errors           pass
 preamp, strongarm        comparator  ff, rppd bcs        0 errors           pass
 preamp, strongarm        comparator  ff, rppd wcs        0 errors           pass
-bias, inswitch           frontend    ss, -20 °C, 1.32 V  384 mV, -0.0003 %  pass
+bias, inswitch           frontend    ss, −20 °C, 1.32 V  384 mV, −0.0003 %  pass
 bias, inswitch           frontend    ff, 110 °C, 1.08 V  258 mV, 0.0005 %   pass
-bias, inswitch           frontend    tt, 27 °C, 1.08 V   185 mV, -0.0009 %  pass
-bias, inswitch           frontend    ss, rppd bcs        135 mV, -0.0004 %  pass
-bias, inswitch           frontend    ss, rppd wcs        149 mV, -0.0004 %  pass
+bias, inswitch           frontend    tt, 27 °C, 1.08 V   185 mV, −0.0009 %  pass
+bias, inswitch           frontend    ss, rppd bcs        135 mV, −0.0004 %  pass
+bias, inswitch           frontend    ss, rppd wcs        149 mV, −0.0004 %  pass
 bias, inswitch           frontend    ff, rppd bcs        493 mV, 0.0023 %   pass
 bias, inswitch           frontend    ff, rppd wcs        511 mV, 0.0036 %   pass
 =======================  ==========  ==================  =================  ========
 
 Every run passed. The tail figure at ff with rppd wcs (−0.098 %) is the
-closest to its limit.
+closest to its limit. ff with rppd wcs is not one of the specification's
+corners, so no row holds it.
 
 Commands
 --------
 
 Each run was started from the repository root under ``taskset -c 2``, with
-an ``--out`` folder of its own. BENCH is
-one of frontend, dvbe, comparator, noise and threshold, which use
+an ``--out`` folder of its own. BENCH is one of frontend, dvbe, comparator, noise and threshold, which use
 benches/blocks.toml. The tail testbench uses signoff/duithermtrip.toml and
 adds ``--at temp=110``.
 
@@ -113,4 +113,6 @@ An earlier pass of the same runs, with the preamp's output capacitors at
 500 fF, failed the comparator testbench at every crossing and at tt. Its
 recovery decision (0.1 mV after −20 mV, 25 ns later) was decided wrong,
 because the preamp's slower pole had not settled. The capacitors went back
-to 200 fF, and the table above is the second pass.
+to 200 fF. A second pass on a shift network with filtered cascode gates
+passed as well and was superseded when the filter was taken out. The table
+above is the third pass, on the design as it stands.
