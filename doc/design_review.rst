@@ -42,8 +42,11 @@ would cover it is on the pending list.
      - serious
      - cap_cmim of about 1.5 pF on each pair output, two clocks for every SAR
        bit and four for measure.
-     - preamp .noise estimate (benches/blocks/noise.sp, outside CI); the
-       pair's own .noise estimate is not yet covered
+     - noise bench at every corner, .noise of the front end, extracted
+       core, preamp and latch input, an estimate (own row decision_noise,
+       0.1 mV rms). It reads 0.111 mV at tt and 0.139 mV at ff_hot on the
+       schematic and is pending with its attempts. The rppd resistors and
+       the tails are among its printed contributors.
    * - R4
      - Shunting ib to vss, a free-running clock and an RTL ctrl that draws
        no current each break the 2 µA power-down limit unseen.
@@ -69,8 +72,15 @@ would cover it is on the pending list.
      - A drawn core listed only in kind models is never checked for DRC or
        LVS.
      - serious
-     - signoff/core.toml of kind analog once the core is drawn.
-     - not yet covered (the drawn core is pending)
+     - signoff/core.toml of kind analog, with the core drawn by
+       layout/core.tcl. The models configuration simulates the extracted
+       core in every row.
+     - core configuration: drc, lvs (M1, M2, the cascodes and the shift
+       devices isolated, bodies on their sources), extraction with wire
+       resistance, own row core_threshold (threshold at codes 0 and 15
+       within ±0.2 mV of the schematic at every corner), the planted
+       layout fault caught by lvs; layout/rules.py (LU.b, wide-metal
+       spacing) in make test
    * - R8
      - With ib open the SAR ends at 0 or 127 and valid rises with a
        meaningless flag.

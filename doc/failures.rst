@@ -127,3 +127,62 @@ Benches ended before the longer calibration
   started"). The staircase, the wake cycles, the trip and supply transients
   were moved out by 0.4 µs.
 
+
+Threshold followed the supply
+  The pair's drains sat on RD from vdd. At the trip the source of M2 is ΔVBE
+  below that of M1, so VDS(M2) exceeded VDS(M1) by about 60 mV, and the
+  output conductance turned the drain voltage into an input-referred error
+  of about 2.3 mV/V (DC threshold bench, 80 °C, code 0). Code 0 tripped at
+  55.25 °C at ff and 1.08 V. M1 and M2 now have cascodes whose gates follow
+  their own inputs through a level shift, so each drain sits a fixed 0.13 to
+  0.16 V above its source. The same bench gives −0.09 to −0.35 mV/V.
+
+Filtered cascode gates made trips early
+  A capacitor on each cascode gate, added for noise, slowed the gate's
+  tracking of inn's step at measure. The gate's slew current reached the
+  output through M2's drain capacitance, left 0.6 mV on the pair output at
+  the code-15 decision (ss, 108 °C), and the trips came 2 to 3 °C early. The
+  gates are left unfiltered.
+
+Preamp capacitance broke the comparator bench
+  With 500 fF on the preamp outputs, for noise, the comparator bench's
+  recovery decision (0.1 mV, 25 ns after −20 mV) was decided wrong at every
+  crossing and at tt, because the slower pole had not settled. The
+  capacitors went back to 200 fF.
+
+DC sweep failed at ff, 110 °C, 1.32 V
+  An operating point after alter hit NaN in the rppd thermal node. The DC
+  threshold bench now reads its operating points from the sweep, with
+  reltol=1e-5.
+
+No EXTBlock on Magic's rppd
+  Magic writes no EXTBlock over its rppd, and LVS saw no resistors in the
+  layout. layout/extblock.py adds EXTBlock over each rppd body and its heads,
+  grown by 0.18 µm, right after Magic writes the GDS.
+
+Isolated wells floated
+  Ties drawn as ptap inside nBuLay left each p-well a net of its own, so the
+  bodies of M1 and M2 missed their sources. Magic joins ptap only to the
+  global substrate. The tub ties are now psd on a painted pwell.
+
+Device generator dialog in batch mode
+  magic::gencell with an empty instance name opens its parameter dialog and
+  fails in batch. Every device now gets a serial name.
+
+MIM squares stop at 30 µm
+  Magic's cap_cmim generator draws no square above 30 µm, so each 1.7 pF
+  output capacitor is two 23.79 µm squares, in the schematic as well.
+
+Wire resistance moved the core's threshold by up to 2 mV
+  With 0.3 µm Metal3 everywhere the extracted threshold at tt was 0.9 mV off
+  the schematic's. Widening only the Rs chain nets gave −1.8 to −2.2 mV,
+  because the drop along thin vss tracks gave the bias units different
+  source voltages, and a unit's current moves about 2% per millivolt. With
+  vss at 6 µm, vdd at 2 µm and the chain nets at 3 µm, the shift is −0.084
+  to +0.040 mV over the corners.
+
+Core threshold bench took 6 to 7 minutes a corner
+  The core extracted with wire resistance has about 6,000 resistors, and
+  ngspice's default solver spent minutes in gmin stepping. KLU brings a
+  corner to about a minute, and the schematic's ff_hot operating point then
+  needs rshunt=1e12 to converge.
