@@ -25,7 +25,7 @@ module ctrl #(
     output logic [6:0] trim
 );
 
-    logic run, valid_core, flag_core, fault_core;
+    logic run, decided, valid_core, flag_core, fault_core;
 
     ctrl_core #(
         .WAKE_CYCLES(WAKE_CYCLES)
@@ -46,6 +46,7 @@ module ctrl #(
         .half    (half),
         .strobe  (strobe),
         .flag    (flag_core),
+        .decided (decided),
         .valid   (valid_core),
         .fault   (fault_core)
     );
@@ -55,6 +56,7 @@ module ctrl #(
         .rst_n     (rst_n),
         .logic_ok  (logic_ok),
         .run       (run),
+        .decided   (decided),
         .valid_core(valid_core),
         .flag_core (flag_core),
         .fault_core(fault_core),

@@ -2,8 +2,10 @@
 // sequencer and SAR. It runs on the switched logic supply, which is off in
 // power-down, and every register is cleared until logic_ok reports that
 // supply up, so each wake starts from reset. en clears the synchroniser, the
-// sequencer and valid at once, so any low pulse on en restarts the wake
-// count. The held pins live in ctrl_hold.
+// sequencer, decided and valid at once, so any low pulse on en restarts the
+// wake count. decided opens the hold latches in ctrl_hold at the decision and
+// valid follows one gated clock later, so flag, fault and trim are settled at
+// the pins before valid rises.
 `timescale 1ns/1ps
 
 module ctrl_core #(
@@ -25,6 +27,7 @@ module ctrl_core #(
     output logic       half,
     output logic       strobe,
     output logic       flag,
+    output logic       decided,
     output logic       valid,
     output logic       fault
 );
@@ -39,6 +42,7 @@ module ctrl_core #(
     logic sar_load, sar_run, sar_strobe;
     logic seq_strobe, decide;
     logic trim_fault, bias_fault;
+    logic ib_q;
 
     // clock gate
     sg13g2_lgcp_1 clock_gate (
@@ -100,6 +104,16 @@ module ctrl_core #(
     // the rising edge, while the inverted clock is low, so the AND is glitch free.
     assign strobe = (seq_strobe | sar_strobe) & ~gclk;
 
+    // ib detector
+    // ib_ok comes straight from the analog detector and may move near its
+    // trip, so it is registered once and flag and fault both read that copy.
+    always_ff @(posedge gclk or negedge core_rst_n) begin
+        if (!core_rst_n)
+            ib_q <= 1'b0;
+        else
+            ib_q <= ib_ok;
+    end
+
     // decision
     // A missing ib can leave the SAR anywhere between its ends, so the bias
     // detector is read with the decision as well.
@@ -108,8 +122,8 @@ module ctrl_core #(
             flag       <= 1'b0;
             bias_fault <= 1'b0;
         end else if (decide) begin
-            flag       <= dec & ~trim_fault & ib_ok;
-            bias_fault <= ~ib_ok;
+            flag       <= dec & ~trim_fault & ib_q;
+            bias_fault <= ~ib_q;
         end
     end
 
@@ -117,11 +131,16 @@ module ctrl_core #(
     assign run   = ~pd;
     assign dac   = trim;
 
+    // latch open, then valid a clock later
     always_ff @(posedge gclk or negedge en_clear_n) begin
-        if (!en_clear_n)
-            valid <= 1'b0;
-        else if (decide)
-            valid <= 1'b1;
+        if (!en_clear_n) begin
+            decided <= 1'b0;
+            valid   <= 1'b0;
+        end else begin
+            if (decide)
+                decided <= 1'b1;
+            valid <= decided;
+        end
     end
 
 endmodule

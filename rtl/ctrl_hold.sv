@@ -1,7 +1,8 @@
 // Always-on part of the channel control: the held pins and the power-down line.
 // The latches are open while the core reports a decision and en and the
 // switched supply are up, so they close on a falling en before the core's
-// supply collapses, and flag, fault and trim keep the last decision.
+// supply collapses, and flag, fault and trim keep the last decision. valid
+// comes a gated clock after the latches open and falls with them.
 `timescale 1ns/1ps
 
 module ctrl_hold (
@@ -9,6 +10,7 @@ module ctrl_hold (
     input  logic       rst_n,
     input  logic       logic_ok,
     input  logic       run,
+    input  logic       decided,
     input  logic       valid_core,
     input  logic       flag_core,
     input  logic       fault_core,
@@ -22,8 +24,8 @@ module ctrl_hold (
 
     logic open;
 
-    assign open  = valid_core & en & logic_ok;
-    assign valid = open;
+    assign open  = decided & en & logic_ok;
+    assign valid = valid_core & open;
     assign pd    = ~(run & logic_ok);
 
     sg13g2_dlhrq_1 flag_latch  (.Q(flag),  .D(flag_core),  .GATE(open), .RESET_B(rst_n));

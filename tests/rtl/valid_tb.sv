@@ -1,4 +1,5 @@
-// valid must read low from the moment en rises until the new decision
+// valid must read low from the moment en rises until the new decision, and
+// rise only once flag, fault and trim have settled
 `timescale 1ns/1ps
 
 module valid_tb;
@@ -30,6 +31,20 @@ module valid_tb;
             $display("FAIL at %0t ns: %s", $time, what);
         end
     endtask
+
+    // Held pins must not move from 1 ns before valid rises to 2 ns after it.
+    // The second look catches a latch output that follows valid in the same
+    // time step.
+    realtime held_change = 0.0;
+    realtime valid_rise;
+
+    always @(flag or fault or trim)
+        held_change = $realtime;
+
+    always @(posedge valid) begin
+        valid_rise = $realtime;
+        #2 check(held_change < valid_rise - 1.0, "flag, fault and trim settled before valid rises");
+    end
 
     initial begin
         #60 rst_n = 1'b1;
