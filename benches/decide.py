@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from trip import Channel  # noqa: E402
+from trip import IB_MODES, Channel  # noqa: E402
 
 
 def main():
@@ -15,11 +15,12 @@ def main():
         sys.exit(f"DECIDE_CODE must be 0 to 15, not {code}")
     temperature = float(os.environ["SIGNOFF_TEMP"])
     ib = os.environ.get("DECIDE_IB", "reference")
-    if ib not in ("reference", "open"):
-        sys.exit(f"DECIDE_IB must be reference or open, not {ib}")
+    if ib not in IB_MODES:
+        sys.exit(f"DECIDE_IB must be one of {', '.join(IB_MODES)}, not {ib}")
 
-    result = Channel(ib_open=ib == "open").measure(code, temperature)
+    result = Channel(ib).measure(code, temperature)
     print(f"ib_open = {int(ib == 'open')}")
+    print(f"ib_ua = {result['ib_ua']:.3f}")
     print(f"code = {code}")
     print(f"temp_c = {temperature:g}")
     print(f"flag = {int(result['flag'])}")

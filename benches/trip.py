@@ -22,29 +22,36 @@ KIT = os.path.expandvars("$PDK_ROOT/ihp-sg13g2")
 INCLUDES = ["cells/core.spice", "cells/duithermtrip.spice", "benches/lib/ctrl_rtl.spice",
             "benches/lib/reference.spice"]
 
+# ib pin modes and the SoC replica's stretch in each; a partly open pin passes 40% of ib
+IB_MODES = {"reference": 1.0, "open": 1.0, "partial": 2.5}
+
 
 class Channel:
     """Writes and runs one wake-and-decide deck for a code and a temperature."""
 
-    def __init__(self, ib_open=False):
+    def __init__(self, ib="reference"):
         self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         self.header = re.sub(r"(?im)^\s*\.temp\b.*$", "", header)
         self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         self.body = (ROOT / "benches/lib/decide.cir").read_text()
-        if ib_open:
+        if ib not in IB_MODES:
+            raise ValueError(f"ib mode {ib} is not one of {', '.join(IB_MODES)}")
+        self.stretch = IB_MODES[ib]
+        if ib == "open":
             # the SoC reference runs into its own load and the pin sees 1 GOhm only
             wired = "vsense_ib ib_pin ib 0\n"
             assert wired in self.body, "decide.cir no longer wires the pin as expected"
-            self.body = self.body.replace(wired, "vsense_ib ib_pin ib_load 0\nrload ib_load 0 10k\nropen ib 0 1g\n")
+            self.body = self.body.replace(wired, "rload ib_pin 0 10k\nvsense_ib ib_float ib 0\nropen ib_float 0 1g\n")
         osdi = sorted(Path(KIT, "libs.tech/ngspice/osdi").glob("*.osdi"))
         self.spiceinit = "".join(f"osdi '{path}'\n" for path in osdi) + "set num_threads=1\n"
         self.ib_errors = []
 
     def deck(self, code, temperature):
         lines = [f"* trip run, code {code}, {temperature} C", self.header, f".temp {temperature}",
-                 self.netlist, f".include {KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
+                 f".param replica_stretch={self.stretch}", self.netlist,
+                 f".include {KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
         # inlined, so that $ROOT in the RTL model line is filled in too
         lines += [(ROOT / name).read_text() for name in INCLUDES]
         for bit in range(4):
@@ -89,6 +96,7 @@ class Channel:
             "t_valid": rises[0] - enable[0],
             "trim": trim,
             "ib_error_pct": 100.0 * (pin - replica) / replica,
+            "ib_ua": pin * 1e6,
             "run": run,
         }
 
@@ -103,7 +111,7 @@ class Channel:
 
 def main():
     channel = Channel()
-    workers = max(1, min(8, (os.cpu_count() or 2) // 2))
+    workers = max(1, min(8, len(os.sched_getaffinity(0)) // 2))
 
     # cool checks and bracket ends together
     first = [(code, t) for code in CODES for t in COOL_CHECKS]

@@ -31,10 +31,14 @@ xclampn vbn pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd
 xclampp vbp pdb vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; pulls vbp to vdd
 
 * ib detector
-* A bias unit sinks 2.5 uA against a weak PMOS load, so sense falls only when ib flows.
-* With the pin open the SAR can end at any code, and ctrl reads ibok with the decision.
+* A bias unit sinks ib/4 against a fixed rppd load from vdd, so sense falls
+* below the inverter's threshold once ib passes about 60% of its nominal
+* 10 uA. The load is a resistor of the same kind as the SoC's replica, so the
+* trip follows ib's own corner and temperature and moves only with vdd.
+* ctrl registers ibok once and reads it with the decision.
+xdetswitch detload pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; opens the load in power-down
+xdetload detload sense vss rppd w=0.5u l=705u   ; about 370 kOhm, 0.55 V at 1.5 uA
 xdetsink sense vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit, 2.5 uA with ib
-xdetload sense pd vdd vdd sg13_lv_pmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.28u pd=1.28u   ; 0.2 to 0.3 uA over corners, six times the unit's 52 nA off leakage at ff_hot
 xdetclamp sense pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; holds sense low in power-down
 xdetinvn ibok sense vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; logic size
 xdetinvp ibok sense vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; logic size
@@ -46,6 +50,7 @@ cwire_switchmid switchmid vss 2f
 cwire_sink sink vss 2f
 cwire_vbn vbn vss 10f
 cwire_vbp vbp vss 10f
+cwire_detload detload vss 2f
 cwire_sense sense vss 2f
 cwire_ibok ibok vss 2f
 .ends bias

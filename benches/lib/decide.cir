@@ -1,10 +1,11 @@
 * one wake-and-decide cycle at a static junction temperature
-* The trip bench writes .temp, the code pins and the includes above this text.
+* The trip bench writes .temp, the code pins, replica_stretch and the includes
+* above this text.
 
 vsupply vdd 0 {vdd}
 vsupply_ref vddref 0 {vdd}
 vbandgap vref 0 {vbg}
-xref vref ib_pin vddref ibref
+xref vref ib_pin vddref ibref stretch={replica_stretch}
 vsense_ib ib_pin ib 0
 
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 24n 50n)

@@ -1,8 +1,9 @@
 * ibref: SoC-side reference current, {vbg} across an rppd replica, copied into ibpin
-.subckt ibref vref ibpin vddref
+* stretch lengthens the replica, so a partly open pin can be run as a share of ib.
+.subckt ibref vref ibpin vddref stretch=1
 
 * replica and sense
-xreplica vref sense 0 rppd w=1u l=466.8u   ; 120 kOhm at tt and 27 C, straight
+xreplica vref sense 0 rppd w=1u l={466.8u*stretch}   ; 120 kOhm at tt and 27 C, straight
 vsense sense 0 0
 freplica gate 0 vsense 1
 
