@@ -44,7 +44,7 @@ build/ctrl/ctrl.spice: $(RTL) flow/synth.tcl flow/netlist_spice.py flow/ctrl_top
 	done
 	cat flow/ctrl_top.spice build/ctrl/ctrl_core.spice build/ctrl/ctrl_hold.spice > $@
 
-# one wake-and-decide at tt: make decide CODE=3 TJ=70 (IB=open leaves the ib pin open)
+# one wake-and-decide at tt: make decide CODE=3 TJ=70 (IB=open leaves the ib pin open, IB=partial passes 40% of ib)
 decide: build
 	DECIDE_CODE=$(CODE) DECIDE_IB=$(IB) signoff sim benches/main.toml decide --corner tt --at temp=$(TJ)
 
@@ -64,8 +64,9 @@ pytest:
 signoff: build
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; \
+	  echo "== signoff run $$config"; start=$$(date +%s); \
 	  signoff run $$config || status=1; \
+	  echo "== signoff run $$config took $$(( $$(date +%s) - start )) s"; \
 	done; exit $$status
 
 pending:
