@@ -5,7 +5,9 @@
 .include $ROOT/benches/lib/reference.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param t_en=0.2u t_off=2.8u
+* en falls about 50 ns after valid, and power-down current is read from 0.8
+* to 1.6 us after that.
+.param t_en=0.1u t_off=2.6u
 
 vsupply vdd 0 {vdd}
 vsupply_ref vddref 0 {vdd}
@@ -19,7 +21,7 @@ rclk clk_src clk 100
 cclk clk 0 20f
 ven en_src 0 pwl(0 0 {t_en} 0 {t_en+1n} {vdd} {t_off} {vdd} {t_off+1n} 0)
 ren en_src en 1k
-vrst rst_src 0 pwl(0 0 100n 0 101n {vdd})
+vrst rst_src 0 pwl(0 0 50n 0 51n {vdd})
 rrst rst_src rst_n 1k
 rcode0 code0 0 1k
 rcode1 code1 0 1k
@@ -41,11 +43,14 @@ ctrim4 trim4 0 10f
 ctrim5 trim5 0 10f
 ctrim6 trim6 0 10f
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 itl4=50
 .control
 set num_threads=1
-save v(en) v(valid) v(vdd) v(xdut.xchannel.vdd_logic) i(vsupply) i(vsense_ib)
-tran 2n 4.4u
+set wr_singlescale
+set wr_vecnames
+save v(en) v(valid) v(flag) v(fault) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
++ v(vdd) v(xdut.xchannel.vdd_logic) i(vsupply) i(vsense_ib)
+tran 2n 4.2u
 
 meas tran ten when v(en)=0.6 rise=1
 meas tran tvalid when v(valid)=0.6 rise=1
@@ -55,18 +60,31 @@ meas tran i_ib_active avg i(vsense_ib) from=ten to=tvalid
 * switched logic supply: droop at the core's clock edges, and valid only with the decision
 meas tran vdd_level find v(vdd) at=1u
 meas tran logic_min min v(xdut.xchannel.vdd_logic) from=1u to=tvalid
-* power-down from 0.8 us after en falls, which leaves the bias lines time to clamp
-meas tran i_vdd_pd avg i(vsupply) from=3.6u to=4.4u
-meas tran i_ib_pd avg i(vsense_ib) from=3.6u to=4.4u
+
+* power-down from 0.8 us after en falls, which leaves the bias lines time to
+* clamp, and each half of that window on its own to show how far it has settled
+meas tran i_vdd_pd avg i(vsupply) from=3.4u to=4.2u
+meas tran i_ib_pd avg i(vsense_ib) from=3.4u to=4.2u
+meas tran i_vdd_pd1 avg i(vsupply) from=3.4u to=3.8u
+meas tran i_ib_pd1 avg i(vsense_ib) from=3.4u to=3.8u
+meas tran i_vdd_pd2 avg i(vsupply) from=3.8u to=4.2u
+meas tran i_ib_pd2 avg i(vsense_ib) from=3.8u to=4.2u
 
 * vdd delivers negative current in ngspice's convention; ib flows into the pin
 let active = (-i_vdd_active + i_ib_active) * 1e6
 let powerdown = (-i_vdd_pd + i_ib_pd) * 1e6
+let powerdown1 = (-i_vdd_pd1 + i_ib_pd1) * 1e6
+let powerdown2 = (-i_vdd_pd2 + i_ib_pd2) * 1e6
 let droop = (vdd_level - logic_min) * 1e3
 let wake = (tvalid - ten) * 1e6
 echo "i_active_ua = $&active"
 echo "i_pd_ua = $&powerdown"
+echo "i_pd_first_ua = $&powerdown1"
+echo "i_pd_second_ua = $&powerdown2"
 echo "logic_droop_mv = $&droop"
 echo "t_valid_us = $&wake"
+
+* held pins for the decision, read by benches/supply_post.py
+wrdata supply.txt v(en) v(valid) v(flag) v(fault) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
 .endc
 .end

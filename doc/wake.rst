@@ -24,13 +24,14 @@ result is 64, the code nearer the zero.
 
 In measure the threshold current moves to tail 2 and the pair sees ΔVBE
 against the code-0 threshold of about 60.07 mV. The pair outputs settle at
-8.3 mV apart and the preamp outputs at 41 mV, a clear negative input. flag
-stays low and valid rises at 2.50 µs, 2.40 µs after en. The trim pins hold
-the previous decision (reset, in this first cycle) until valid rises and
-then show 64. When en falls at 2.80 µs, valid clears within 2 ns while flag
+8.3 mV apart and the preamp outputs at 41 mV, a clear negative input. The
+decision is registered at 2.50 µs and the hold latches open with it, so the
+trim pins, which held the previous decision (reset, in this first cycle), show
+64 from then on. flag stays low, and valid rises one clock later, at 2.55 µs,
+2.45 µs after en. When en falls at 2.80 µs, valid clears within 2 ns while flag
 and trim are held by the always-on latches. The second cycle (code 15) gives
-valid 2.40 µs after en again, with flag low.
+valid 2.45 µs after en again, with flag low.
 
 At 80 °C the same testbench gives flag high at code 0 and low at code 15, and
-at −20 °C both low. Time to valid is 2.40 µs and the trim ends at 64 in
+at −20 °C both low. Time to valid is 2.45 µs and the trim ends at 64 in
 every run, as expected with no mismatch.

@@ -43,8 +43,8 @@ holds flag, fault and trim in kit latches and keeps the bias clamped.
 | code[3:0] | in | threshold 50 + 4·code °C, latched at wake |
 | tmode | in | test mode, decides every clock with the threshold at zero after calibration |
 | flag | out | junction above the threshold, held through power-down |
-| valid | out | rises with the decision, cleared while en is low |
-| fault | out | calibration ended at trim 0 or 127, or ib was missing at the decision, and flag is held low |
+| valid | out | rises one clock after the decision, once flag, fault and trim are settled, and is cleared while en is low |
+| fault | out | calibration ended at trim 0 or 127, or ib was below about half its nominal at the decision, and flag is held low |
 | trim[6:0] | out | calibration code of the last wake, raw offset = (trim − 63.5) × 0.2 mV |
 
 ## Results
@@ -92,8 +92,9 @@ planted faults) is listed in signoff/pending.
     make decide CODE=0 TJ=80    # one wake-and-decide at tt: flag, time to valid, trim
     make test                   # build, pytest, signoff run on each configuration, pending list
 
-`make decide IB=open` runs the same wake with the ib pin open, which must end
-in fault. `make blocks` runs the block testbenches at tt, outside CI.
+`make decide IB=open` runs the same wake with the ib pin open, and
+`make decide IB=partial` with 40% of ib at the pin. Both must end in fault.
+`make blocks` runs the block testbenches at tt, outside CI.
 
 The project needs ngspice with OSDI for the PDK's MOS models, the IHP SG13G2 PDK,
 Icarus Verilog, Yosys, Python 3 with numpy, scipy and pytest, and the
