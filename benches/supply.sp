@@ -43,7 +43,9 @@ ctrim4 trim4 0 10f
 ctrim5 trim5 0 10f
 ctrim6 trim6 0 10f
 
-.option method=gear reltol=1e-4 itl4=50
+* gmin of 1e-10 S: at ss_cold, with the default 1e-12 S, the 1x diode of the
+* npn array stalled the transient at the bias start-up (time step too small).
+.option method=gear reltol=1e-4 gmin=1e-10
 .control
 set num_threads=1
 set wr_singlescale
