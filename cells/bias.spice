@@ -32,9 +32,9 @@ xclampp vbp pdb vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4
 
 * ib detector
 * A bias unit sinks ib/4 against a fixed rppd load from vdd, so sense falls
-* below the inverter's threshold once ib passes about 60% of its nominal
-* 10 uA. The load is a resistor of the same kind as the SoC's replica, so the
-* trip follows ib's own corner and temperature and moves only with vdd.
+* below the inverter's threshold once ib passes 51 to 60% of the SoC's
+* current at the same corner and temperature. The load is a resistor of the
+* same kind as the SoC's replica, so the trip moves mainly with vdd.
 * ctrl registers ibok once and reads it with the decision.
 xdetswitch detload pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; opens the load in power-down
 xdetload detload sense vss rppd w=0.5u l=705u   ; about 370 kOhm, 0.55 V at 1.5 uA
