@@ -75,7 +75,7 @@ pending:
 
 # block testbenches, outside CI
 blocks: build
-	for bench in frontend dvbe comparator noise; do \
+	for bench in frontend dvbe comparator detector noise; do \
 	  signoff sim benches/blocks.toml $$bench --corner tt || exit 1; \
 	done
 
