@@ -58,7 +58,7 @@ build/layout/core.gds: layout/core.tcl layout/extblock.py
 rules: layout
 	$(PYTHON) layout/rules.py build/layout/core.gds
 
-# one wake-and-decide at tt: make decide CODE=3 TJ=70 (IB=open leaves the ib pin open)
+# one wake-and-decide at tt: make decide CODE=3 TJ=70 (IB=open leaves the ib pin open, IB=partial passes 40% of ib)
 decide: build
 	DECIDE_CODE=$(CODE) DECIDE_IB=$(IB) signoff sim benches/main.toml decide --corner tt --at temp=$(TJ)
 
@@ -80,8 +80,9 @@ pytest:
 signoff: build
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; \
+	  echo "== signoff run $$config"; start=$$(date +%s); \
 	  signoff run $$config || status=1; \
+	  echo "== signoff run $$config took $$(( $$(date +%s) - start )) s"; \
 	done; exit $$status
 
 pending:
@@ -90,7 +91,7 @@ pending:
 
 # block testbenches, outside CI
 blocks: build
-	for bench in frontend dvbe comparator noise threshold; do \
+	for bench in frontend dvbe comparator detector noise threshold; do \
 	  signoff sim benches/blocks.toml $$bench --corner tt || exit 1; \
 	done
 

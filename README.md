@@ -43,8 +43,8 @@ holds flag, fault and trim in kit latches and keeps the bias clamped.
 | code[3:0] | in | threshold 50 + 4·code °C, latched at wake |
 | tmode | in | test mode, decides every clock with the threshold at zero after calibration |
 | flag | out | junction above the threshold, held through power-down |
-| valid | out | rises with the decision, cleared while en is low |
-| fault | out | calibration ended at trim 0 or 127, or ib was missing at the decision, and flag is held low |
+| valid | out | rises one clock after the decision, once flag, fault and trim are settled, and is cleared while en is low |
+| fault | out | calibration ended at trim 0 or 127, or ib was below about half its nominal at the decision, and flag is held low |
 | trim[6:0] | out | calibration code of the last wake, raw offset = (trim − 63.5) × 0.2 mV |
 
 ## Results
