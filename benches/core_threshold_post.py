@@ -6,9 +6,9 @@ import sys
 # thresholds of the schematic less its calibration offset (mV at codes 0 and 15), from
 # signoff sim signoff/core.toml core_threshold --corner CORNER --schematic
 SCHEMATIC = {
-    "tt": (60.1104, 71.4274),
-    "ss_cold": (59.9485, 71.2553),
-    "ff_hot": (60.2502, 71.5253),
+    "tt": (59.916, 71.233),
+    "ss_cold": (59.755, 71.062),
+    "ff_hot": (60.056, 71.331),
 }
 
 
