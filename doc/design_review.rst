@@ -5,9 +5,12 @@ The plan was reviewed before any circuit was drawn, by working concrete cases
 through it, and fixed for every fault found. A second reading of the plan and
 the specification added two cases (S1, S2). The switched logic supply, which
 the first supply runs called for, changes the plan; its cases were worked
-through in the same way before it was simulated (L1 to L3). The table keeps each finding with
-the test or run that covers it today. "Not yet covered" means the part that
-would cover it is on the pending list.
+through in the same way before it was simulated (L1 to L3). The landed
+design with the split logic, the ib detector and the three-clock SAR was read
+again, and its supply crossings and a DC bench of the front end were run
+(V1 to V5). The table keeps each finding with the test or run that covers it
+today. "Not yet covered" means the part that would cover it is on the
+pending list.
 
 .. list-table::
    :header-rows: 1
@@ -150,3 +153,66 @@ would cover it is on the pending list.
        100 mV aimed at, and is listed as pending.
      - supply bench (own row logic_supply_droop, within 100 mV, at tt and
        ff_hot)
+   * - V1
+     - The pair's drains followed vdd through RD, and at the trip VDS(M2)
+       exceeded VDS(M1) by ΔVBE. The threshold moved about 2.3 mV/V, and
+       code 0 tripped at 55.25 °C at ff and 1.08 V.
+     - serious
+     - Cascodes on M1 and M2 whose gates follow their own inputs through a
+       level shift (follower, diode and 44 kΩ of rppd), so each drain sits
+       a fixed 0.13 to 0.16 V above its source. The DC threshold bench
+       reads −0.09 to −0.35 mV/V over the corners. Thresholds refitted.
+     - DC threshold bench at 1.08, 1.2 and 1.32 V (outside CI, recorded in
+       doc/crossings.rst); trip bench at ss_cold with vdd at 1.32 V and at
+       ff_hot with vdd at 1.08 V (own rows trip_error_ss_high_supply,
+       no_flag_below_50_ss_high_supply, trip_error_ff_low_supply,
+       no_flag_below_50_ff_low_supply)
+   * - V2
+     - valid was the hold latches' gate, so flag reached its pin 0.17 to
+       0.37 ns after valid rose, and a manager sampling on valid read the
+       previous poll's flag.
+     - moderate
+     - The core opens the hold latches at the decision and raises valid one
+       gated clock later. valid is still cleared at once while en is low.
+       The wake time grows from 2.40 to 2.45 µs.
+     - tests/rtl/valid_tb.sv (held pins still from 1 ns before valid's
+       rise); supply bench at every corner (own row supply_flag_lead, at
+       least 1 ns)
+   * - V3
+     - The ib detector tripped near 12% of ib, so a partly open pin gave a
+       lowered threshold and a flag with no fault.
+     - moderate
+     - The detector's load is a fixed rppd of about 370 kΩ, switched off in
+       power-down, and trips at 51 to 60% of ib over corners and −20 to
+       110 °C. ibok is registered once and that copy feeds flag and fault.
+     - detector block bench (outside CI); partial_pin bench, ib at 40%, code
+       15, −20 °C, at every corner (own rows partial_pin_fault,
+       partial_pin_flag); open_pin rows
+   * - V4
+     - The kit-cell logic was checked for time and current only, and did
+       not run at ss_cold.
+     - moderate
+     - The supply bench reads flag, fault and trim 5 ns after valid, holds
+       them to the corner's temperature and to the RTL channel's trim
+       within one code, and runs at every corner. A swap of trim bits 5 and
+       6 in the kit-cell top is a planted fault. A swap of bits 2 and 3, as
+       first proposed, is not caught, because with no mismatch the search
+       ends at 64 and every trial of those bits decides the same way.
+     - supply bench (own rows supply_flag, supply_trim); fault
+       tests/faults/dac_swap.patch
+   * - V5
+     - Sign-off took 41 to 43 minutes against the 30-minute aim.
+     - moderate
+     - The supply transient ends 0.2 µs sooner. The drawn core, extracted,
+       doubles the time of every channel transient, and the new rows add a
+       supply corner, two trip crossings and two partial-pin runs, so CI
+       is over its aim. It is not met.
+     - the stage times that .ci/run prints
+   * - S3
+     - Power-down current was read 0.8 µs after en fell, with no sign that
+       it had settled.
+     - moderate
+     - The supply bench prints the mean of each half of its window. The
+       second half is 3 to 30% below the first, so the window was kept.
+     - supply bench (figures i_pd_first_ua and i_pd_second_ua beside the
+       powerdown_current row)

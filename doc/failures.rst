@@ -186,3 +186,33 @@ Core threshold bench took 6 to 7 minutes a corner
   ngspice's default solver spent minutes in gmin stepping. KLU brings a
   corner to about a minute, and the schematic's ff_hot operating point then
   needs rshunt=1e12 to converge.
+
+Supply transient stalled at ss_cold
+  With the default gmin the 1x npn stopped the kit-cell transient at bias
+  start-up (0.30 µs, time step too small). Turning self-heating off did not
+  help. A gmin of 1e-10 S fixed it and is set in the supply bench. It moved
+  the tt power-down current from 0.1313 to 0.1316 µA.
+
+A 10 ns step limit stalled the supply bench
+  A larger step limit, tried to shorten the kit-cell transient, stalled in
+  the same device at 1.15 µs at tt and was hardly faster. The limit stays at
+  2 ns. KLU was slower as well (1756 s for 3.95 µs).
+
+ib detector tripped near 12% of ib
+  The detector's weak PMOS load carried only 0.2 to 0.3 µA against the
+  unit's 2.5 µA. It was replaced by a fixed rppd load.
+
+A swap of trim bits 2 and 3 was not caught
+  With no mismatch the SAR ends at 64, where bits 2 and 3 are both clear, so
+  every trial of those bits decides the same way and the swapped search
+  also ends at 64. The planted fault swaps bits 5 and 6, whose trials differ.
+
+Residual offset regressed on the extracted core (open)
+  With the drawn core extracted, the offset bench gave 0.45 mV at two of ten
+  samples at tt and at the first sample at ss_cold, against the 0.4 mV limit.
+  The schematic of the same design gives −0.05 to 0.15 mV over the same ten
+  seeds at tt. Every residual above 0.2 mV came with a trim whose low bits
+  were all set (61, 63, 71, 79), so the search fell short at a carry into a
+  higher bit. The cause is not found yet. The drawn trim DAC's low bits (wire
+  capacitance and coupling on the finger drains, about 120 to 140 fF each)
+  are the first suspect. The row is on the pending list.
