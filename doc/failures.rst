@@ -213,6 +213,13 @@ Residual offset regressed on the extracted core (open)
   The schematic of the same design gives −0.05 to 0.15 mV over the same ten
   seeds at tt. Every residual above 0.2 mV came with a trim whose low bits
   were all set (61, 63, 71, 79), so the search fell short at a carry into a
-  higher bit. The cause is not found yet. The drawn trim DAC's low bits (wire
-  capacitance and coupling on the finger drains, about 120 to 140 fF each)
-  are the first suspect. The row is on the pending list.
+  higher bit. Reruns of tt sample 3 outside CI found the cause. With the MOS
+  mismatch off the extracted core still ended at trim 63 with 0.25 mV, and a
+  wake of 24 clocks gave the same, so it is neither mismatch nor start-up.
+  The extraction couples the half line to the cascode gate of M2 (18 fF) and
+  code3 to that of M1 (17 fF). The gates are high-impedance nodes with a
+  time constant near 150 ns, so the kick of the centring trial is still
+  moving M2's drain at the strobe. With those two capacitors taken out of
+  the extracted netlist the same run gave 0.05 mV. The layout must keep
+  logic lines away from g1 and g2, or shield them. Until it does, the row
+  is on the pending list.
