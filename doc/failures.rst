@@ -209,7 +209,9 @@ A swap of trim bits 2 and 3 was not caught
 
 Residual offset regressed on the extracted core (open)
   With the drawn core extracted, the offset bench gave 0.45 mV at two of ten
-  samples at tt and at the first sample at ss_cold, against the 0.4 mV limit.
+  samples at tt and at the first sample at ss_cold, against the 0.4 mV limit
+  (commit 8730712). In the clean-clone run of 4a7f3e9, whose mismatch draws
+  differ, it gave 0.35 mV at tt and ss_cold and ±0.55 mV at ff_hot.
   The schematic of the same design gives −0.05 to 0.15 mV over the same ten
   seeds at tt. Every residual above 0.2 mV came with a trim whose low bits
   were all set (61, 63, 71, 79), so the search fell short at a carry into a

@@ -8,9 +8,12 @@ set by `code[3:0]`. It needs no temperature trim.
 Two npn13G2 diodes at 1:8 current density give ΔVBE. A degenerated NMOS pair
 compares ΔVBE with Rs·ΔI/2, where ΔI is a copy of the SoC's reference current
 (a bandgap voltage across an rppd resistor), so every trip point is a ratio
-of two rppd resistors times the bandgap. At every wake a SAR sets a 7-bit trim
-DAC that nulls the pair's and the comparator's offset with the pair's inputs
-shorted, and then one decision is taken.
+of two rppd resistors times the bandgap. The pair's drains are cascoded, and
+each cascode gate follows its own input through a level shift, so the two
+input devices see the same drain-source voltage at the trip whatever vdd is.
+At every wake a SAR sets a 7-bit trim DAC that nulls the pair's and the
+comparator's offset with the pair's inputs shorted, and then one decision is
+taken.
 
 ```
  ib ──►[switch]──► bias ──┬──────────────┬───────────────┬──────────────┐
@@ -19,7 +22,7 @@ shorted, and then one decision is taken.
                     ptat_mirror      thr_dac ◄── code  trim_dac ◄── trim  preamp bias
                       │1x    │8x         │ ΔI          │ offset
                     npn_array (3x3)      ▼             ▼
-                      │q1    │q8 ──► inswitch ──► pair (Rs, RD, split tails, cap_cmim)
+                      │q1    │q8 ──► inswitch ──► pair (Rs, RD, cascodes, tails, cap_cmim)
                                                     │ outp, outn
                                                     ▼
                                                  preamp ──► strongarm ──► dec
@@ -49,51 +52,83 @@ holds flag, fault and trim in kit latches and keeps the bias clamped.
 
 ## Results
 
-All figures are from the schematic, in the last signoff run: `.ci/run` on a
-clean clone of commit ab9d64d beside a copy of the locked limits,
-2026-12-25, which ended SIGNOFF OPEN with the lock check passed. Each
-corner is the specification's: tt at 1.2 V and 27 °C, ss_cold at 1.08 V and
-−20 °C, ff_hot at 1.32 V and 110 °C.
+The figures are from the last signoff run: `.ci/run` on a clean clone of
+commit 4a7f3e9 beside a copy of the locked limits, 2026-12-25. Every row of
+the channel simulates the drawn core as extracted by Magic (capacitance),
+with the other blocks as schematics, except tail_conductance, whose tail and
+DAC units are schematic copies held at fixed source voltages. Each corner is
+the specification's: tt at 1.2 V and 27 °C, ss_cold at 1.08 V and −20 °C,
+ff_hot at 1.32 V and 110 °C.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | function_typical, wrong flags at −20 and 80 °C | 0 | 0 | | | met |
 | function, wrong flags at −20 and 80 °C | 0 | 0 | 0 | 0 | met |
-| trip_error, codes 0 and 15 | ±5 °C | 2.75 °C | 3.25 °C | 2.75 °C | met |
+| trip_error, codes 0 and 15 | ±5 °C | 2.75 °C | 1.75 °C | 3.25 °C | met |
 | no_flag_below_50 | 0 | 0 | 0 | 0 | met |
-| residual_offset, 10 mismatch samples, worst | ±0.4 mV | ±0.15 mV | 0.15 mV | 0.25 mV | met |
-| wake_time | 3 µs | 2.40 µs | 2.40 µs | 2.40 µs | met |
-| active_current | 200 µA | 107.6 µA | | | met |
-| powerdown_current | 2 µA | | | 1.32 µA | met |
+| residual_offset, 10 mismatch samples, worst | ±0.4 mV | 0.35 mV | 0.35 mV | ±0.55 mV | pending, missed at ff_hot |
+| wake_time | 3 µs | 2.45 µs | 2.45 µs | 2.45 µs | met |
+| active_current | 200 µA | @@IACT@@ | | | @@IACT_S@@ |
+| powerdown_current | 2 µA | | | @@IPD@@ | @@IPD_S@@ |
 | model_agreement | ±1 °C | | | | pending, the model is not built |
 | logic_bench, logic_reset | 0 | | | | pending, the logic bench is not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | | | pending, the flow is not built |
-| trip_error_stretch | ±2 °C | 2.75 °C | 3.25 °C | 2.75 °C | missed, a stretch row (code 0 is aimed at 52.5 °C) |
-| wake_time_stretch | 1 µs | 2.40 µs | 2.40 µs | 2.40 µs | missed, a stretch row |
+| trip_error_stretch | ±2 °C | 2.75 °C | 1.75 °C | 3.25 °C | missed, a stretch row (code 0 is aimed at 52.5 °C) |
+| wake_time_stretch | 1 µs | 2.45 µs | 2.45 µs | 2.45 µs | missed, a stretch row |
+
+Trip points in that run, in °C, bisected to 0.5 °C:
+
+| point | code 0 | code 15 |
+|---|---|---|
+| tt, 1.2 V | 52.75 | 110.75 |
+| ss_cold, 1.08 V | 51.75 | 108.25 |
+| ff_hot, 1.32 V | 53.25 | 111.25 |
+| ss_cold at 1.32 V | @@SS132_0@@ | @@SS132_15@@ |
+| ff_hot at 1.08 V | @@FF108_0@@ | @@FF108_15@@ |
+
+The input-referred threshold moves −0.19 to −0.27 mV/V with vdd at 80 °C
+(−0.09 to −0.35 mV/V at each corner's own temperature), from the DC
+threshold bench on the schematic of commit fea0b0f. Before the pair's drains
+were cascoded it moved about −2.3 mV/V.
 
 The project's own rows, from the design review:
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| tail_conductance, at 110 °C | 0.1 % | −0.078 % | −0.082 % | −0.086 % | met |
-| ib_copy | ±0.1 % | 0.0027 % | 0.0016 % | 0.0030 % | met |
+| trip crossings (trip_error, no_flag_below_50 at ss_cold 1.32 V and ff_hot 1.08 V) | ±5 °C, 0 | | @@SSX@@ | @@FFX@@ | @@X_S@@ |
+| tail_conductance, at 110 °C | 0.1 % | −0.081 % | −0.086 % | −0.090 % | met |
+| ib_copy | ±0.1 % | 0.0028 % | 0.0017 % | 0.0030 % | met |
 | stale_valid | 0 | 0 | 0 | 0 | met |
 | open_pin_fault, open_pin_flag, at 80 °C | fault 1, flag 0 | 1, 0 | 1, 0 | 1, 0 | met |
-| kit_logic_wake | 2.3 to 3 µs | 2.40 µs | | 2.40 µs | met |
-| logic_supply_droop | 100 mV | 104.7 mV | | 139.1 mV | pending, three attempts recorded |
+| partial_pin_fault, partial_pin_flag, ib at 40 %, code 15, −20 °C | fault 1, flag 0 | 1, 0 | 1, 0 | 1, 0 | met |
+| decision_noise, an estimate from .noise | 0.1 mV rms | 0.102 mV | 0.090 mV | 0.129 mV | pending, missed at tt and ff_hot |
+| supply_flag, supply_trim (kit-cell logic) | 0, ±1 code | @@SUPFT_TT@@ | @@SUPFT_SS@@ | @@SUPFT_FF@@ | @@SUPFT_S@@ |
+| supply_flag_lead | 1 ns | @@LEAD_TT@@ | @@LEAD_SS@@ | @@LEAD_FF@@ | @@LEAD_S@@ |
+| kit_logic_wake | 2.3 to 3 µs | @@KW_TT@@ | @@KW_SS@@ | @@KW_FF@@ | @@KW_S@@ |
+| logic_supply_droop | 100 mV | @@DR_TT@@ | @@DR_SS@@ | @@DR_FF@@ | pending, three attempts recorded |
 
-The planted fault (one npn unit moved from q8 to q1) fails function_typical
-as it must. The run took 41 minutes on 8 cores. What is not built yet (the
-model, the logic bench, the flow, the drawn core, the datasheet and three
-planted faults) is listed in signoff/pending.
+The drawn core has its own configuration, signoff/core.toml, which ended
+SIGNOFF PASS in the same run: DRC in the kit's deck, LVS by Magic and
+netgen, extraction with wire resistance, and the row core_threshold, the
+core's threshold at codes 0 and 15 within ±0.2 mV of the schematic's
+(−0.038, −0.083 and +0.041 mV at tt, ss_cold and ff_hot). The core measures
+385.7 × 479.4 µm (doc/core_layout.png).
+
+@@FAULTS@@ The residual offset regressed when the extracted core replaced
+the schematic (the schematic gives at most 0.15 mV at tt). The cause is the
+coupling of two logic lines to the cascode gates of M1 and M2 in the layout,
+described in doc/failures.rst. The run took @@CITIME@@ on 8 cores, against
+the specification's 30-minute aim. What is not built yet (the model, the
+logic bench, the flow, the datasheet and two planted faults) is listed in
+signoff/pending with the rows that are not met.
 
 ## Use
 
     make decide CODE=0 TJ=80    # one wake-and-decide at tt: flag, time to valid, trim
     make test                   # build, pytest, signoff run on each configuration, pending list
 
-`make decide IB=open` runs the same wake with the ib pin open, which must end
-in fault. `make blocks` runs the block testbenches at tt, outside CI.
+`make decide IB=open` runs the same wake with the ib pin open, and `IB=partial`
+with 40 % of ib; both must end in fault. `make blocks` runs the block testbenches at tt, outside CI.
 `make layout` draws the core into build/layout/core.gds, and `make rules` runs
 our own latch-up and wide-metal spacing check on it.
 
@@ -115,4 +150,4 @@ the list in signoff/pending, which `make test` prints.
 | layout | the Magic script of the drawn core, its EXTBlock fix-up, our own rules check and the picture script |
 | signoff | the locked limits, the configuration and the pending list |
 | tests | pytest cases, RTL testbench, planted faults |
-| doc | design review table, design failures, wake description |
+| doc | design review table, design failures, crossing runs, wake description, layout picture |
