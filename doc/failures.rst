@@ -225,3 +225,11 @@ Residual offset regressed on the extracted core (open)
   the extracted netlist the same run gave 0.05 mV. The layout must keep
   logic lines away from g1 and g2, or shield them. Until it does, the row
   is on the pending list.
+
+Supply bench does not start at ss_cold on the extracted core (open)
+  With the drawn core extracted, the kit-cell supply transient at ss_cold
+  fails its operating point and then its first time point on the 1x
+  npn13G2, which carries no current in power-down at −20 °C (time step too
+  small). tt and ff_hot run. gmin of 1e-9 and rshunt of 1e12 on the same
+  deck fail in the same way. The rows of that bench at ss_cold are on the
+  pending list until the bench starts there.
