@@ -199,7 +199,8 @@ pending list.
        first proposed, is not caught, because with no mismatch the search
        ends at 64 and every trial of those bits decides the same way.
      - supply bench (own rows supply_flag, supply_trim); fault
-       tests/faults/dac_swap.patch
+       tests/faults/dac_swap.patch. On the extracted core the bench does
+       not start at ss_cold, so its rows there are pending.
    * - V5
      - Sign-off took 41 to 43 minutes against the 30-minute aim.
      - moderate
