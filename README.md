@@ -68,8 +68,8 @@ ff_hot at 1.32 V and 110 °C.
 | no_flag_below_50 | 0 | 0 | 0 | 0 | met |
 | residual_offset, 10 mismatch samples, worst | ±0.4 mV | 0.35 mV | 0.35 mV | ±0.55 mV | pending, missed at ff_hot |
 | wake_time | 3 µs | 2.45 µs | 2.45 µs | 2.45 µs | met |
-| active_current | 200 µA | @@IACT@@ | | | @@IACT_S@@ |
-| powerdown_current | 2 µA | | | @@IPD@@ | @@IPD_S@@ |
+| active_current | 200 µA | 121.9 µA | | | met |
+| powerdown_current | 2 µA | | | 1.67 µA | met |
 | model_agreement | ±1 °C | | | | pending, the model is not built |
 | logic_bench, logic_reset | 0 | | | | pending, the logic bench is not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | | | pending, the flow is not built |
@@ -83,8 +83,8 @@ Trip points in that run, in °C, bisected to 0.5 °C:
 | tt, 1.2 V | 52.75 | 110.75 |
 | ss_cold, 1.08 V | 51.75 | 108.25 |
 | ff_hot, 1.32 V | 53.25 | 111.25 |
-| ss_cold at 1.32 V | @@SS132_0@@ | @@SS132_15@@ |
-| ff_hot at 1.08 V | @@FF108_0@@ | @@FF108_15@@ |
+| ss_cold at 1.32 V | 52.25 | 108.75 |
+| ff_hot at 1.08 V | 53.25 | 111.25 |
 
 The input-referred threshold moves −0.19 to −0.27 mV/V with vdd at 80 °C
 (−0.09 to −0.35 mV/V at each corner's own temperature), from the DC
@@ -95,17 +95,17 @@ The project's own rows, from the design review:
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| trip crossings (trip_error, no_flag_below_50 at ss_cold 1.32 V and ff_hot 1.08 V) | ±5 °C, 0 | | @@SSX@@ | @@FFX@@ | @@X_S@@ |
+| trip crossings (trip_error, no_flag_below_50 at ss_cold 1.32 V and ff_hot 1.08 V) | ±5 °C, 0 | | 2.25 °C, 0 | 3.25 °C, 0 | met |
 | tail_conductance, at 110 °C | 0.1 % | −0.081 % | −0.086 % | −0.090 % | met |
 | ib_copy | ±0.1 % | 0.0028 % | 0.0017 % | 0.0030 % | met |
 | stale_valid | 0 | 0 | 0 | 0 | met |
 | open_pin_fault, open_pin_flag, at 80 °C | fault 1, flag 0 | 1, 0 | 1, 0 | 1, 0 | met |
 | partial_pin_fault, partial_pin_flag, ib at 40 %, code 15, −20 °C | fault 1, flag 0 | 1, 0 | 1, 0 | 1, 0 | met |
 | decision_noise, an estimate from .noise | 0.1 mV rms | 0.102 mV | 0.090 mV | 0.129 mV | pending, missed at tt and ff_hot |
-| supply_flag, supply_trim (kit-cell logic) | 0, ±1 code | @@SUPFT_TT@@ | @@SUPFT_SS@@ | @@SUPFT_FF@@ | @@SUPFT_S@@ |
-| supply_flag_lead | 1 ns | @@LEAD_TT@@ | @@LEAD_SS@@ | @@LEAD_FF@@ | @@LEAD_S@@ |
-| kit_logic_wake | 2.3 to 3 µs | @@KW_TT@@ | @@KW_SS@@ | @@KW_FF@@ | @@KW_S@@ |
-| logic_supply_droop | 100 mV | @@DR_TT@@ | @@DR_SS@@ | @@DR_FF@@ | pending, three attempts recorded |
+| supply_flag, supply_trim (kit-cell logic) | 0, ±1 code | 0, 1 | no run | 0, 0 | pending at ss_cold, where the bench does not start |
+| supply_flag_lead | 1 ns | 49.7 ns | no run | 49.8 ns | pending at ss_cold |
+| kit_logic_wake | 2.3 to 3 µs | 2.45 µs | no run | 2.45 µs | pending at ss_cold |
+| logic_supply_droop | 100 mV | 70.7 mV | no run | 136.5 mV | pending, three attempts recorded |
 
 The drawn core has its own configuration, signoff/core.toml, which ended
 SIGNOFF PASS in the same run: DRC in the kit's deck, LVS by Magic and
@@ -114,11 +114,16 @@ core's threshold at codes 0 and 15 within ±0.2 mV of the schematic's
 (−0.038, −0.083 and +0.041 mV at tt, ss_cold and ff_hot). The core measures
 385.7 × 479.4 µm (doc/core_layout.png).
 
-@@FAULTS@@ The residual offset regressed when the extracted core replaced
+The supply bench does not start at ss_cold on the extracted core: its
+operating point fails on the 1x npn13G2, which carries no current in
+power-down at −20 °C, so its rows there are pending. The power-down current
+is 1.75 and 1.60 µA in the two halves of its window at ff_hot, and 0.39 and
+0.26 µA at tt. The residual offset regressed when the extracted core replaced
 the schematic (the schematic gives at most 0.15 mV at tt). The cause is the
 coupling of two logic lines to the cascode gates of M1 and M2 in the layout,
-described in doc/failures.rst. The run took @@CITIME@@ on 8 cores, against
-the specification's 30-minute aim. What is not built yet (the model, the
+described in doc/failures.rst. The core configuration took 97 s and the
+channel's specification check 5,450 s on 8 cores, before its planted faults
+ran, against the specification's 30-minute aim. What is not built yet (the model, the
 logic bench, the flow, the datasheet and two planted faults) is listed in
 signoff/pending with the rows that are not met.
 
