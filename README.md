@@ -58,7 +58,11 @@ the channel simulates the drawn core as extracted by Magic (capacitance),
 with the other blocks as schematics, except tail_conductance, whose tail and
 DAC units are schematic copies held at fixed source voltages. Each corner is
 the specification's: tt at 1.2 V and 27 °C, ss_cold at 1.08 V and −20 °C,
-ff_hot at 1.32 V and 110 °C.
+ff_hot at 1.32 V and 110 °C. In that run the supply bench failed to start at
+ss_cold, and its rows there were put on the pending list afterwards, so the
+run's own verdict does not stand for the commits after it. Its planted faults
+were still running when the figures below were read, so whether they were
+caught in that run is not stated here.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
