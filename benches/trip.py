@@ -17,7 +17,7 @@ from measure.records import RecordError, crossings, read_wrdata, value_at, worst
 CODES = {0: (50.0, (50.5, 54.5)), 15: (110.0, (108.0, 112.0))}
 COOL_CHECKS = (-20.0, 49.5)
 RESOLUTION = 0.5
-T_STOP = 2.8e-6
+T_STOP = 2.65e-6
 KIT = os.path.expandvars("$PDK_ROOT/ihp-sg13g2")
 INCLUDES = ["cells/duithermtrip.spice", "benches/lib/ctrl_rtl.spice",
             "benches/lib/reference.spice"]

@@ -41,7 +41,7 @@ set wr_singlescale
 set wr_vecnames
 save v(en) v(valid) v(flag) v(fault) i(vsense_ib) i(v.xref.vsense)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
-tran 2n 2.8u
+tran 2n 2.65u
 wrdata decide.txt v(en) v(valid) v(flag) v(fault) i(vsense_ib) i(v.xref.vsense)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
 .endc
