@@ -233,3 +233,11 @@ Supply bench does not start at ss_cold on the extracted core (open)
   small). tt and ff_hot run. gmin of 1e-9 and rshunt of 1e12 on the same
   deck fail in the same way. The rows of that bench at ss_cold are on the
   pending list until the bench starts there.
+
+npn fault not caught on the extracted core
+  The planted npn-ratio fault patched only the schematic npn array. Once the
+  channel simulated the extracted core, the patch no longer reached the
+  simulation, and function_typical read no wrong flag under it. The patch
+  now moves the unit in layout/core.tcl as well, and its fault entry
+  rebuilds the layout. On a patched copy, the wake bench at tt then read one
+  wrong flag at 80 °C.
