@@ -191,21 +191,23 @@ lappend rows [list ptap {r 1 58.3 vdd outn} {r 2 45.83 s1 sc} {r 2 35.25 sc st} 
     {r 1 56.67 g2 fold2a} {r 1 56.67 fold2a fold2b} {r 1 56.67 fold2b top2}]
 share
 
-# input pair, common centroid, each half in its own tub with end dummies
-set m1 {n 10 1 40 d1 inp s1}
-set m2 {n 10 1 40 d2 inn s2}
-set dummy1 {dummy 10 1 1 s1}
-set dummy2 {dummy 10 1 1 s2}
-lappend rows [list ptap [list tub [list $dummy1 $m1 $dummy1] s1] [list tub [list $dummy2 $m2 $m2 $dummy2] s2] \
-    [list tub [list $dummy1 $m1 $dummy1] s1]]
+# A BB A row of isolated halves, each tub with end dummies and its body on the source net
+proc abba_row {w l nf a b} {
+    lassign $a drain1 gate1 source1
+    lassign $b drain2 gate2 source2
+    set one [list n $w $l $nf $drain1 $gate1 $source1]
+    set two [list n $w $l $nf $drain2 $gate2 $source2]
+    set dummy1 [list dummy $w $l 1 $source1]
+    set dummy2 [list dummy $w $l 1 $source2]
+    set outer [list tub [list $dummy1 $one $dummy1] $source1]
+    return [list ptap $outer [list tub [list $dummy2 $two $two $dummy2] $source2] $outer]
+}
+
+# input pair, common centroid
+lappend rows [abba_row 10 1 40 {d1 inp s1} {d2 inn s2}]
 
 # input cascodes, the same way
-set c1 {n 10 2 10 outn g1 d1}
-set c2 {n 10 2 10 outp g2 d2}
-set dummy1 {dummy 10 2 1 d1}
-set dummy2 {dummy 10 2 1 d2}
-lappend rows [list ptap [list tub [list $dummy1 $c1 $dummy1] d1] [list tub [list $dummy2 $c2 $c2 $dummy2] d2] \
-    [list tub [list $dummy1 $c1 $dummy1] d1]]
+lappend rows [abba_row 10 2 10 {outn g1 d1} {outp g2 d2}]
 
 # followers and shift diodes, one tub for each input
 lappend rows [list ptap [list tub {{n 10 2 4 top1 top1 level1} {n 10 1 16 vdd inp level1}} level1] \
