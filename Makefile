@@ -12,7 +12,7 @@ IB        ?= reference
 
 export TMPDIR := /tmp
 
-.PHONY: all build rtl ctrl layout rules decide test pytest signoff pending blocks clean
+.PHONY: all build rtl ctrl layout gds rules decide test pytest signoff pending blocks clean
 
 all: decide
 
@@ -44,8 +44,10 @@ build/ctrl/ctrl.spice: $(RTL) flow/synth.tcl flow/netlist_spice.py flow/ctrl_top
 	done
 	cat flow/ctrl_top.spice build/ctrl/ctrl_core.spice build/ctrl/ctrl_hold.spice > $@
 
-# drawn core from its Magic script; EXTBlock is added afterwards, as Magic leaves it out of its GDS
-layout: build/layout/core.gds
+# drawn core from its Magic script; EXTBlock is added afterwards, as Magic leaves it out of its GDS.
+# The channel simulates the core's extraction with capacitance, its parallel fingers merged.
+layout: gds build/layout/core_merged.spice
+gds: build/layout/core.gds
 
 build/layout/core.gds: layout/core.tcl layout/extblock.py
 	mkdir -p $(@D)
@@ -53,6 +55,10 @@ build/layout/core.gds: layout/core.tcl layout/extblock.py
 	OUT=$@ magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl > build/layout/magic.log 2>&1 < /dev/null
 	test -s $@ || { tail -n 20 build/layout/magic.log; exit 1; }
 	$(PYTHON) layout/extblock.py $@
+
+build/layout/core_merged.spice: build/layout/core.gds layout/merge.py signoff/core.toml
+	signoff extract signoff/core.toml core -D parasitics=c
+	$(PYTHON) layout/merge.py build/extracted/core.spice $@
 
 # latch-up and wide-metal spacing on the drawn core
 rules: layout

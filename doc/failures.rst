@@ -222,17 +222,53 @@ Residual offset regressed on the extracted core (open)
   code3 to that of M1 (17 fF). The gates are high-impedance nodes with a
   time constant near 150 ns, so the kick of the centring trial is still
   moving M2's drain at the strobe. With those two capacitors taken out of
-  the extracted netlist the same run gave 0.05 mV. The layout must keep
-  logic lines away from g1 and g2, or shield them. Until it does, the row
-  is on the pending list.
+  the extracted netlist the same run gave 0.05 mV.
+
+  Attempt 1: the core script now routes g1 and g2 last in each row's
+  channel, each between two tracks of the row's tie net, and puts a vss
+  shield on both sides of their spines. No logic net couples more than
+  1.1 fF to any net of the pair afterwards (it was 18 fF), and the gates
+  gained about 125 fF to vss and 40 fF to vdd each. With no mismatch the
+  residual at tt went from 0.25 to 0.05 mV. With mismatch (ten samples,
+  signoff sim ... offset --samples 10, outside CI) it is −0.35 to 0.15 mV at
+  tt, −0.35 to 0.25 mV at ss_cold and −0.55 to 0.45 mV at ff_hot, two
+  samples outside. At ff_hot the residual grows with the raw offset: the
+  samples with raw offsets of −11.1 and +6.5 mV (trims 8 and 96) end at
+  −0.55 and +0.45 mV, about 5 to 7% of the raw offset, and those within
+  1 mV of zero end within ±0.05 mV. So the search leaves a fixed fraction of
+  the correction undone, as a trim step that has not settled at the strobe
+  would. The row stays on the pending list at ff_hot.
 
 Supply bench does not start at ss_cold on the extracted core (open)
   With the drawn core extracted, the kit-cell supply transient at ss_cold
-  fails its operating point and then its first time point on the 1x
-  npn13G2, which carries no current in power-down at −20 °C (time step too
-  small). tt and ff_hot run. gmin of 1e-9 and rshunt of 1e12 on the same
-  deck fail in the same way. The rows of that bench at ss_cold are on the
-  pending list until the bench starts there.
+  fails its operating point and then its first time point on the 1x npn13G2,
+  which carries no current in power-down at −20 °C (time step too small). tt
+  and ff_hot run. gmin of 1e-9 and rshunt of 1e12 on the same deck fail in
+  the same way. With the merged extraction, reruns of the ss_cold deck
+  outside CI gave: the default gmin passes the operating point, and the
+  transient stalls at 0.32 µs on a unit of the 8x npn; 1e-9 S alone fails
+  the operating point; 1e-9 S with rshunt of 1e11 ohm stalls at 0.30 µs;
+  trap integration, and reltol of 1e-3, stall at 0.107 µs; a 0.5 ns step
+  limit passes the start-up with 46% more time points up to 0.7 µs. 1e-9 S
+  with rshunt of 1e10 ohm passes the start-up at ss_cold (run to 2.6 µs),
+  but at ff_hot the same deck reached 0.30 µs in 13 minutes against 0.35 µs
+  in 2.7 minutes with the deck's own options, and the rshunt resistors add
+  about 0.04 µA to the power-down figure (1.4875 against 1.4506 µA in a DC
+  run at ff_hot). The rows of that bench at ss_cold stay on the pending
+  list.
+
+Channel transients slow with the drawn core
+  Magic extracts every finger of a multi-finger MOSFET as a device of its
+  own, so the extracted core held 610 MOSFETs against 60 in its schematic.
+  A wake-and-decide run at tt took 119 s, 98 s of it loading the PSP
+  devices, against about half that on the schematic, and CI of the last
+  commit in that state did not finish within its 7,200 s.
+  layout/merge.py now joins the fingers that share all four nets, model,
+  finger width and length into one device with ng fingers, summing widths
+  and junction areas, and the channel simulates that netlist
+  (extracted = in its configuration; signoff matches it against the
+  schematic). The same run takes 47 s with the same flag, trim and valid
+  time.
 
 npn fault not caught on the extracted core
   The planted npn-ratio fault patched only the schematic npn array. Once the

@@ -277,6 +277,7 @@ set ports {q1 q8 inp inn outp outn vbn thr_on code0 code1 code2 code3 trim0 trim
 # Rs chain nets carry the threshold current, so their tracks and spines are wide to keep wire
 # resistance out of the threshold. vss is wider still, because a drop along it between the bias
 # units moves their currents apart (about 2 % a millivolt).
+set shielded {g1 g2}
 set widths {s1 3.0 s2 3.0 sc 3.0 st 3.0 vdd 2.0 vss 6.0}
 proc width {net} {
     return [expr {[dict exists $::widths $net] ? [dict get $::widths $net] : 0.3}]
@@ -302,13 +303,27 @@ foreach row $rows {
     }
     if {$x > $xmax} { set xmax $x }
 
-    # one Metal3 track for each net of the row
+    # One Metal3 track for each net of the row. The cascode gates g1 and g2 are high-impedance:
+    # a logic track beside them (code3 and half were, 17 and 18 fF) kicks them in the centring
+    # trial, and the kick is still on the pair's drains at the strobe. So they come last, each
+    # between two tracks of the row's tie net.
     set nets [lsort -unique [lmap t $::terminals {lindex $t 2}]]
+    set guarded [lmap net $nets {expr {$net in $::shielded ? $net : [continue]}}]
+    set tienet [expr {$tiekind eq "ntap" ? "vdd" : "vss"}]
     set ny [expr {$top + 1.5}]
     set tracks [dict create]
-    foreach net $nets {
+    set shieldtracks {}
+    foreach net [concat [lmap net $nets {expr {$net in $guarded ? [continue] : $net}}] $guarded] {
+        if {$net in $guarded} {
+            lappend shieldtracks $ny
+            set ny [expr {$ny + [width $tienet] + 0.5}]
+        }
         dict set tracks $net $ny
         set ny [expr {$ny + [width $net] + 0.5}]
+    }
+    if {[llength $guarded]} {
+        lappend shieldtracks $ny
+        set ny [expr {$ny + [width $tienet] + 0.5}]
     }
     foreach t $::terminals {
         lassign $t tx ty net layer wide
@@ -327,19 +342,38 @@ foreach row $rows {
         }
         lappend channels [list $net $track [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     }
+    if {[llength $shieldtracks]} {
+        set xs [lmap c [lrange $channels end-[expr {[llength $guarded] - 1}] end] {lindex $c 2}]
+        foreach track $shieldtracks {
+            lappend channels [list $tienet $track [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$xs]]
+        }
+    }
     set y [expr {$ny + 1.5}]
 }
 
 # Metal4 spine on the right for every net in two channels or more, and every port
 set count [dict create]
 foreach c $channels { dict incr count [lindex $c 0] }
+# The spines of g1 and g2 have a vss shield on each side as well.
+set shields {}
 set spinex [dict create]
 set sx [expr {$xmax + 4.0}]
+set last_shield 0
 foreach net [lsort [dict keys $count]] {
     if {[dict get $count $net] > 1 || $net in $ports} {
+        set guard [expr {$net in $shielded}]
+        if {$guard && !$last_shield} {
+            lappend shields [expr {$sx + 0.15}]
+            set sx [expr {$sx + 1.0}]
+        }
         set half [expr {[width $net] / 2.0 + 0.03}]
         dict set spinex $net [expr {$sx + $half}]
         set sx [expr {$sx + 2 * $half + 0.7}]
+        if {$guard} {
+            lappend shields [expr {$sx + 0.15}]
+            set sx [expr {$sx + 1.0}]
+        }
+        set last_shield $guard
     }
 }
 foreach c $channels {
@@ -353,6 +387,23 @@ foreach c $channels {
         dict lappend ends $net $track
     } else {
         rect metal3 [expr {$x1 - 0.2}] $track [expr {$x2 + 0.2}] $high
+    }
+}
+# spine shields span the shielded spines and meet every vss track that runs under them
+set sy1 Inf
+set sy2 -Inf
+foreach net $shielded {
+    set ys [dict get $ends $net]
+    set sy1 [expr {min($sy1, [tcl::mathfunc::min {*}$ys])}]
+    set sy2 [expr {max($sy2, [tcl::mathfunc::max {*}$ys] + [width $net])}]
+}
+foreach shield $shields {
+    rect metal4 [expr {$shield - 0.15}] [expr {$sy1 - 0.1}] [expr {$shield + 0.15}] [expr {$sy2 + 0.1}]
+    foreach c $channels {
+        lassign $c net track
+        if {$net eq "vss" && $track >= $sy1 && $track + [width vss] <= $sy2} {
+            rect via3 [expr {$shield - 0.15}] $track [expr {$shield + 0.15}] [expr {$track + [width vss]}]
+        }
     }
 }
 dict for {net spine} $spinex {
