@@ -97,7 +97,7 @@ pending:
 
 # block testbenches, outside CI
 blocks: build
-	for bench in frontend dvbe comparator detector noise threshold; do \
+	for bench in frontend dvbe comparator detector noise noise_parts threshold; do \
 	  signoff sim benches/blocks.toml $$bench --corner tt || exit 1; \
 	done
 

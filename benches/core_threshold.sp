@@ -29,8 +29,11 @@ xcore q1 q8 inp inn outp outn vbn thr_on code0 code1 code2 code3
 .control
 set num_threads=1
 * KLU solves the netlist with wire resistance about ten times faster than the default solver;
-* with it the operating point at ff_hot needs the 1 TOhm shunts to converge.
-option reltol=1e-5 klu rshunt=1e12
+* with it the operating point at ff_hot needs the 1 TOhm shunts to converge. The wire pieces
+* differ between any two extractions, and on one of them the code 15 sweep at ff_hot failed
+* its operating point on an npn unit; gmin of 1e-10 S solved that netlist with the same
+* offset and code 0 figures to 0.1 uV.
+option reltol=1e-5 klu rshunt=1e12 gmin=1e-10
 op
 let vdd_now = v(vdd)
 set vdd_high = $&vdd_now

@@ -73,68 +73,9 @@ set gain_value = "$&gain"
 noise v(prep, pren) vin dec 20 1k 10g 1
 let total_uv = onoise_total/$gain_value*1e6
 
-* contributions referred to the input, in uV rms
-* They are integrated here from the spectra, because the kit's OSDI devices
-* give their per-device totals names that an expression cannot reach.
-set totals = $curplot
-setplot previous
-echo "spectra in $curplot, totals in $totals"
-let rd = onoise_n.xcore.xpair.xrd1.nr1^2 + onoise_n.xcore.xpair.xrd2.nr1^2
-let rs = onoise_n.xcore.xpair.xrs1.nr1^2 + onoise_n.xcore.xpair.xrs2.nr1^2 + onoise_n.xcore.xpair.xrs3.nr1^2
-let pair = onoise_n.xcore.xpair.xm1.nsg13_lv_nmos^2 + onoise_n.xcore.xpair.xm2.nsg13_lv_nmos^2
-let cascodes = onoise_n.xcore.xpair.xc1.nsg13_lv_nmos^2 + onoise_n.xcore.xpair.xc2.nsg13_lv_nmos^2
-let tails = onoise_n.xcore.xpair.xtail1.xunita.nsg13_lv_nmos^2 + onoise_n.xcore.xpair.xtail1.xunitb.nsg13_lv_nmos^2
-let tails = tails + onoise_n.xcore.xpair.xtail2.xunita.nsg13_lv_nmos^2 + onoise_n.xcore.xpair.xtail2.xunitb.nsg13_lv_nmos^2
-let base = onoise_n.xcore.xthr.xbasef1.nsg13_lv_nmos^2 + onoise_n.xcore.xthr.xbasef2.nsg13_lv_nmos^2
-let base = base + onoise_n.xcore.xthr.xbases1.nsg13_lv_nmos^2 + onoise_n.xcore.xthr.xbases2.nsg13_lv_nmos^2
-let preamp = onoise_n.xpre.xm1a.nsg13_lv_nmos^2 + onoise_n.xpre.xm1b.nsg13_lv_nmos^2
-let preamp = preamp + onoise_n.xpre.xm2a.nsg13_lv_nmos^2 + onoise_n.xpre.xm2b.nsg13_lv_nmos^2
-let preamp = preamp + onoise_n.xpre.xrd1.nr1^2 + onoise_n.xpre.xrd2.nr1^2
-let diodes = onoise_q.xcore.xnpn.xcentre.qnpn13g2^2
-let ring = onoise_q.xcore.xnpn.xring1.qnpn13g2^2 + onoise_q.xcore.xnpn.xring2.qnpn13g2^2 + onoise_q.xcore.xnpn.xring3.qnpn13g2^2
-let ring = ring + onoise_q.xcore.xnpn.xring4.qnpn13g2^2 + onoise_q.xcore.xnpn.xring5.qnpn13g2^2 + onoise_q.xcore.xnpn.xring6.qnpn13g2^2
-let ring = ring + onoise_q.xcore.xnpn.xring7.qnpn13g2^2 + onoise_q.xcore.xnpn.xring8.qnpn13g2^2
-let ptat = onoise_n.xptat.xcopy1a.nsg13_lv_pmos^2 + onoise_n.xptat.xcopy1b.nsg13_lv_pmos^2
-let ptat = ptat + onoise_n.xptat.xcopy8a.nsg13_lv_pmos^2 + onoise_n.xptat.xcopy8b.nsg13_lv_pmos^2
-let shift = onoise_n.xcore.xpair.xshift1.xsource.nsg13_lv_pmos^2 + onoise_n.xcore.xpair.xshift2.xsource.nsg13_lv_pmos^2
-let shift = shift + onoise_n.xcore.xpair.xshift1.xshift.nr1^2 + onoise_n.xcore.xpair.xshift2.xshift.nr1^2
-let shift = shift + onoise_n.xcore.xpair.xshift1.xfollow.nsg13_lv_nmos^2 + onoise_n.xcore.xpair.xshift2.xfollow.nsg13_lv_nmos^2
-let shift = shift + onoise_n.xcore.xpair.xshift1.xdiode.nsg13_lv_nmos^2 + onoise_n.xcore.xpair.xshift2.xdiode.nsg13_lv_nmos^2
-let shift = shift + onoise_n.xcore.xpair.xshift1.xsink1.nsg13_lv_nmos^2 + onoise_n.xcore.xpair.xshift2.xsink1.nsg13_lv_nmos^2
-let shift = shift + onoise_n.xcore.xpair.xshift1.xsink2.nsg13_lv_nmos^2 + onoise_n.xcore.xpair.xshift2.xsink2.nsg13_lv_nmos^2
-let shift = shift + onoise_n.xcore.xpair.xshiftp.nsg13_lv_pmos^2 + onoise_n.xcore.xpair.xshiftn.nsg13_lv_nmos^2
-let dacs = onoise_n.xcore.xtrim.xunit.nsg13_lv_nmos^2 + onoise_n.xcore.xthr.xcodeunit.nsg13_lv_nmos^2
-let whole = onoise_spectrum^2
-let rd_int = integ(rd)
-let rs_int = integ(rs)
-let pair_int = integ(pair)
-let cascodes_int = integ(cascodes)
-let tails_int = integ(tails)
-let base_int = integ(base)
-let preamp_int = integ(preamp)
-let diodes_int = integ(diodes)
-let ring_int = integ(ring)
-let ptat_int = integ(ptat)
-let shift_int = integ(shift)
-let dacs_int = integ(dacs)
-let whole_int = integ(whole)
-let last = length(whole) - 1
-let rd_uv = sqrt(rd_int[last])/$gain_value*1e6
-let rs_uv = sqrt(rs_int[last])/$gain_value*1e6
-let pair_uv = sqrt(pair_int[last])/$gain_value*1e6
-let cascodes_uv = sqrt(cascodes_int[last])/$gain_value*1e6
-let tails_uv = sqrt(tails_int[last])/$gain_value*1e6
-let base_uv = sqrt(base_int[last])/$gain_value*1e6
-let preamp_uv = sqrt(preamp_int[last])/$gain_value*1e6
-let q1_uv = sqrt(diodes_int[last])/$gain_value*1e6
-let q8_uv = sqrt(ring_int[last])/$gain_value*1e6
-let ptat_uv = sqrt(ptat_int[last])/$gain_value*1e6
-let shift_uv = sqrt(shift_int[last])/$gain_value*1e6
-let dac_units_uv = sqrt(dacs_int[last])/$gain_value*1e6
-let above_100k_uv = sqrt(whole_int[last] - whole_int[40])/$gain_value*1e6
-let spectrum_uv = sqrt(whole_int[last])/$gain_value*1e6
-print rd_uv rs_uv pair_uv cascodes_uv tails_uv base_uv preamp_uv q1_uv q8_uv ptat_uv shift_uv dac_units_uv spectrum_uv above_100k_uv
-setplot $totals
+* The parts of the total are printed by benches/blocks/noise_parts.sp on the
+* schematic, outside sign-off: its lines name the schematic's devices, which
+* the extracted core does not keep.
 
 * the estimate, input-referred, and in kelvin at 0.19 mV/K of dVBE
 let estimate_mv_rms = total_uv/1000

@@ -207,7 +207,7 @@ A swap of trim bits 2 and 3 was not caught
   every trial of those bits decides the same way and the swapped search
   also ends at 64. The planted fault swaps bits 5 and 6, whose trials differ.
 
-Residual offset regressed on the extracted core (open)
+Residual offset regressed on the extracted core
   With the drawn core extracted, the offset bench gave 0.45 mV at two of ten
   samples at tt and at the first sample at ss_cold, against the 0.4 mV limit
   (commit 8730712). In the clean-clone run of 4a7f3e9, whose mismatch draws
@@ -237,7 +237,22 @@ Residual offset regressed on the extracted core (open)
   −0.55 and +0.45 mV, about 5 to 7% of the raw offset, and those within
   1 mV of zero end within ±0.05 mV. So the search leaves a fixed fraction of
   the correction undone, as a trim step that has not settled at the strobe
-  would. The row stays on the pending list at ff_hot.
+  would. The worst sample rerun with a 10 MHz clock, every slot twice as
+  long, ended at trim 10 with 0.05 mV; with an ideal buffer on vcas it
+  stayed at −0.55 mV, so the cascode bias line was not the slow node.
+
+  Attempt 2, the fix: probes of that sample showed the trim DAC's side node
+  ys2 still moving 3 to 12 mV in the last 50 ns before each strobe. At
+  trim 8 the side 2 cascode carries the current of eight fingers, about
+  0.15 µA, and its 1/gm in weak inversion (n·VT/I) is then about 200 kΩ, so
+  a step of the side current
+  settles over several slots. A bias unit on each side (trim_dac xkeep1 and
+  xkeep2, 2.5 µA each) keeps both side cascodes above 2.5 µA. With an
+  11 mV input offset forced at ff_hot and no mismatch, the search ended at
+  trim 8 with the residual below the staircase (under −0.8 mV) without the
+  units, and at trim 12 with 0.05 mV with them. Over ten mismatch samples
+  at ff_hot (signoff sim ... offset --samples 10, outside CI) the residual
+  is −0.15 to 0.25 mV with them. The two units draw 5 µA while awake.
 
 Supply bench does not start at ss_cold on the extracted core (open)
   With the drawn core extracted, the kit-cell supply transient at ss_cold
@@ -255,7 +270,8 @@ Supply bench does not start at ss_cold on the extracted core (open)
   in 2.7 minutes with the deck's own options, and the rshunt resistors add
   about 0.04 µA to the power-down figure (1.4875 against 1.4506 µA in a DC
   run at ff_hot). The rows of that bench at ss_cold stay on the pending
-  list.
+  list. With the trim keep-alive units the deck as it stands passes the
+  operating point at ss_cold and stalls at 0.40 µs on a unit of the 8x npn.
 
 Channel transients slow with the drawn core
   Magic extracts every finger of a multi-finger MOSFET as a device of its

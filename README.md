@@ -138,8 +138,10 @@ signoff/pending with the rows that are not met.
 
 `make decide IB=open` runs the same wake with the ib pin open, and `IB=partial`
 with 40 % of ib; both must end in fault. `make blocks` runs the block testbenches at tt, outside CI.
-`make layout` draws the core into build/layout/core.gds, and `make rules` runs
-our own latch-up and wide-metal spacing check on it.
+`make layout` draws the core into build/layout/core.gds, extracts it with
+capacitance (`signoff extract`) and merges its parallel fingers into
+build/layout/core_merged.spice, the netlist that the channel simulates.
+`make rules` runs our own latch-up and wide-metal spacing check on the GDS.
 
 The project needs ngspice with OSDI for the PDK's MOS models, the IHP SG13G2 PDK,
 Icarus Verilog, Yosys, Magic, Python 3 with numpy, scipy, pytest and klayout, and the
@@ -156,7 +158,7 @@ the list in signoff/pending, which `make test` prints.
 | benches | sign-off testbenches and the block testbenches |
 | measure | trip bisection, record reading, offset staircase |
 | flow | Yosys synthesis of ctrl to kit cells, its SPICE netlister and the kit-cell top of ctrl |
-| layout | the Magic script of the drawn core, its EXTBlock fix-up, our own rules check and the picture script |
+| layout | the Magic script of the drawn core, its EXTBlock fix-up, the parallel-finger merge of its extraction, our own rules check and the picture script |
 | signoff | the locked limits, the configuration and the pending list |
 | tests | pytest cases, RTL testbench, planted faults |
 | doc | design review table, design failures, crossing runs, wake description, layout picture |
