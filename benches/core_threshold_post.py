@@ -6,9 +6,9 @@ import sys
 # thresholds of the schematic less its calibration offset (mV at codes 0 and 15), from
 # signoff sim signoff/core.toml core_threshold --corner CORNER --schematic
 SCHEMATIC = {
-    "tt": (59.899, 71.213),
-    "ss_cold": (59.744, 71.049),
-    "ff_hot": (59.991, 71.253),
+    "tt": (59.913, 71.233),
+    "ss_cold": (59.750, 71.059),
+    "ff_hot": (60.056, 71.331),
 }
 
 

@@ -205,9 +205,15 @@ pending list.
      - Sign-off took 41 to 43 minutes against the 30-minute aim.
      - moderate
      - The supply transient ends 0.2 µs sooner. The drawn core, extracted,
-       doubles the time of every channel transient, and the new rows add a
-       supply corner, two trip crossings and two partial-pin runs, so CI
-       is over its aim. It is not met.
+       doubled the time of every channel transient, as Magic gives each
+       finger a device of its own; the channel now simulates the extraction
+       with its parallel fingers merged (610 MOSFETs into 120), and a
+       wake-and-decide at tt takes 47 s instead of 119 s. In the clean-clone
+       run of 4d4c5d4, .ci/run took 4,741 s: the core configuration 114 s,
+       the channel's specification check 2,855 s and its planted faults
+       1,761 s. The kit-cell supply transient takes about half an hour a
+       corner, and the planted trim-bit swap runs it again at every corner,
+       so the 45-minute aim is not met.
      - the stage times that .ci/run prints
    * - S3
      - Power-down current was read 0.8 µs after en fell, with no sign that

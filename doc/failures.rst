@@ -207,7 +207,7 @@ A swap of trim bits 2 and 3 was not caught
   every trial of those bits decides the same way and the swapped search
   also ends at 64. The planted fault swaps bits 5 and 6, whose trials differ.
 
-Residual offset regressed on the extracted core
+Residual offset regressed on the extracted core (open)
   With the drawn core extracted, the offset bench gave 0.45 mV at two of ten
   samples at tt and at the first sample at ss_cold, against the 0.4 mV limit
   (commit 8730712). In the clean-clone run of 4a7f3e9, whose mismatch draws
@@ -241,18 +241,24 @@ Residual offset regressed on the extracted core
   long, ended at trim 10 with 0.05 mV; with an ideal buffer on vcas it
   stayed at −0.55 mV, so the cascode bias line was not the slow node.
 
-  Attempt 2, the fix: probes of that sample showed the trim DAC's side node
-  ys2 still moving 3 to 12 mV in the last 50 ns before each strobe. At
+  Attempt 2, withdrawn: probes of that sample showed the trim DAC's side
+  node ys2 still moving 3 to 12 mV in the last 50 ns before each strobe. At
   trim 8 the side 2 cascode carries the current of eight fingers, about
   0.15 µA, and its 1/gm in weak inversion (n·VT/I) is then about 200 kΩ, so
-  a step of the side current
-  settles over several slots. A bias unit on each side (trim_dac xkeep1 and
-  xkeep2, 2.5 µA each) keeps both side cascodes above 2.5 µA. With an
-  11 mV input offset forced at ff_hot and no mismatch, the search ended at
-  trim 8 with the residual below the staircase (under −0.8 mV) without the
-  units, and at trim 12 with 0.05 mV with them. Over ten mismatch samples
-  at ff_hot (signoff sim ... offset --samples 10, outside CI) the residual
-  is −0.15 to 0.25 mV with them. The two units draw 5 µA while awake.
+  a step of the side current settles over several slots. A 2.5 µA bias
+  unit on each side kept both side cascodes above 2.5 µA. With an 11 mV
+  input offset forced at ff_hot and no mismatch, the search ended at trim 8
+  with the residual below the staircase (under −0.8 mV) without the units,
+  and at trim 12 with 0.05 mV with them; over ten mismatch samples at each
+  corner the residual stayed within −0.15 to 0.25 mV. But the units lower
+  ys and with it the trim fingers' drains: tail_conductance went from
+  −0.090 to −0.117% at ff_hot, the code 0 trips came 0.5 to 1 °C lower
+  (50.75 °C at ss_cold), and in the clean-clone run of a81f349 the trip run
+  at code 15, 110.5 °C, ff_hot at 1.08 V failed its operating point. That
+  run was stopped and the units were taken out again. Two unit cascodes on
+  each side brought tail_conductance back to −0.096% with the units on the
+  tail bench; the rest was not run with them. The row stays on the pending
+  list at ff_hot.
 
 Supply bench does not start at ss_cold on the extracted core (open)
   With the drawn core extracted, the kit-cell supply transient at ss_cold
@@ -270,8 +276,9 @@ Supply bench does not start at ss_cold on the extracted core (open)
   in 2.7 minutes with the deck's own options, and the rshunt resistors add
   about 0.04 µA to the power-down figure (1.4875 against 1.4506 µA in a DC
   run at ff_hot). The rows of that bench at ss_cold stay on the pending
-  list. With the trim keep-alive units the deck as it stands passes the
-  operating point at ss_cold and stalls at 0.40 µs on a unit of the 8x npn.
+  list. With the trim keep-alive units of the withdrawn offset attempt the
+  deck passed the operating point at ss_cold and stalled at 0.40 µs on a
+  unit of the 8x npn.
 
 Channel transients slow with the drawn core
   Magic extracts every finger of a multi-finger MOSFET as a device of its
@@ -293,3 +300,28 @@ npn fault not caught on the extracted core
   now moves the unit in layout/core.tcl as well, and its fault entry
   rebuilds the layout. On a patched copy, the wake bench at tt then read one
   wrong flag at 80 °C.
+
+Noise bench gave no value on the merged extraction
+  Its lines for the parts of the total named the schematic's devices
+  (xcore.xpair.xrd1 and so on), which the merged extraction does not keep,
+  and ngspice's errors on them voided every run in the clean-clone run of
+  4d4c5d4. The sign-off deck now prints the estimate only, and the parts
+  moved to benches/blocks/noise_parts.sp, which runs on the schematic
+  outside sign-off.
+
+Core threshold sweep failed its operating point in CI
+  In the clean-clone run of 4d4c5d4 the code 15 sweep of core_threshold at
+  ff_hot failed its operating point on an npn unit, although the same
+  commit had passed twice outside CI: Magic cuts the wires into different
+  pieces at every extraction with resistance. That run's netlist failed the
+  same way when rerun, and passed with gmin of 1e-10 S (offset and code 0
+  figures the same to 0.1 µV), with the sweep run downwards, and with
+  rshunt of 1e11 ohm. The bench sets gmin 1e-10 S, and its schematic
+  reference was measured again with it.
+
+Planted trim-bit swap could not be judged
+  The planted dac5/dac6 swap is caught by supply_trim, but that row fails at
+  ss_cold without the fault, where the supply bench does not run, so
+  signoff refused to judge the fault (clean-clone run of 4d4c5d4, which also
+  read trim 96 against 64 under the fault at ff_hot). The fault is on the
+  pending list until the bench runs at ss_cold.

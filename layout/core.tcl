@@ -221,7 +221,7 @@ lappend rows [list ptap {n 4 4 16 ybs vcas bs} {n 4 4 16 vcas vcas xr} {n 4 4 1 
 
 # bias units, pairs mirrored about the code unit
 set units {}
-foreach drain {vss ys1 ta tb level1 level2 bf bs xr xf xc xt xr bs bf level2 level1 tb ta vps ys2 vss} {
+foreach drain {vss ta tb level1 level2 bf bs xr xf xc xt xr bs bf level2 level1 tb ta vps vss} {
     switch $drain {
         vss { lappend units {n 4 4 1 vss vss vss} }
         xr { lappend units {n 4 4 1 xr xr vss} }
