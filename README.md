@@ -53,18 +53,19 @@ holds flag, fault and trim in kit latches and keeps the bias clamped.
 ## Results
 
 The figures are from `.ci/run` on a clean clone of commit 4d4c5d4 beside a
-copy of the locked limits, 2026-12-26. Its circuits, layout and benches are
-those of the last commit, and the extracted core that the channel simulates
-is the same file byte for byte. Three things differ. That run's core
-configuration failed one item: the code 15 sweep of core_threshold at ff_hot
-failed its operating point on one extraction, and the bench now sets gmin
-1e-10 S (doc/failures.rst). Its noise bench gave no value, as the deck's
-lines for the parts named schematic devices; the deck now prints the
-estimate only. And the planted swap of trim bits 5 and 6 could not be
-judged, as supply_trim fails at ss_cold without it; the fault is now on the
-pending list. The whole of CI was not run on the last commit: two later
-runs, of a design with keep-alive units in the trim DAC, were stopped when
-they showed new misses, and that change was taken out (doc/failures.rst).
+copy of the locked limits, 2026-12-26. Its circuits and layout are those of
+the last commit, and the extracted core that the channel simulates is the
+same file byte for byte. Three things differ, in two benches and the pending
+list. That run's core configuration failed one item: the code 15 sweep of
+core_threshold at ff_hot failed its operating point on one extraction, and
+the bench now sets gmin 1e-10 S (doc/failures.rst). Its noise bench gave no
+value, as the deck's lines for the parts named schematic devices; the deck
+now prints the estimate only. And the planted swap of trim bits 5 and 6
+could not be judged, as supply_trim fails at ss_cold without it; the fault
+is now on the pending list. No run of the whole CI on the last commit is
+reported here: two later runs, of a design with keep-alive units in the trim
+DAC, were stopped when they showed new misses, and that change was taken out
+(doc/failures.rst).
 
 Every row of the channel simulates the drawn core as extracted by Magic
 with capacitance, its parallel fingers merged into one device each by
