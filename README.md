@@ -125,10 +125,12 @@ The project's own rows, from the design review:
 The power-down current is 1.68 and 1.55 µA in the two halves of its window
 at ff_hot, and 0.35 and 0.24 µA at tt.
 
-The drawn core has its own configuration, signoff/core.toml. In that run
-DRC in the kit's deck, LVS by Magic and netgen, extraction with wire
-resistance and the planted layout fault passed, and core_threshold failed
-to run at ff_hot, as above. On the last commit, `signoff run signoff/core.toml` outside CI ended SIGNOFF PASS, with core_threshold at −0.010, −0.051 and +0.064 mV at tt, ss_cold and ff_hot. The core measures 388.7 × 525.9 µm
+The drawn core has its own configuration, signoff/core.toml. In that run DRC
+in the kit's deck, LVS by Magic and netgen, extraction with wire resistance
+and the planted layout fault passed, and core_threshold failed to run at
+ff_hot, as above. On the last commit, `signoff run signoff/core.toml`
+outside CI ended SIGNOFF PASS, with core_threshold at −0.010, −0.051 and
++0.064 mV at tt, ss_cold and ff_hot. The core measures 388.7 × 525.9 µm
 (doc/core_layout.png).
 
 That run took 4,741 s on 8 cores: build, pytest and rules 10 s, the core
