@@ -342,10 +342,11 @@ foreach row $rows {
         }
         lappend channels [list $net $track [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     }
+    # each shield track starts where the leftmost guarded track starts and runs to its spine
     if {[llength $shieldtracks]} {
-        set xs [lmap c [lrange $channels end-[expr {[llength $guarded] - 1}] end] {lindex $c 2}]
+        set x1 [tcl::mathfunc::min {*}[lmap t $::terminals {expr {[lindex $t 2] in $guarded ? [lindex $t 0] - [lindex $t 4] / 2.0 : [continue]}}]]
         foreach track $shieldtracks {
-            lappend channels [list $tienet $track [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$xs]]
+            lappend channels [list $tienet $track $x1 $x1]
         }
     }
     set y [expr {$ny + 1.5}]
