@@ -1,4 +1,5 @@
 * core_threshold: input-referred threshold of the core at codes 0 and 15, DC
+* run by benches/core_threshold.py, which puts the corner's models and netlist before it
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/ptat_mirror.spice
 .include $ROOT/benches/lib/reference.spice
@@ -28,12 +29,10 @@ xcore q1 q8 inp inn outp outn vbn thr_on code0 code1 code2 code3
 
 .control
 set num_threads=1
-* KLU solves the netlist with wire resistance about ten times faster than the default solver;
-* with it the operating point at ff_hot needs the 1 TOhm shunts to converge. The wire pieces
-* differ between any two extractions, and on one of them the code 15 sweep at ff_hot failed
-* its operating point on an npn unit; gmin of 1e-10 S solved that netlist with the same
-* offset and code 0 figures to 0.1 uV.
-option reltol=1e-5 klu rshunt=1e12 gmin=1e-10
+* KLU solves the netlist with wire resistance about six times faster than the default solver
+* (38 s against 239 s at ff_hot); with it the operating point at ff_hot needs the 1 TOhm shunts.
+* gmin is set by benches/core_threshold.py, which runs this deck.
+option reltol=1e-5 klu rshunt=1e12 gmin={gmin}
 op
 let vdd_now = v(vdd)
 set vdd_high = $&vdd_now

@@ -2,7 +2,6 @@
 """Trip temperatures at codes 0 and 15 by bisection on wake-and-decide runs."""
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from measure import ngspice  # noqa: E402
 from measure.bisection import bisect_trip  # noqa: E402
 from measure.records import RecordError, crossings, read_wrdata, value_at, worst  # noqa: E402
 
@@ -44,8 +44,6 @@ class Channel:
             wired = "vsense_ib ib_pin ib 0\n"
             assert wired in self.body, "decide.cir no longer wires the pin as expected"
             self.body = self.body.replace(wired, "rload ib_pin 0 10k\nvsense_ib ib_float ib 0\nropen ib_float 0 1g\n")
-        osdi = sorted(Path(KIT, "libs.tech/ngspice/osdi").glob("*.osdi"))
-        self.spiceinit = "".join(f"osdi '{path}'\n" for path in osdi) + "set num_threads=1\n"
         self.ib_errors = []
 
     def deck(self, code, temperature):
@@ -62,15 +60,7 @@ class Channel:
 
     def measure(self, code, temperature):
         run = self.folder / f"code{code}_{temperature:+.2f}C"
-        run.mkdir(parents=True, exist_ok=True)
-        (run / ".spiceinit").write_text(self.spiceinit)
-        (run / "run.sp").write_text(self.deck(code, temperature))
-        with open(run / "run.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
-        if result.returncode != 0:
-            raise RuntimeError(f"ngspice failed in {run} (exit {result.returncode})")
-        errors = [line for line in (run / "run.log").read_text().splitlines()
-                  if re.search(r"^\s*error|simulation interrupted|timestep too small", line, re.I)]
+        errors = ngspice.run(run, self.deck(code, temperature))
         if errors:
             raise RuntimeError(f"ngspice error in {run}: {errors[0]}")
 

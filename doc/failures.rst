@@ -319,6 +319,22 @@ Core threshold sweep failed its operating point in CI
   rshunt of 1e11 ohm. The bench sets gmin 1e-10 S, and its schematic
   reference was measured again with it.
 
+Core threshold sweep failed its operating point in CI, again
+  The CI run of 683b78d ended with the core configuration failed: on that
+  run's extraction every sweep of core_threshold at ff_hot failed its
+  operating point with gmin 1e-10 S, the first one on an npn unit of q8
+  after ngspice's temperature limiting read NaN, and the others because that
+  NaN stayed for the rest of the run. The same netlist solved all three
+  sweeps with gmin 1e-12 S (offset −0.1482, code 0 60.1196, code 15
+  71.3952 mV), and the calibration sweep alone without KLU. Each sweep
+  solves its operating point from the start, and on an extraction with
+  resistance, whose pieces are ordered anew each time, one gmin or the
+  other fails on some netlists. The bench is now a command,
+  benches/core_threshold.py, that runs the whole deck with gmin 1e-10 S and,
+  where that gives no figures, again with 1e-12 S; a run that neither
+  solves fails. On that netlist it read the figures above in 99 s; the
+  schematic references at all three corners read the same as before.
+
 Planted trim-bit swap could not be judged
   The planted dac5/dac6 swap is caught by supply_trim, but that row fails at
   ss_cold without the fault, where the supply bench does not run, so
