@@ -51,9 +51,23 @@ xoff6 ys1 trimb6 y6 vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4
 xonh ys2 half yh vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; same
 xoffh ys1 halfb yh vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; same
 
+* keep-alive units
+* Each side cascode carries the fingers of its side only, about 0.15 uA at
+* trim 8 or 120. Its 1/gm is then near 200 kOhm, and a step of the side
+* current was still moving ys by 12 mV in the last 50 ns before the strobe,
+* so the search stopped about 5% of the raw offset short. A bias unit on
+* each side keeps both cascodes above 2.5 uA. The two units are equal, so
+* they add no difference between s1 and s2 beyond their mismatch, which the
+* search trims out with the rest.
+xkeep1 ys1 vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit, 2.5 uA into side 1
+xkeep2 ys2 vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; same, side 2
+
 * side cascodes
-xcas1 s1 vcas ys1 vss sg13_lv_nmos w=32u l=4u ng=8 as=10.88p ad=10.88p ps=64.68u pd=64.68u   ; unit cascode, carries up to 2.3 uA
-xcas2 s2 vcas ys2 vss sg13_lv_nmos w=32u l=4u ng=8 as=10.88p ad=10.88p ps=64.68u pd=64.68u   ; same
+* Two units wide: with the keep-alive current a one-unit cascode ran out of
+* gain at ff_hot (tail_conductance -0.117%); at twice the width it holds the
+* side currents within -0.096% over the 60 mV step of s2.
+xcas1 s1 vcas ys1 vss sg13_lv_nmos w=64u l=4u ng=16 as=21.76p ad=21.76p ps=128.68u pd=128.68u   ; two unit cascodes, carry 2.5 to 4.8 uA with the keep-alive unit
+xcas2 s2 vcas ys2 vss sg13_lv_nmos w=64u l=4u ng=16 as=21.76p ad=21.76p ps=128.68u pd=128.68u   ; same
 
 .ends trim_dac
 

@@ -207,7 +207,7 @@ A swap of trim bits 2 and 3 was not caught
   every trial of those bits decides the same way and the swapped search
   also ends at 64. The planted fault swaps bits 5 and 6, whose trials differ.
 
-Residual offset regressed on the extracted core (open)
+Residual offset regressed on the extracted core
   With the drawn core extracted, the offset bench gave 0.45 mV at two of ten
   samples at tt and at the first sample at ss_cold, against the 0.4 mV limit
   (commit 8730712). In the clean-clone run of 4a7f3e9, whose mismatch draws
@@ -257,8 +257,18 @@ Residual offset regressed on the extracted core (open)
   at code 15, 110.5 °C, ff_hot at 1.08 V failed its operating point. That
   run was stopped and the units were taken out again. Two unit cascodes on
   each side brought tail_conductance back to −0.096% with the units on the
-  tail bench; the rest was not run with them. The row stays on the pending
-  list at ff_hot.
+  tail bench; the rest was not run with them.
+
+  Attempt 3, kept: the keep-alive units again, with each side cascode two
+  units wide (w = 64 µm, 16 fingers). tail_conductance is −0.084, −0.088
+  and −0.096% at tt, ss_cold and ff_hot (signoff sim of the tail bench).
+  In a run of the whole specification check on the merged extraction,
+  outside CI (signoff run --only spec), the ten samples end within −0.15
+  to 0.25 mV at tt, −0.25 to 0.25 mV at ss_cold and −0.15 to 0.15 mV at
+  ff_hot; every trip run solved its operating point at the first try, the
+  code 0 trips are 50.75 to 53.25 °C, and decision_noise is 0.0997,
+  0.088 and 0.120 mV rms. The trip bench now runs a run whose operating
+  point fails once more with gmin 1e-10 S, and says so in its output.
 
 Supply bench does not start at ss_cold on the extracted core (open)
   With the drawn core extracted, the kit-cell supply transient at ss_cold
@@ -279,6 +289,13 @@ Supply bench does not start at ss_cold on the extracted core (open)
   list. With the trim keep-alive units of the withdrawn offset attempt the
   deck passed the operating point at ss_cold and stalled at 0.40 µs on a
   unit of the 8x npn.
+  On the design before those units, a pulse source whose corners are
+  time points that the transient must hit, one every 0.5 ns from 0.1 to
+  0.6 µs, with the default gmin, stalled at 0.322 µs on the same unit;
+  and reltol of 1e-3 at tt, tried to shorten the bench, stalled at
+  0.105 µs on it. With the keep-alive units and the wider side cascodes
+  of the design now, the deck at ss_cold fails its initial time point on
+  a unit of the 8x npn (run of the whole specification check outside CI).
 
 Channel transients slow with the drawn core
   Magic extracts every finger of a multi-finger MOSFET as a device of its

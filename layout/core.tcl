@@ -217,11 +217,11 @@ share
 # cascodes
 lappend rows [list ptap {n 4 4 16 s1 vcas ta} {n 4 4 16 s2 vcas tb} {n 4 4 16 s2 vcas bf}]
 lappend rows [list ptap {n 4 4 16 ybs vcas bs} {n 4 4 16 vcas vcas xr} {n 4 4 1 vp inp xf} \
-    {n 4 4 8 s1 vcas ys1} {n 4 4 8 s2 vcas ys2}]
+    {n 4 4 16 s1 vcas ys1} {n 4 4 16 s2 vcas ys2}]
 
 # bias units, pairs mirrored about the code unit
 set units {}
-foreach drain {vss ta tb level1 level2 bf bs xr xf xc xt xr bs bf level2 level1 tb ta vps vss} {
+foreach drain {vss ys1 ta tb level1 level2 bf bs xr xf xc xt xr bs bf level2 level1 tb ta vps ys2 vss} {
     switch $drain {
         vss { lappend units {n 4 4 1 vss vss vss} }
         xr { lappend units {n 4 4 1 xr xr vss} }
