@@ -47,9 +47,12 @@ pending list.
        bit and four for measure.
      - noise bench at every corner, .noise of the front end, extracted
        core, preamp and latch input, an estimate (own row decision_noise,
-       0.1 mV rms). It reads 0.111 mV at tt and 0.139 mV at ff_hot on the
-       schematic and is pending with its attempts. The rppd resistors and
-       the tails are among its printed contributors.
+       0.1 mV rms). On the merged extraction it reads 0.0997, 0.088 and
+       0.120 mV at tt, ss_cold and ff_hot (signoff run --only spec of
+       b7685d5, outside CI) and is pending at ff_hot with its attempts.
+       The rppd resistors and the tails are among the contributors that
+       the block bench benches/blocks/noise_parts.sp prints on the
+       schematic.
    * - R4
      - Shunting ib to vss, a free-running clock and an RTL ctrl that draws
        no current each break the 2 µA power-down limit unseen.
@@ -213,7 +216,13 @@ pending list.
        the channel's specification check 2,855 s and its planted faults
        1,761 s. The kit-cell supply transient takes about half an hour a
        corner, and the planted trim-bit swap runs it again at every corner,
-       so the 45-minute aim is not met.
+       so the 45-minute aim is not met. In a run of the specification check
+       outside CI (b7685d5) signoff started the supply transient 19 minutes
+       in, after the wake, trip and offset runs, and the check took 2,876 s;
+       the supply bench is now listed first. KLU in place of ngspice's
+       default solver made the supply transient at tt no faster (still
+       running after 28 minutes against 27 for the default), and reltol of
+       1e-3 stalled it at 0.105 µs on an npn unit.
      - the stage times that .ci/run prints
    * - S3
      - Power-down current was read 0.8 µs after en fell, with no sign that

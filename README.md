@@ -52,23 +52,12 @@ holds flag, fault and trim in kit latches and keeps the bias clamped.
 
 ## Results
 
-The figures are from `.ci/run` on a clean clone of commit 4d4c5d4 beside a
-copy of the locked limits, 2026-12-26. Its circuits and layout are those of
-the last commit, and the extracted core that the channel simulates is the
-same file byte for byte. Three things differ, in two benches and the pending
-list. That run's core configuration failed one item: the code 15 sweep of
-core_threshold at ff_hot failed its operating point on one extraction, and
-the bench now sets gmin 1e-10 S (doc/failures.rst). Its noise bench gave no
-value, as the deck's lines for the parts named schematic devices; the deck
-now prints the estimate only. And the planted swap of trim bits 5 and 6
-could not be judged, as supply_trim fails at ss_cold without it; the fault
-is now on the pending list. No run of the whole CI on the last commit is
-reported here: two later runs, of a design with keep-alive units in the trim
-DAC, were stopped when they showed new misses, and that change was taken out
-(doc/failures.rst).
-
-Every row of the channel simulates the drawn core as extracted by Magic
-with capacitance, its parallel fingers merged into one device each by
+The figures are from `signoff run signoff/duithermtrip.toml --only spec` on
+commit b7685d5, outside CI, 2026-12-26, and from `signoff run
+signoff/core.toml` on the same design. The only difference from that commit
+in the run is the order of the benches in the configuration, changed while
+it ran. Every row of the channel simulates the drawn core as extracted by
+Magic with capacitance, its parallel fingers merged into one device each by
 layout/merge.py, with the other blocks as schematics, except
 tail_conductance, whose tail and DAC units are schematic copies held at fixed
 source voltages. Each corner is the specification's: tt at 1.2 V and 27 °C,
@@ -79,27 +68,27 @@ does not run at ss_cold, so its rows there are pending.
 |---|---|---|---|---|---|
 | function_typical, wrong flags at −20 and 80 °C | 0 | 0 | | | met |
 | function, wrong flags at −20 and 80 °C | 0 | 0 | 0 | 0 | met |
-| trip_error, codes 0 and 15 | ±5 °C | 2.25 °C | −2.25 °C | 3.25 °C | met |
+| trip_error, codes 0 and 15 | ±5 °C | 1.75 °C | −2.25 °C | 2.75 °C | met |
 | no_flag_below_50 | 0 | 0 | 0 | 0 | met |
-| residual_offset, 10 mismatch samples, worst | ±0.4 mV | −0.35 mV | −0.35 mV | −0.55 mV | pending, missed at ff_hot |
+| residual_offset, 10 mismatch samples, worst | ±0.4 mV | 0.25 mV | ±0.25 mV | ±0.15 mV | met |
 | wake_time | 3 µs | 2.45 µs | 2.45 µs | 2.45 µs | met |
-| active_current | 200 µA | 122.1 µA | | | met |
-| powerdown_current | 2 µA | | | 1.62 µA | met |
+| active_current | 200 µA | 125.5 µA | | | met |
+| powerdown_current | 2 µA | | | 1.64 µA | met |
 | model_agreement | ±1 °C | | | | pending, the model is not built |
 | logic_bench, logic_reset | 0 | | | | pending, the logic bench is not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | | | pending, the flow is not built |
-| trip_error_stretch | ±2 °C | 2.25 °C | −2.25 °C | 3.25 °C | missed, a stretch row |
+| trip_error_stretch | ±2 °C | 1.75 °C | −2.25 °C | 2.75 °C | missed, a stretch row |
 | wake_time_stretch | 1 µs | 2.45 µs | 2.45 µs | 2.45 µs | missed, a stretch row |
 
 Trip points in that run, in °C, bisected to 0.5 °C:
 
 | point | code 0 | code 15 |
 |---|---|---|
-| tt, 1.2 V | 52.25 | 109.75 |
-| ss_cold, 1.08 V | 51.75 | 107.75 |
-| ff_hot, 1.32 V | 53.25 | 110.75 |
-| ss_cold at 1.32 V | 51.75 | 107.75 |
-| ff_hot at 1.08 V | 53.25 | 111.25 |
+| tt, 1.2 V | 51.75 | 109.25 |
+| ss_cold, 1.08 V | 50.75 | 107.75 |
+| ff_hot, 1.32 V | 52.75 | 110.25 |
+| ss_cold at 1.32 V | 50.75 | 107.25 |
+| ff_hot at 1.08 V | 53.25 | 110.75 |
 
 The input-referred threshold moves −0.19 to −0.27 mV/V with vdd at 80 °C
 (−0.09 to −0.35 mV/V at each corner's own temperature), from the DC
@@ -110,35 +99,41 @@ The project's own rows, from the design review:
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| trip crossings (trip_error, no_flag_below_50 at ss_cold 1.32 V and ff_hot 1.08 V) | ±5 °C, 0 | | −2.25 °C, 0 | 3.25 °C, 0 | met |
-| tail_conductance, at 110 °C | 0.1 % | −0.081 % | −0.086 % | −0.090 % | met |
+| trip crossings (trip_error, no_flag_below_50 at ss_cold 1.32 V and ff_hot 1.08 V) | ±5 °C, 0 | | −2.75 °C, 0 | 3.25 °C, 0 | met |
+| tail_conductance, at 110 °C | 0.1 % | −0.084 % | −0.088 % | −0.096 % | met |
 | ib_copy | ±0.1 % | 0.0027 % | 0.0017 % | 0.0030 % | met |
 | stale_valid | 0 | 0 | 0 | 0 | met |
 | open_pin_fault, open_pin_flag, at 80 °C | fault 1, flag 0 | 1, 0 | 1, 0 | 1, 0 | met |
 | partial_pin_fault, partial_pin_flag, ib at 40 %, code 15, −20 °C | fault 1, flag 0 | 1, 0 | 1, 0 | 1, 0 | met |
-| decision_noise, an estimate from .noise | 0.1 mV rms | no value | no value | no value | pending; 0.101, 0.089 and 0.128 mV from signoff sim of the last commit, outside CI |
+| decision_noise, an estimate from .noise | 0.1 mV rms | 0.0997 mV | 0.088 mV | 0.120 mV | pending at ff_hot, three attempts recorded |
 | supply_flag, supply_trim (kit-cell logic) | 0, ±1 code | 0, 0 | no run | 0, 0 | pending at ss_cold, where the bench does not run |
 | supply_flag_lead | 1 ns | 49.7 ns | no run | 49.8 ns | pending at ss_cold |
 | kit_logic_wake | 2.3 to 3 µs | 2.45 µs | no run | 2.45 µs | pending at ss_cold |
-| logic_supply_droop | 100 mV | 67.2 mV | no run | 136.4 mV | pending, three attempts recorded |
+| logic_supply_droop | 100 mV | 67.1 mV | no run | 136.4 mV | pending, four attempts recorded |
 
-The power-down current is 1.68 and 1.55 µA in the two halves of its window
-at ff_hot, and 0.35 and 0.24 µA at tt.
+In decision_noise, 0.0997 mV at tt is 0.52 °C rms and 0.120 mV at ff_hot is
+0.63 °C rms. The power-down current is 1.71 and 1.58 µA in the two halves of
+its window at ff_hot, and 0.35 and 0.24 µA at tt.
 
-The drawn core has its own configuration, signoff/core.toml. In that run DRC
-in the kit's deck, LVS by Magic and netgen, extraction with wire resistance
-and the planted layout fault passed, and core_threshold failed to run at
-ff_hot, as above. On the last commit, `signoff run signoff/core.toml`
-outside CI ended SIGNOFF PASS, with core_threshold at −0.010, −0.051 and
-+0.064 mV at tt, ss_cold and ff_hot. The core measures 388.7 × 525.9 µm
-(doc/core_layout.png).
+The residual offset was missed at ff_hot (−0.55 mV) before each side of the
+trim DAC got a 2.5 µA keep-alive unit and a cascode twice as wide; the
+starved side node settled too slowly for the search (doc/failures.rst).
 
-That run took 4,741 s on 8 cores: build, pytest and rules 10 s, the core
-configuration 114 s, the channel's specification check 2,855 s and its
-planted faults 1,761 s, in which the npn-ratio fault was caught. That is inside CI's 120 minutes and over the
-45-minute aim. What is not built yet (the model, the logic bench, the flow,
-the datasheet and two planted faults) is listed in signoff/pending with the
-rows that are not met, each with its figure and what was tried.
+The drawn core has its own configuration, signoff/core.toml. There DRC in
+the kit's deck, LVS by Magic and netgen, extraction with wire resistance,
+the planted layout fault and core_threshold passed (SIGNOFF PASS), with
+core_threshold between −0.081 and +0.048 mV of the schematic over the three
+corners. The core measures 404.4 × 527.5 µm (doc/core_layout.png).
+
+The specification check took 2,876 s on 8 cores. The CI run of 683b78d
+failed on core_threshold, whose sweeps at ff_hot failed their operating
+point on that run's extraction; the bench now tries a second gmin
+(doc/failures.rst). CI took about 71 to 79 minutes in the last runs, over
+the 45-minute aim: the kit-cell supply transient takes about half an hour a
+corner, and the planted trim-bit swap runs it again. What is not built yet
+(the model, the logic bench, the flow, the datasheet and two planted faults)
+is listed in signoff/pending with the rows that are not met, each with its
+figure and what was tried.
 
 ## Use
 
@@ -165,7 +160,7 @@ the list in signoff/pending, which `make test` prints.
 | cells | one SPICE subcircuit per block, the core and the channel |
 | rtl | ctrl: the switched core (sequencer, SAR), the always-on hold part and the d_cosim wrapper |
 | benches | sign-off testbenches and the block testbenches |
-| measure | trip bisection, record reading, offset staircase |
+| measure | trip bisection, record reading, offset staircase, batch ngspice runs |
 | flow | Yosys synthesis of ctrl to kit cells, its SPICE netlister and the kit-cell top of ctrl |
 | layout | the Magic script of the drawn core, its EXTBlock fix-up, the parallel-finger merge of its extraction, our own rules check and the picture script |
 | signoff | the locked limits, the configuration and the pending list |
