@@ -218,11 +218,14 @@ pending list.
        corner, and the planted trim-bit swap runs it again at every corner,
        so the 45-minute aim is not met. In a run of the specification check
        outside CI (b7685d5) signoff started the supply transient 19 minutes
-       in, after the wake, trip and offset runs, and the check took 2,876 s;
-       the supply bench is now listed first. KLU in place of ngspice's
-       default solver made the supply transient at tt no faster (still
-       running after 28 minutes against 27 for the default), and reltol of
-       1e-3 stalled it at 0.105 µs on an npn unit.
+       in, after the wake, trip and offset runs, and the check took
+       2,876 s. Listing the supply bench first in the configuration did not
+       move it: in the clean-clone run of 174818a signoff again started the
+       wake, trip and offset runs first, so the listing was put back. With
+       KLU in place of ngspice's default solver the supply transient at tt
+       was still running after 28 minutes, when it was stopped, where the
+       default solver's run had ended in about 27 (both beside other runs);
+       reltol of 1e-3 stalled it at 0.105 µs on an npn unit.
      - the stage times that .ci/run prints
    * - S3
      - Power-down current was read 0.8 µs after en fell, with no sign that
