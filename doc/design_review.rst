@@ -225,7 +225,10 @@ pending list.
        KLU in place of ngspice's default solver the supply transient at tt
        was still running after 28 minutes, when it was stopped, where the
        default solver's run had ended in about 27 (both beside other runs);
-       reltol of 1e-3 stalled it at 0.105 µs on an npn unit.
+       reltol of 1e-3 stalled it at 0.105 µs on an npn unit. The
+       clean-clone run of 174818a took 5,030 s: the core configuration
+       134 s, the specification check 3,223 s and the planted faults
+       1,660 s.
      - the stage times that .ci/run prints
    * - S3
      - Power-down current was read 0.8 µs after en fell, with no sign that

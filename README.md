@@ -52,17 +52,17 @@ holds flag, fault and trim in kit latches and keeps the bias clamped.
 
 ## Results
 
-The figures are from `signoff run signoff/duithermtrip.toml --only spec` on
-commit b7685d5, outside CI, 2026-12-26, and from `signoff run
-signoff/core.toml` on the same design. The only difference from that commit
-in the run is the order of the benches in the configuration, changed while
-it ran. Every row of the channel simulates the drawn core as extracted by
-Magic with capacitance, its parallel fingers merged into one device each by
-layout/merge.py, with the other blocks as schematics, except
-tail_conductance, whose tail and DAC units are schematic copies held at fixed
-source voltages. Each corner is the specification's: tt at 1.2 V and 27 °C,
-ss_cold at 1.08 V and −20 °C, ff_hot at 1.32 V and 110 °C. The supply bench
-does not run at ss_cold, so its rows there are pending.
+The figures are from `.ci/run` on a clean clone of commit 174818a beside a
+copy of the locked limits, 2026-12-26, which ended SIGNOFF OPEN. Its design
+and benches are those of the last commit. `signoff run
+signoff/duithermtrip.toml --only spec` on b7685d5, outside CI, gave the same
+figures for every row. Every row of the channel simulates the drawn core as
+extracted by Magic with capacitance, its parallel fingers merged into one
+device each by layout/merge.py, with the other blocks as schematics, except
+tail_conductance, whose tail and DAC units are schematic copies held at
+fixed source voltages. Each corner is the specification's: tt at 1.2 V and
+27 °C, ss_cold at 1.08 V and −20 °C, ff_hot at 1.32 V and 110 °C. The supply
+bench does not run at ss_cold, so its rows there are pending.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -125,14 +125,18 @@ the planted layout fault and core_threshold passed (SIGNOFF PASS), with
 core_threshold between −0.081 and +0.048 mV of the schematic over the three
 corners. The core measures 404.4 × 527.5 µm (doc/core_layout.png).
 
-The specification check took 2,876 s on 8 cores. The CI run of 683b78d
-failed on core_threshold, whose sweeps at ff_hot failed their operating
-point on that run's extraction; the bench now tries a second gmin
-(doc/failures.rst). CI took about 71 to 79 minutes in the last runs, over
-the 45-minute aim: the kit-cell supply transient takes about half an hour a
-corner, and the planted trim-bit swap runs it again. What is not built yet
-(the model, the logic bench, the flow, the datasheet and two planted faults)
-is listed in signoff/pending with the rows that are not met, each with its
+That run took 5,030 s on 8 cores: build, pytest and rules 12 s, the core
+configuration 134 s, the channel's specification check 3,223 s and its
+planted faults 1,660 s. The npn-ratio fault was caught. The trim-bit swap
+read trim 96 against 64 at tt and ff_hot, but signoff cannot judge it while
+supply_trim has no run at ss_cold, so it is pending. The run's time is
+inside CI's 120 minutes and over the 45-minute aim: the kit-cell supply
+transient takes about half an hour a corner, and the planted trim-bit swap
+runs it again. The CI run of 683b78d failed on core_threshold, whose sweeps
+at ff_hot failed their operating point on that run's extraction; the bench
+now tries a second gmin (doc/failures.rst). What is not built yet (the
+model, the logic bench, the flow, the datasheet and two planted faults) is
+listed in signoff/pending with the rows that are not met, each with its
 figure and what was tried.
 
 ## Use
