@@ -6,7 +6,7 @@ from the start. The wire pieces of an extraction with resistance, and their orde
 any two extractions, and on some of them that solution fails at ff_hot on an npn unit (time step
 too small in the last of ngspice's fall-backs): on one extraction with gmin of 1e-12 S, on another
 with 1e-10 S. A failed solution leaves the npn units' temperature at NaN for the rest of the run, so
-the deck is run whole again with the next gmin. On the extractions that both solve, the figures
+the deck is run whole again with the next gmin (measure.ngspice.run_until_solved). On the extractions that both solve, the figures
 agree to 0.1 uV. A run that no gmin solves fails.
 """
 import os
@@ -51,27 +51,30 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     deck = (ROOT / "benches/core_threshold.sp").read_text().replace("$ROOT", str(ROOT))
-    if "gmin={gmin}" not in deck:
-        print("core_threshold: the deck no longer sets gmin={gmin}", file=sys.stderr)
+    if re.search(r"(?im)^\s*\.?option\b.*\bgmin", deck):
+        print("core_threshold: the deck sets gmin itself, over the tries'", file=sys.stderr)
         return 1
 
-    for gmin in GMIN_TRIES:
-        run = folder / f"gmin_{gmin}"
-        errors = ngspice.run(run, "\n".join([header, netlist, deck.replace("{gmin}", gmin)]))
-        result = None if errors else figures((run / "run.log").read_text())
-        if result is None:
-            print(f"gmin {gmin} S: no solution ({errors[0].strip() if errors else 'figures missing'}), see {run}/run.log")
-            continue
-        print(f"solved with gmin {gmin} S")
-        for name in NAMES:
-            print(f"{name} = {result[name]:.4f}")
-        shifts = [result["thr0_mv"] - SCHEMATIC[corner][0], result["thr15_mv"] - SCHEMATIC[corner][1]]
-        print(f"shift0_mv = {shifts[0]:.4f}")
-        print(f"shift15_mv = {shifts[1]:.4f}")
-        print(f"shift_mv = {max(shifts, key=abs):.4f}")
-        return 0
-    print(f"core_threshold: no gmin of {', '.join(GMIN_TRIES)} S solved the deck at {corner}", file=sys.stderr)
-    return 1
+    tries = ngspice.run_until_solved(folder, "\n".join([header, netlist, deck]), GMIN_TRIES)
+    for place, gmin, failures in tries[:-1]:
+        print(f"gmin {gmin} S: no solution ({failures[0].strip()}), see {place}/run.log")
+    run, gmin, failures = tries[-1]
+    if failures:
+        print(f"core_threshold: no gmin of {', '.join(GMIN_TRIES)} S solved the deck at {corner}: "
+              f"{failures[0].strip()}, see {run}/run.log", file=sys.stderr)
+        return 1
+    result = figures((run / "run.log").read_text())
+    if result is None:
+        print(f"core_threshold: {run}/run.log does not print each of {', '.join(NAMES)} once", file=sys.stderr)
+        return 1
+    print(f"solved with gmin {gmin} S")
+    for name in NAMES:
+        print(f"{name} = {result[name]:.4f}")
+    shifts = [result["thr0_mv"] - SCHEMATIC[corner][0], result["thr15_mv"] - SCHEMATIC[corner][1]]
+    print(f"shift0_mv = {shifts[0]:.4f}")
+    print(f"shift15_mv = {shifts[1]:.4f}")
+    print(f"shift_mv = {max(shifts, key=abs):.4f}")
+    return 0
 
 
 if __name__ == "__main__":

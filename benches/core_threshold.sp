@@ -31,8 +31,8 @@ xcore q1 q8 inp inn outp outn vbn thr_on code0 code1 code2 code3
 set num_threads=1
 * KLU solves the netlist with wire resistance about six times faster than the default solver
 * (38 s against 239 s at ff_hot); with it the operating point at ff_hot needs the 1 TOhm shunts.
-* gmin is set by benches/core_threshold.py, which runs this deck.
-option reltol=1e-5 klu rshunt=1e12 gmin={gmin}
+* gmin is set by benches/core_threshold.py, which runs this deck, in an .option line.
+option reltol=1e-5 klu rshunt=1e12
 op
 let vdd_now = v(vdd)
 set vdd_high = $&vdd_now

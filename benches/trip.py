@@ -17,10 +17,9 @@ from measure.records import RecordError, crossings, read_wrdata, value_at, worst
 CODES = {0: (50.0, (50.5, 54.5)), 15: (110.0, (108.0, 112.0))}
 COOL_CHECKS = (-20.0, 49.5)
 RESOLUTION = 0.5
-# gmin of a run's second try, where the first (ngspice's default, 1e-12 S) fails
-GMIN_FALLBACK = "1e-10"
+# gmin of a run's tries: ngspice's default (1e-12 S), then 1e-10 S where that fails
+GMIN_TRIES = (None, "1e-10")
 T_STOP = 2.65e-6
-KIT = os.path.expandvars("$PDK_ROOT/ihp-sg13g2")
 INCLUDES = ["cells/duithermtrip.spice", "benches/lib/ctrl_rtl.spice",
             "benches/lib/reference.spice"]
 
@@ -48,31 +47,28 @@ class Channel:
             self.body = self.body.replace(wired, "rload ib_pin 0 10k\nvsense_ib ib_float ib 0\nropen ib_float 0 1g\n")
         self.ib_errors = []
 
-    def deck(self, code, temperature, gmin=None):
+    def deck(self, code, temperature):
         lines = [f"* trip run, code {code}, {temperature} C", self.header, f".temp {temperature}",
                  f".param replica_stretch={self.stretch}", self.netlist,
-                 f".include {KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
+                 f".include {ngspice.KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
         # inlined, so that $ROOT in the RTL model line is filled in too
         lines += [(ROOT / name).read_text() for name in INCLUDES]
         for bit in range(4):
             level = self.vdd if (code >> bit) & 1 else 0.0
             lines.append(f"vcode{bit} code{bit}_src 0 {level}")
-        if gmin is not None:
-            lines.append(f".option gmin={gmin}")
         text = "\n".join(lines) + "\n" + self.body
         return text.replace("$ROOT", str(ROOT))
 
     def measure(self, code, temperature):
-        run = self.folder / f"code{code}_{temperature:+.2f}C"
-        errors = ngspice.run(run, self.deck(code, temperature))
-        if errors:
-            # The transient's operating point can fail on an npn unit, as the run at code 15,
-            # 110.5 C, ff_hot and 1.08 V did with keep-alive units in the trim DAC; another gmin
-            # takes another path to it. The run's folder keeps the failed log, and the figures
-            # come from the second try.
-            print(f"{run.name}: {errors[0].strip()}; run again with gmin {GMIN_FALLBACK} S", flush=True)
-            run = run / f"gmin_{GMIN_FALLBACK}"
-            errors = ngspice.run(run, self.deck(code, temperature, gmin=GMIN_FALLBACK))
+        # The transient's operating point can fail on an npn unit, as the run at code 15,
+        # 110.5 C, ff_hot and 1.08 V did with keep-alive units in the trim DAC; another gmin
+        # takes another path to it. The run's folder keeps the failed log, and the figures
+        # come from the second try.
+        tries = ngspice.run_until_solved(self.folder / f"code{code}_{temperature:+.2f}C",
+                                         self.deck(code, temperature), GMIN_TRIES)
+        for (place, _, failures), (_, gmin, _) in zip(tries, tries[1:]):
+            print(f"{place.name}: {failures[0].strip()}; run again with gmin {gmin} S", flush=True)
+        run, _, errors = tries[-1]
         if errors:
             raise RuntimeError(f"ngspice error in {run}: {errors[0]}")
 

@@ -348,7 +348,7 @@ Core threshold sweep failed its operating point in CI, again
   resistance, whose pieces are ordered anew each time, one gmin or the
   other fails on some netlists. The bench is now a command,
   benches/core_threshold.py, that runs the whole deck with gmin 1e-10 S and,
-  where that gives no figures, again with 1e-12 S; a run that neither
+  where that run names an error, again with 1e-12 S; a run that neither
   solves fails. On that netlist it read the figures above in 99 s; the
   schematic references at all three corners read the same as before.
 

@@ -32,3 +32,30 @@ def run(folder, deck):
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     failures = [f"ngspice exited with {result.returncode}"] if result.returncode != 0 else []
     return failures + [line for line in (folder / "run.log").read_text().splitlines() if FAILURE.search(line)]
+
+
+def with_gmin(deck, gmin):
+    """deck with gmin (in S) set by an .option line after its title; None leaves it as it is."""
+    if gmin is None:
+        return deck
+    title, _, rest = deck.partition("\n")
+    return f"{title}\n.option gmin={gmin}\n{rest}"
+
+
+def run_until_solved(folder, deck, gmins):
+    """Run deck with each gmin in turn until a run names no failure.
+
+    The first try runs in folder, each later one in folder/gmin_G; None stands for
+    ngspice's default. A solution that fails on an npn unit leaves its temperature at
+    NaN for the rest of that run, so each try is a run of its own. Returns the tries
+    as (folder, gmin, failures); the last has no failures if one was solved.
+    """
+    folder = Path(folder)
+    tries = []
+    for index, gmin in enumerate(gmins):
+        place = folder if index == 0 else folder / f"gmin_{gmin}"
+        failures = run(place, with_gmin(deck, gmin))
+        tries.append((place, gmin, failures))
+        if not failures:
+            break
+    return tries

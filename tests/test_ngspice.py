@@ -38,3 +38,21 @@ def test_spiceinit_loads_the_kit_models():
     assert lines[-1] == "set num_threads=1"
     assert all(line.startswith("osdi '") and line.endswith(".osdi'") for line in lines[:-1])
     assert len(lines) > 1
+
+
+def test_gmin_goes_after_the_title():
+    deck = ngspice.with_gmin(DIVIDER, "1e-10")
+    assert deck.splitlines()[:2] == ["* divider", ".option gmin=1e-10"]
+    assert ngspice.with_gmin(DIVIDER, None) == DIVIDER
+
+
+def test_tries_stop_at_the_first_solved_run(tmp_path):
+    tries = ngspice.run_until_solved(tmp_path / "divider", DIVIDER, (None, "1e-10"))
+    assert [(place, gmin, failures) for place, gmin, failures in tries] == [(tmp_path / "divider", None, [])]
+
+
+def test_every_try_of_an_unsolved_deck_is_kept(tmp_path):
+    tries = ngspice.run_until_solved(tmp_path / "missing", MISSING_MODEL, ("1e-10", "1e-12"))
+    assert [place for place, _, _ in tries] == [tmp_path / "missing", tmp_path / "missing" / "gmin_1e-12"]
+    assert all(failures for _, _, failures in tries)
+    assert ".option gmin=1e-12" in (tmp_path / "missing" / "gmin_1e-12" / "run.sp").read_text()
