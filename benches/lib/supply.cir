@@ -1,16 +1,21 @@
 * supply: one wake with ctrl as kit cells, then power-down with the clock running
-.include $ROOT/cells/duithermtrip.spice
-.include $ROOT/build/ctrl/ctrl.spice
-.include $ROOT/benches/lib/reference.spice
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* benches/supply.py writes the models, the cells, ctrl's kit-cell netlist and the
+* includes above this text, and reads the figures that it prints.
 
+* The supplies ramp up from zero in 20 ns and the transient starts from all
+* nodes at zero (uic). A DC operating point of the powered-down channel is
+* ill-posed: with the header open, the switched logic core's inner nodes sit
+* between off transistors, and at ss_cold no gmin setting solved it. en rises
+* 0.4 us in: at 0.1 us the vdd current of the power-up was still 8 uA at tt
+* and halving every 20 ns, and the poll that followed drew 3.7 uA more than
+* one from a solved power-down state.
 * en falls about 50 ns after valid, and power-down current is read from 0.8
 * to 1.6 us after that.
-.param t_en=0.1u t_off=2.6u
+.param t_en=0.4u t_off=2.9u
 
-vsupply vdd 0 {vdd}
-vsupply_ref vddref 0 {vdd}
-vbandgap vref 0 {vbg}
+vsupply vdd 0 pwl(0 0 20n {vdd})
+vsupply_ref vddref 0 pwl(0 0 20n {vdd})
+vbandgap vref 0 pwl(0 0 20n {vbg})
 xref vref ib_pin vddref ibref
 vsense_ib ib_pin ib 0
 
@@ -42,16 +47,18 @@ ctrim4 trim4 0 10f
 ctrim5 trim5 0 10f
 ctrim6 trim6 0 10f
 
-* gmin of 1e-10 S: at ss_cold, with the default 1e-12 S, the 1x diode of the
-* npn array stalled the transient at the bias start-up (time step too small).
-.option method=gear reltol=1e-4 gmin=1e-10
+* gmin of 1e-9 S and 1e10 ohm from every node to ground (rshunt): at ss_cold,
+* with gmin of 1e-10 S or the default 1e-12 S, an npn unit stalled the
+* transient at a clock edge (time step too small); with these both run to the
+* end at every corner. They add about 0.04 uA to the power-down figure.
+.option method=gear reltol=1e-4 gmin=1e-9 rshunt=1e10
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(en) v(valid) v(flag) v(fault) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
 + v(vdd) v(xdut.xchannel.vdd_logic) i(vsupply) i(vsense_ib)
-tran 2n 4.2u
+tran 2n 4.5u uic
 
 meas tran ten when v(en)=0.6 rise=1
 meas tran tvalid when v(valid)=0.6 rise=1
@@ -59,17 +66,18 @@ meas tran i_vdd_active avg i(vsupply) from=ten to=tvalid
 meas tran i_ib_active avg i(vsense_ib) from=ten to=tvalid
 
 * switched logic supply: droop at the core's clock edges, and valid only with the decision
-meas tran vdd_level find v(vdd) at=1u
-meas tran logic_min min v(xdut.xchannel.vdd_logic) from=1u to=tvalid
+* from 0.9 us after en, once the bias has started
+meas tran vdd_level find v(vdd) at=1.3u
+meas tran logic_min min v(xdut.xchannel.vdd_logic) from=1.3u to=tvalid
 
 * power-down from 0.8 us after en falls, which leaves the bias lines time to
 * clamp, and each half of that window on its own to show how far it has settled
-meas tran i_vdd_pd avg i(vsupply) from=3.4u to=4.2u
-meas tran i_ib_pd avg i(vsense_ib) from=3.4u to=4.2u
-meas tran i_vdd_pd1 avg i(vsupply) from=3.4u to=3.8u
-meas tran i_ib_pd1 avg i(vsense_ib) from=3.4u to=3.8u
-meas tran i_vdd_pd2 avg i(vsupply) from=3.8u to=4.2u
-meas tran i_ib_pd2 avg i(vsense_ib) from=3.8u to=4.2u
+meas tran i_vdd_pd avg i(vsupply) from=3.7u to=4.5u
+meas tran i_ib_pd avg i(vsense_ib) from=3.7u to=4.5u
+meas tran i_vdd_pd1 avg i(vsupply) from=3.7u to=4.1u
+meas tran i_ib_pd1 avg i(vsense_ib) from=3.7u to=4.1u
+meas tran i_vdd_pd2 avg i(vsupply) from=4.1u to=4.5u
+meas tran i_ib_pd2 avg i(vsense_ib) from=4.1u to=4.5u
 
 * vdd delivers negative current in ngspice's convention; ib flows into the pin
 let active = (-i_vdd_active + i_ib_active) * 1e6
@@ -85,7 +93,7 @@ echo "i_pd_second_ua = $&powerdown2"
 echo "logic_droop_mv = $&droop"
 echo "t_valid_us = $&wake"
 
-* held pins for the decision, read by benches/supply_post.py
+* held pins for the decision, read by benches/supply.py
 wrdata supply.txt v(en) v(valid) v(flag) v(fault) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
 .endc
 .end
