@@ -202,8 +202,10 @@ pending list.
        first proposed, is not caught, because with no mismatch the search
        ends at 64 and every trial of those bits decides the same way.
      - supply bench (own rows supply_flag, supply_trim); fault
-       tests/faults/dac_swap.patch. On the extracted core the bench does
-       not start at ss_cold, so its rows there are pending.
+       tests/faults/dac_swap.patch. On the extracted core the bench did not
+       start at ss_cold; it now starts from power-up, with the npn units'
+       self-heating off and rshunt, and runs at every corner
+       (doc/failures.rst).
    * - V5
      - Sign-off took 41 to 43 minutes against the 30-minute aim.
      - moderate
@@ -228,7 +230,22 @@ pending list.
        reltol of 1e-3 stalled it at 0.105 µs on an npn unit. The
        clean-clone run of 174818a took 5,030 s: the core configuration
        134 s, the specification check 3,223 s and the planted faults
-       1,660 s.
+       1,660 s. ngspice's resource report of a 0.6 µs supply run at tt,
+       outside CI, put 205 of its 262 s in loading the models of about
+       2,800 MOSFETs, 2,552 of them in ctrl's 233 kit cells; a whole run
+       holds about 10,500 time points, 8,000 of them in the 2.5 µs of
+       kit-cell clocking, and rejects some 3,000 more. trtol of 20 and
+       reltol of 1e-3 stalled its start-up. The second half of the
+       power-down window is still 8 to 32% below the first, so the window
+       was not shortened. signoff queues the runs in the order of the rows,
+       and the locked rows put 42 wake, trip and offset runs before the
+       supply bench's; the project's supply and crossing rows now stand
+       first among its own rows. With the bench running at ss_cold, a third
+       half-hour transient joins the specification check, and the planted
+       trim-bit swap runs all three again, so the planted faults alone take
+       about half an hour and the check at least the 20 minutes before the
+       supply runs start and their half hour. The 45-minute aim is out of
+       reach without dropping a corner, a row or a check.
      - the stage times that .ci/run prints
    * - S3
      - Power-down current was read 0.8 µs after en fell, with no sign that

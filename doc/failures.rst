@@ -270,7 +270,7 @@ Residual offset regressed on the extracted core
   0.088 and 0.120 mV rms. The trip bench now runs a run whose operating
   point fails once more with gmin 1e-10 S, and says so in its output.
 
-Supply bench does not start at ss_cold on the extracted core (open)
+Supply bench did not start at ss_cold on the extracted core
   With the drawn core extracted, the kit-cell supply transient at ss_cold
   fails its operating point and then its first time point on the 1x npn13G2,
   which carries no current in power-down at −20 °C (time step too small). tt
@@ -296,6 +296,50 @@ Supply bench does not start at ss_cold on the extracted core (open)
   0.105 µs on it. With the keep-alive units and the wider side cascodes
   of the design now, the deck at ss_cold fails its initial time point on
   a unit of the 8x npn (run of the whole specification check outside CI).
+
+  Fixed. Reruns of the ss_cold deck outside CI, each from the deck that
+  signoff wrote, showed first that the operating point fails for want of a
+  DC solution of the powered-down logic: with the npn units' self-heating
+  off it still failed, on a singular matrix at a PMOS of ctrl's core, whose
+  inner nodes sit between off transistors while the header is open. The
+  bench now ramps its supplies from zero in 20 ns and starts the transient
+  from all nodes at zero (uic). From there, with gmin 1e-10 S and
+  self-heating, ss_cold stalled at 0.60 µs after ngspice's temperature
+  limiting read NaN; with self-heating off, at 0.80 µs; with the default
+  gmin and self-heating, at 1.85 µs; each time on an npn unit at a clock
+  edge. gmin 1e-9 S with rshunt 1e10 ohm ran to the end at ss_cold, with
+  and without self-heating, to the same figures; with self-heating the same
+  options stalled tt at 0.31 µs after a NaN temperature. reltol of 1e-3
+  stalled tt at 0.104 µs even from uic. The supply bench is now a command,
+  benches/supply.py, that puts selft=0 on each npn13G2 line of the netlist
+  and runs the deck with gmin 1e-9 S and rshunt 1e10 ohm at every corner.
+  With en at 0.4 µs (below), those options stalled ss_cold at 2.50 µs on a
+  unit of the 8x npn, as did the same with up to 40 iterations a time point;
+  rshunt of 1e9 ohm stalled it at 2.65 µs. An absolute current tolerance of
+  100 pA in place of 1 pA took it to the end, and with up to 40 iterations
+  as well it ran to the end at all three corners, with the figures of the
+  1 pA runs at tt and ff_hot to within 0.05 mV and 0.01 µA, and about a
+  fifth faster (the deck of e05fece, run outside CI from the deck that
+  signoff sim wrote). ngspice's convergence test of a bipolar device holds
+  its currents to reltol times the current plus abstol, and with 1 pA that
+  is likely what a cold unit's small branch currents failed; this was not
+  traced further.
+
+First poll after power-up drew more current
+  The power-up start moved the tt figures of the supply bench: active
+  current 129.2 against 125.5 µA from the solved power-down state, and the
+  switched supply's droop 100.4 against 67.1 mV. A record of vdd current
+  showed the power-up still settling when en rose at 0.1 µs (8 µA at 99 ns,
+  halving about every 20 ns), and the wake that followed drew 12 µA more
+  from 0.3 to 1 µs. The droop of every clock edge from 1 µs to valid was
+  within 6 mV of the other start but one, at 2.25 µs, where it was
+  100.4 against 66.5 mV. en now rises 0.4 µs in, and the droop is taken
+  from 0.9 µs after en, as before. With the power-up settled by then, the
+  bench gave 129.3 µA and 100.5 mV at tt (signoff sim of the supply bench
+  on e950f4b, outside CI), the figures of the start at 0.1 µs, so the
+  difference lies in the powered-down state that each start reaches, not
+  in the settling: the DC solution fixed the unpowered logic's floating
+  nodes through gmin, the power-up through the transient itself.
 
 Channel transients slow with the drawn core
   Magic extracts every finger of a multi-finger MOSFET as a device of its
@@ -356,5 +400,7 @@ Planted trim-bit swap could not be judged
   The planted dac5/dac6 swap is caught by supply_trim, but that row fails at
   ss_cold without the fault, where the supply bench does not run, so
   signoff refused to judge the fault (clean-clone run of 4d4c5d4, which also
-  read trim 96 against 64 under the fault at ff_hot). The fault is on the
-  pending list until the bench runs at ss_cold.
+  read trim 96 against 64 under the fault at ff_hot). The bench now runs
+  at ss_cold, and a run there outside CI, of the deck that signoff sim
+  wrote for e950f4b with dac5 and dac6 exchanged in ctrl's top as the patch
+  does, read trim 96 against 64, so the fault left the pending list.

@@ -61,8 +61,12 @@ extracted by Magic with capacitance, its parallel fingers merged into one
 device each by layout/merge.py, with the other blocks as schematics, except
 tail_conductance, whose tail and DAC units are schematic copies held at
 fixed source voltages. Each corner is the specification's: tt at 1.2 V and
-27 °C, ss_cold at 1.08 V and −20 °C, ff_hot at 1.32 V and 110 °C. The supply
-bench does not run at ss_cold, so its rows there are pending.
+27 °C, ss_cold at 1.08 V and −20 °C, ff_hot at 1.32 V and 110 °C. The
+supply bench's figures (active_current, powerdown_current and the kit-cell
+rows below) are from its deck of commit e05fece, run at each corner outside
+CI from the deck that `signoff sim signoff/duithermtrip.toml supply --corner
+CORNER` wrote. That bench now starts from power-up, with en 0.4 µs in, and
+runs at every corner (doc/failures.rst).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -72,8 +76,8 @@ bench does not run at ss_cold, so its rows there are pending.
 | no_flag_below_50 | 0 | 0 | 0 | 0 | met |
 | residual_offset, 10 mismatch samples, worst | ±0.4 mV | 0.25 mV | ±0.25 mV | ±0.15 mV | met |
 | wake_time | 3 µs | 2.45 µs | 2.45 µs | 2.45 µs | met |
-| active_current | 200 µA | 125.5 µA | | | met |
-| powerdown_current | 2 µA | | | 1.64 µA | met |
+| active_current | 200 µA | 129.3 µA | | | met |
+| powerdown_current | 2 µA | | | 1.69 µA | met |
 | model_agreement | ±1 °C | | | | pending, the model is not built |
 | logic_bench, logic_reset | 0 | | | | pending, the logic bench is not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | | | pending, the flow is not built |
@@ -106,14 +110,20 @@ The project's own rows, from the design review:
 | open_pin_fault, open_pin_flag, at 80 °C | fault 1, flag 0 | 1, 0 | 1, 0 | 1, 0 | met |
 | partial_pin_fault, partial_pin_flag, ib at 40 %, code 15, −20 °C | fault 1, flag 0 | 1, 0 | 1, 0 | 1, 0 | met |
 | decision_noise, an estimate from .noise | 0.1 mV rms | 0.0997 mV | 0.088 mV | 0.120 mV | pending at ff_hot, three attempts recorded |
-| supply_flag, supply_trim (kit-cell logic) | 0, ±1 code | 0, 0 | no run | 0, 0 | pending at ss_cold, where the bench does not run |
-| supply_flag_lead | 1 ns | 49.7 ns | no run | 49.8 ns | pending at ss_cold |
-| kit_logic_wake | 2.3 to 3 µs | 2.45 µs | no run | 2.45 µs | pending at ss_cold |
-| logic_supply_droop | 100 mV | 67.1 mV | no run | 136.4 mV | pending, four attempts recorded |
+| supply_flag, supply_trim (kit-cell logic) | 0, ±1 code | 0, 0 | 0, 0 | 0, 0 | met |
+| supply_flag_lead | 1 ns | 49.7 ns | 49.6 ns | 49.8 ns | met |
+| kit_logic_wake | 2.3 to 3 µs | 2.45 µs | 2.45 µs | 2.45 µs | met |
+| logic_supply_droop | 100 mV | 100.5 mV | 56.1 mV | 136.4 mV | pending, four attempts recorded |
 
 In decision_noise, 0.0997 mV at tt is 0.52 °C rms and 0.120 mV at ff_hot is
-0.63 °C rms. The power-down current is 1.71 and 1.58 µA in the two halves of
-its window at ff_hot, and 0.35 and 0.24 µA at tt.
+0.63 °C rms. The power-down current is 1.75 and 1.62 µA in the two halves of
+its window at ff_hot, and 0.40 and 0.28 µA at tt; the supply bench's rshunt
+of 1e10 ohm on every node adds about 0.05 µA to it. Started from a DC
+solution of the powered-down channel, the bench before read
+125.5 µA active and 67.1 mV of droop at tt, and 1.64 µA in power-down at
+ff_hot (clean-clone run of 174818a); from power-up it reads 129.3 µA and
+100.5 mV; in a record of both starts at tt the droop of only one clock edge
+differs by more than 6 mV (doc/failures.rst).
 
 The residual offset was missed at ff_hot (−0.55 mV) before each side of the
 trim DAC got a 2.5 µA keep-alive unit and a cascode twice as wide; the
@@ -128,11 +138,15 @@ corners. The core measures 404.4 × 527.5 µm (doc/core_layout.png).
 That run took 5,030 s on 8 cores: build, pytest and rules 12 s, the core
 configuration 134 s, the channel's specification check 3,223 s and its
 planted faults 1,660 s. The npn-ratio fault was caught. The trim-bit swap
-read trim 96 against 64 at tt and ff_hot, but signoff cannot judge it while
-supply_trim has no run at ss_cold, so it is pending. The run's time is
-inside CI's 120 minutes and over the 45-minute aim: the kit-cell supply
-transient takes about half an hour a corner, and the planted trim-bit swap
-runs it again. The CI run of 683b78d failed on core_threshold, whose sweeps
+read trim 96 against 64 at tt and ff_hot; signoff could not judge it then,
+as supply_trim had no run at ss_cold. With the bench now running there, the
+swapped kit-cell netlist read trim 96 against 64 at ss_cold as well (a run
+of the ss_cold deck outside CI with dac5 and dac6 exchanged in ctrl's top).
+The run's time is inside CI's 120 minutes and over the 45-minute aim: the
+kit-cell supply transient takes about half an hour a corner, the planted
+trim-bit swap runs it again at every corner, and the design review (V5)
+gives the analysis that puts the aim out of reach without dropping a
+corner, a row or a check. The CI run of 683b78d failed on core_threshold, whose sweeps
 at ff_hot failed their operating point on that run's extraction; the bench
 now tries a second gmin (doc/failures.rst). What is not built yet (the
 model, the logic bench, the flow, the datasheet and two planted faults) is
