@@ -401,6 +401,7 @@ Planted trim-bit swap could not be judged
   ss_cold without the fault, where the supply bench does not run, so
   signoff refused to judge the fault (clean-clone run of 4d4c5d4, which also
   read trim 96 against 64 under the fault at ff_hot). The bench now runs
-  at ss_cold, and a run there outside CI, of the deck that signoff sim
-  wrote for e950f4b with dac5 and dac6 exchanged in ctrl's top as the patch
-  does, read trim 96 against 64, so the fault left the pending list.
+  at ss_cold, and a run there outside CI, from power-up with en at 0.1 µs,
+  the npn units' self-heating off, gmin 1e-9 S and rshunt 1e10 ohm, and
+  dac5 and dac6 exchanged in ctrl's top as the patch does, read trim 96
+  against 64, so the fault left the pending list.
