@@ -6,9 +6,8 @@
 * nodes at zero (uic). A DC operating point of the powered-down channel is
 * ill-posed: with the header open, the switched logic core's inner nodes sit
 * between off transistors, and at ss_cold no gmin setting solved it. en rises
-* 0.4 us in: at 0.1 us the vdd current of the power-up was still 8 uA at tt
-* and halving every 20 ns, and the poll that followed drew 3.7 uA more than
-* one from a solved power-down state.
+* 0.4 us in, once the power-up has settled: at 0.1 us its vdd current was
+* still 8 uA at tt and halving every 20 ns.
 * en falls about 50 ns after valid, and power-down current is read from 0.8
 * to 1.6 us after that.
 .param t_en=0.4u t_off=2.9u
