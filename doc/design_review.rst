@@ -241,11 +241,13 @@ pending list.
        and the locked rows put 42 wake, trip and offset runs before the
        supply bench's; the project's supply and crossing rows now stand
        first among its own rows. With the bench running at ss_cold, a third
-       half-hour transient joins the specification check, and the planted
-       trim-bit swap runs all three again, so the planted faults alone take
-       about half an hour and the check at least the 20 minutes before the
-       supply runs start and their half hour. The 45-minute aim is out of
-       reach without dropping a corner, a row or a check.
+       long transient joins the specification check, and the planted
+       trim-bit swap runs all three again. In the clean-clone run of
+       824d34a the three supply transients started together 21 minutes
+       into the specification check, which took 2,683 s; the planted
+       faults took 1,245 s and the core configuration 214 s, and the whole
+       run 4,157 s. The 45-minute aim is out of reach without dropping a
+       corner, a row or a check.
      - the stage times that .ci/run prints
    * - S3
      - Power-down current was read 0.8 µs after en fell, with no sign that

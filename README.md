@@ -52,21 +52,18 @@ holds flag, fault and trim in kit latches and keeps the bias clamped.
 
 ## Results
 
-The figures are from `.ci/run` on a clean clone of commit 174818a beside a
+The figures are from `.ci/run` on a clean clone of commit 824d34a beside a
 copy of the locked limits, 2026-12-26, which ended SIGNOFF OPEN. Its design
-and benches are those of the last commit. `signoff run
-signoff/duithermtrip.toml --only spec` on b7685d5, outside CI, gave the same
-figures for every row. Every row of the channel simulates the drawn core as
+and benches are those of the last commit. Every row outside the supply bench
+read as in the clean-clone run of 174818a. Every row of the channel simulates the drawn core as
 extracted by Magic with capacitance, its parallel fingers merged into one
 device each by layout/merge.py, with the other blocks as schematics, except
 tail_conductance, whose tail and DAC units are schematic copies held at
 fixed source voltages. Each corner is the specification's: tt at 1.2 V and
 27 °C, ss_cold at 1.08 V and −20 °C, ff_hot at 1.32 V and 110 °C. The
-supply bench's figures (active_current, powerdown_current and the kit-cell
-rows below) are from its deck of commit e05fece, run at each corner outside
-CI from the deck that `signoff sim signoff/duithermtrip.toml supply --corner
-CORNER` wrote. That bench now starts from power-up, with en 0.4 µs in, and
-runs at every corner (doc/failures.rst).
+supply bench, which gives active_current, powerdown_current and the
+kit-cell rows below, now starts from power-up, with en 0.4 µs in, and runs
+at every corner (doc/failures.rst).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -132,21 +129,21 @@ starved side node settled too slowly for the search (doc/failures.rst).
 The drawn core has its own configuration, signoff/core.toml. There DRC in
 the kit's deck, LVS by Magic and netgen, extraction with wire resistance,
 the planted layout fault and core_threshold passed (SIGNOFF PASS), with
-core_threshold between −0.081 and +0.048 mV of the schematic over the three
-corners. The core measures 404.4 × 527.5 µm (doc/core_layout.png).
+core_threshold between −0.145 and +0.048 mV of the schematic over the three
+corners (−0.081 to +0.048 mV in the run of 174818a; Magic cuts the wires
+into other pieces at each extraction with resistance). The core measures 404.4 × 527.5 µm (doc/core_layout.png).
 
-That run took 5,030 s on 8 cores: build, pytest and rules 12 s, the core
-configuration 134 s, the channel's specification check 3,223 s and its
-planted faults 1,660 s. The npn-ratio fault was caught. The trim-bit swap
-read trim 96 against 64 at tt and ff_hot; signoff could not judge it then,
-as supply_trim had no run at ss_cold. With the bench now running there, the
-swapped kit-cell netlist read trim 96 against 64 at ss_cold as well (a run
-of the ss_cold deck outside CI with dac5 and dac6 exchanged in ctrl's top).
-The run's time is inside CI's 120 minutes and over the 45-minute aim: the
-kit-cell supply transient takes about half an hour a corner, the planted
-trim-bit swap runs it again at every corner, and the design review (V5)
-gives the analysis that puts the aim out of reach without dropping a
-corner, a row or a check. The CI run of 683b78d failed on core_threshold, whose sweeps
+That run took 4,157 s on 8 cores: build, pytest and rules 13 s, the core
+configuration 214 s, the channel's specification check 2,683 s and its
+planted faults 1,245 s. Both planted faults were caught: the npn-ratio fault
+by function_typical, and the swap of trim bits 5 and 6 by supply_trim at
+every corner (trim 96 against 64). The run of 174818a took 5,030 s, when the
+supply bench did not run at ss_cold. The run's time is inside CI's 120
+minutes and over the 45-minute aim: the kit-cell supply transient takes
+about half an hour a corner beside the other runs, the planted trim-bit swap
+runs it again at every corner, and the design review (V5) gives the
+analysis that puts the aim out of reach without dropping a corner, a row or
+a check. The CI run of 683b78d failed on core_threshold, whose sweeps
 at ff_hot failed their operating point on that run's extraction; the bench
 now tries a second gmin (doc/failures.rst). What is not built yet (the
 model, the logic bench, the flow, the datasheet and two planted faults) is
