@@ -231,7 +231,8 @@ pending list.
        clean-clone run of 174818a took 5,030 s: the core configuration
        134 s, the specification check 3,223 s and the planted faults
        1,660 s. ngspice's resource report of a 0.6 µs supply run at tt,
-       outside CI, put 205 of its 262 s in loading the models of about
+       outside CI on the supply deck of 93e6540, put 205 of its 262 s in
+       loading the models of about
        2,800 MOSFETs, 2,552 of them in ctrl's 233 kit cells; a whole run
        holds about 10,500 time points, 8,000 of them in the 2.5 µs of
        kit-cell clocking, and rejects some 3,000 more. trtol of 20 and
