@@ -12,7 +12,8 @@ IB        ?= reference
 
 export TMPDIR := /tmp
 
-.PHONY: all build rtl ctrl layout gds rules decide test pytest signoff pending blocks clean
+.PHONY: all build rtl ctrl layout gds rules decide test pytest signoff pending blocks clean \
+        model-fit model-sweep model-spread model-vbg datasheet flow
 
 all: decide
 
@@ -78,6 +79,7 @@ test:
 	echo "== rules took $$(( $$(date +%s) - start )) s"; start=$$(date +%s); \
 	$(MAKE) --no-print-directory signoff; status=$$?; \
 	echo "== signoff took $$(( $$(date +%s) - start )) s"; \
+	$(MAKE) --no-print-directory datasheet || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pytest:
@@ -100,6 +102,41 @@ blocks: build
 	for bench in frontend dvbe comparator detector noise noise_parts threshold; do \
 	  signoff sim benches/blocks.toml $$bench --corner tt || exit 1; \
 	done
+
+# ctrl_core through ORFS into build/flow, and the picture of its routed layout
+flow:
+	flow/run_orfs.sh build/flow
+	klayout -zz -r flow/snapshot.py -rd gds=build/flow/results/ihp-sg13g2/ctrl_core/base/6_final.gds -rd png=doc/ctrl_layout.png
+
+# datasheet from the last signoff run of the channel and the model's records in doc/
+DATASHEET_RUN  ?= build/signoff/duithermtrip
+DATASHEET_NAME ?= the signoff run of make test on commit $(shell git rev-parse --short HEAD), $(shell date -u +%F)
+
+datasheet:
+	$(PYTHON) doc/datasheet.py --run $(DATASHEET_RUN) --name "$(DATASHEET_NAME)"
+
+# model records, outside CI; each writes its CSV under doc/ and prints its summary
+MODEL_FITS    := build/model
+MODEL_SAMPLES ?= 10
+
+# the model's fit at each corner from the DC block runs alone
+model-fit: build
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim model/records.toml model_fit --corner $$corner --samples 0 --out $(MODEL_FITS)/$$corner || exit 1; \
+	done
+
+# every code from -20 to 110 C at each corner, one wake a degree with decision noise
+model-sweep: model-fit
+	$(PYTHON) model/records.py sweep $(MODEL_FITS) doc/model_sweep.csv
+
+# block mismatch at tt, then the model over 200 fixed seeds
+model-spread: model-fit
+	signoff sim model/records.toml model_fit --corner tt --samples $(MODEL_SAMPLES) -j 1 --out $(MODEL_FITS)/spread
+	$(PYTHON) model/records.py spread $(MODEL_FITS) $(MODEL_FITS)/spread doc/model_spread.csv
+
+# trips against the SoC's reference voltage, 0.9 to 1.1 of nominal, at tt
+model-vbg: model-fit
+	$(PYTHON) model/records.py vbg $(MODEL_FITS) doc/model_vbg.csv
 
 clean:
 	rm -rf build

@@ -73,7 +73,9 @@ pending list.
      - serious
      - The model runs with the transistor run's trim code; the transistor
        trip for that row is bisected to 0.1 °C.
-     - not yet covered (the model is pending)
+     - model bench at tt (row model_agreement: both trips, the transistor
+       run's trim and their difference printed); own row model_codes at
+       every corner for codes 1 to 14
    * - R7
      - A drawn core listed only in kind models is never checked for DRC or
        LVS.
@@ -97,12 +99,15 @@ pending list.
        the decision and raises fault as well.
      - tests/rtl/valid_tb.sv (fault at 127, fault with ib missing); open_pin
        bench at 80 °C at every corner (own rows open_pin_fault,
-       open_pin_flag)
+       open_pin_flag); logic bench cases ib open, ib at 0.4 and both trim
+       ends (row logic_bench)
    * - R9
      - Power-down cleared trim, and zero was stated at code 64.
      - moderate
      - trim held through power-down; raw offset = (trim − 63.5) × 0.2 mV.
-     - tests/rtl/valid_tb.sv (trim held); offset bench prints raw_mv
+     - tests/rtl/valid_tb.sv (trim held); offset bench prints raw_mv;
+       logic bench holds flag, fault and trim through power-down with the
+       die swept from −20 to 125 °C (row logic_bench)
    * - R10
      - An en glitch clamps the bias without restarting the count, a code
        change in measure corrupts the decision, a wake count set from
@@ -111,7 +116,9 @@ pending list.
      - en clears the synchroniser at once and is released through two
        flops, code latched at wake, wake count of 16 clocks.
      - tests/rtl/valid_tb.sv (glitch restarts the wake, code changed in
-       measure); wake bench at ss_cold
+       measure); wake bench at ss_cold; logic bench cases en glitches
+       shorter than a clock and of a few clocks, en dropped in calibration,
+       code moved after the wake (row logic_bench)
    * - S1
      - valid held from the previous poll reads high for a clock after en
        rises, so the power manager can take a stale flag on a hot die.
@@ -258,3 +265,14 @@ pending list.
        second half is 3 to 30% below the first, so the window was kept.
      - supply bench (figures i_pd_first_ua and i_pd_second_ua beside the
        powerdown_current row)
+
+The first review also reported, not as a fault of the plan, that the kit's
+npn13G2 mismatch model draws 10% σ of emitter area for every instance, so
+with 1 + 8 units ΔVBE spreads about 15 °C σ over seeds, and that no locked
+row covers it. The model now gives the figure. Fitted from 10 mismatch
+samples of the block runs at tt, with the npn units counted, it puts the
+trip's spread at 22.7 to 23.1 °C σ at every code over 200 seeds, with 166
+to 169 of them outside ±5 °C of the threshold (``make model-spread`` on the
+working tree of 2026-12-26, doc/model.rst). Calibration nulls only the
+offset of the pair and the comparator, so this spread reaches the trip in
+full. The datasheet states it as a figure of the model.

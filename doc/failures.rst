@@ -405,3 +405,26 @@ Planted trim-bit swap could not be judged
   the npn units' self-heating off, gmin 1e-9 S and rshunt 1e10 ohm, and
   dac5 and dac6 exchanged in ctrl's top as the patch does, read trim 96
   against 64, so the fault left the pending list.
+
+Model's ib detector did not see a partly open pin
+  The first cut of the channel model wrote ib_ok as a continuous assignment
+  of a function with no arguments that read ib_fraction. Icarus evaluates
+  such an assignment again only when the function's arguments change, so
+  with ib at 40% of nominal the logic testbench got fault 0 and flag 1. The
+  assignment now spells out ib_fraction · vbg_ratio, and tests/test_model.py
+  holds a case that changes ib_fraction in mid-run.
+
+Logic testbench counted the wake one clock short
+  The first logic testbench expected valid on the 48th clock after the
+  synchroniser's release, as the plan's sequence counts. The sequencer
+  spends one clock in IDLE after awake before the wake, so valid rises on
+  the 49th, 2.45 µs after en, as every transistor run shows. The testbench
+  now counts that clock, and its en-drop case picks its clock inside
+  calibration, clear of the edge on which cal falls.
+
+Strobe gate had no timing check in the flow
+  Synthesis merged strobe's AND with the enable logic into one a21oi gate,
+  and OpenSTA infers no clock gating check on it, so the strobe enables were
+  untimed against the clock that they gate. The flow's constraints find the
+  gate behind the strobe pin and put a setup and a hold data check on each
+  enable input (doc/flow.rst).

@@ -1,0 +1,393 @@
+Channel model
+=============
+
+The channel model is a real-number SystemVerilog description of the analog
+channel (model/channel.sv). The project's own ctrl RTL drives it inside
+model/duithermtrip_model.sv, which has the IP's pins, so the model wakes,
+calibrates and decides exactly as the transistors do, in Icarus and in
+microseconds of CPU time instead of minutes. We use it where transistor runs
+are too slow: all sixteen codes at every corner, temperature sweeps, many
+mismatch seeds and the SoC's reference voltage. Its parameters are fitted
+at each corner from short DC runs of the same blocks and netlists that the
+channel's sign-off simulates.
+
+Equations
+---------
+
+The diodes give
+
+    ΔVBE(T) = NF(T) · kT/q · ln(8 · r) + d,   NF(T) = NF · (1 + TNF · (T − TNOM))
+
+with the kit's npn13G2 terms NF = 1.018, TNF = 1.5e-4 /K and TNOM = 27 °C
+(VBIC card in sg13g2_hbt_mod.lib), the 1:8 unit ratio of the npn array, and
+two fitted terms: r, the current ratio of the PTAT copies, and the offset d.
+
+The threshold is a ratio of rppd resistors times the SoC's bandgap, so
+every threshold term is multiplied by vbg_ratio and by the share of ib that
+reaches the pin (ib_fraction). At code c with bits c0 to c3 the
+input-referred threshold is
+
+    Vth(c, T) = [B · (1 + αB·(T − 80 °C)) + Σ ck·Wk · (1 + αW·(T − 80 °C))
+                 + S(c) · (vdd − vdd_fit)] · vbg_ratio · ib_fraction
+
+where vdd_fit is the supply of the fit, B is the base, W0 to W3 the four bit weights (about 0.75, 1.5, 3.0
+and 6.0 mV), αB and αW their small temperature terms and S(c) the supply
+sensitivity, interpolated between codes 0 and 15. The bit weights are
+fitted one by one, so a slip between two code bits shows in the model.
+
+In calibration the pair's inputs are shorted and the comparator sees
+
+    v = Vos − (trim + half/2 − 63.5) · LSB
+
+and in measure
+
+    v = ΔVBE(T) − Vth(c, T) + Vos − (trim − 63.5) · LSB + n
+
+where Vos is the raw offset (systematic from the block runs, plus an
+optional mismatch draw), LSB the trim step and n the decision noise, a
+Gaussian draw from a fixed-seed generator at each strobe. The comparator
+only compares. The SAR in the ctrl RTL does the search and the half-LSB
+centring decision, so the residual after calibration is the RTL's.
+
+The latch samples at each rising strobe and its output follows 2 ns later.
+Three cases override the comparison.
+
+* In power-down the latch reads 0.
+* With ib_fraction · vbg_ratio below 0.05 the pair has no tail current, the
+  latch falls to its own side (0) every time, and the SAR ends at trim 0.
+* A strobe within SETTLE_NS (400 ns) of pd falling gives the wrong
+  decision on purpose, because bias and tail have not settled, so a
+  sequence that strobes early fails every check around it.
+
+ib_ok rises SETTLE_NS after pd falls when ib_fraction · vbg_ratio is at
+least 0.55 (the detector trips between 51 and 60% of nominal) and falls with
+pd at once.
+
+Ports and bench controls
+------------------------
+
+.. list-table:: channel ports
+   :header-rows: 1
+
+   * - port
+     - type
+     - function
+   * - pd, cal, thr_on, half, strobe
+     - in, logic
+     - from ctrl
+   * - code_q[3:0], dac[6:0]
+     - in, logic
+     - threshold code and trim DAC code from ctrl
+   * - temperature_c
+     - in, real
+     - junction temperature in °C
+   * - vdd_v
+     - in, real
+     - supply in V
+   * - ib_fraction
+     - in, real
+     - ib at the pin over nominal (1.0 normal, 0.4 partly open, 0.0 open)
+   * - vbg_ratio
+     - in, real
+     - SoC reference over nominal
+   * - dec
+     - out, logic
+     - latch output, hot when high
+   * - ib_ok
+     - out, logic
+     - ib detector
+
+duithermtrip_model has the IP's pins (clk, en, rst_n, code, tmode in and
+flag, valid, fault, trim out) and the same four real inputs. Its instances
+are ``control`` (ctrl) and ``analog`` (channel), and logic_ok follows en up
+20 ns after it rises and down 30 ns after it falls.
+
+The channel provides the functions ``dvbe_mv(T)``, ``threshold_mv(code, T)``
+and ``trip_c(code, trim)``, the last being the junction temperature where
+the decision flips at a code with a trim held and no noise. A bench can set
+``analog.trim_hold`` (−1 is off) to hold the trim in measure, set
+``analog.noise_scale`` to 0 for noiseless decisions, and call
+``analog.draw_mismatch(seed)`` for another mismatch sample.
+
+Fit
+---
+
+benches/model.py runs five DC decks (benches/lib/model_blocks.cir and a
+control section that it writes) on the bias, ptat_mirror and the drawn
+core's extraction at the run's corner, four at a time.
+
+.. list-table:: block runs
+   :header-rows: 1
+
+   * - run
+     - temperature
+     - supply
+     - gives
+   * - dvbe
+     - swept 30 to 120 °C in 5 °C steps
+     - corner's
+     - r and d, by least squares
+   * - threshold_50c, threshold_110c
+     - 50 and 110 °C
+     - corner's
+     - Vos and LSB from the calibration balance at trims 47.5, 63.5 and
+       79.5, and the threshold at every code less that balance, from which
+       B and W0 to W3 are fitted at each temperature and αB and αW follow
+   * - supply_1.08v, supply_1.32v
+     - 80 °C
+     - 1.08 and 1.32 V
+     - S at codes 0 and 15
+
+Each balance is the vid where outp and outn cross in a DC sweep, read from
+the sweep's record with linear interpolation, and must cross exactly once.
+The decks run without KLU, which failed the operating point at ss_cold and
+1.32 V on an npn unit where the default solver does not. The fit is written
+into the run folder as channel_fit.svh, a list of ``define`` lines that
+channel.sv reads when it is compiled with CHANNEL_FIT. Without it every
+parameter has its tt default.
+
+The decision noise is the project's estimate from .noise (decision_noise
+row): 0.0997 mV rms at tt, 0.088 mV at ss_cold and 0.120 mV at ff_hot.
+SETTLE_NS is taken from the wake description at tt (vbn within 1% 0.28 µs
+and ΔVBE 0.4 µs after en) and is not fitted.
+
+.. list-table:: fitted parameters, working tree of 2026-12-26
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - r (current ratio)
+     - 1.0255
+     - 1.0258
+     - 1.0261
+   * - d (mV)
+     - −0.287
+     - −0.298
+     - −0.314
+   * - B at 80 °C (mV)
+     - 59.917
+     - 59.796
+     - 60.022
+   * - W0, W1, W2, W3 (mV)
+     - 0.7535, 1.5071, 3.0135, 6.0221
+     - 0.7530, 1.5058, 3.0103, 6.0135
+     - 0.7520, 1.5058, 3.0129, 6.0235
+   * - αB, αW (ppm/K)
+     - 9.0, −32.0
+     - 17.5, −14.8
+     - −1.9, −79.2
+   * - S at codes 0 and 15 (mV/V)
+     - −0.240, −0.281
+     - −0.198, −0.230
+     - −0.422, −0.483
+   * - LSB (mV)
+     - 0.2136
+     - 0.2092
+     - 0.2146
+   * - Vos (mV)
+     - 0.035
+     - 0.030
+     - 0.057
+   * - largest fit residual, ΔVBE and thresholds (mV)
+     - 0.006, 0.019
+     - 0.006, 0.022
+     - 0.006, 0.017
+
+Sign-off figures
+----------------
+
+The bench prints ``code_error_c``, the model's trip less 50 + 4·code °C,
+worst over all sixteen codes, with the model running its own calibration
+through the ctrl RTL and no decision noise (the transistor runs have
+none either). Each code's trip is bisected on wake-and-decide polls to
+0.05 °C and checked against ``trip_c`` at the trim that the polls read.
+
+At tt only it also prints ``trip_delta_c``. The transistor trips at codes
+0 and 15 are bisected to 0.1 °C with the channel's wake-and-decide runs
+(benches/trip.py's Channel), in a bracket of ±0.3 °C about the trips of the
+last sign-off run, whose ends are checked first. One trim LSB is about
+1 °C, so the model then runs with the trim that the transistor run nearest
+the trip read, held in measure, and not with its own search.
+
+The figures below were made by the model bench with the bench and row
+entries of signoff/duithermtrip.toml in a scratch configuration
+(``signoff sim CONFIG model --corner CORNER``), working tree of 2026-12-26.
+
+.. list-table:: model bench
+   :header-rows: 1
+
+   * - corner
+     - code_error_c
+     - code 0
+     - code 15
+     - trim
+     - run time
+   * - tt, 1.2 V
+     - 2.016 °C (code 0)
+     - 52.016 °C
+     - 109.771 °C
+     - 64
+     - 12.2 min
+   * - ss_cold, 1.08 V
+     - 1.349 °C (code 0)
+     - 51.349 °C
+     - 109.233 °C
+     - 64
+     - 32 s
+   * - ff_hot, 1.32 V
+     - 2.606 °C (code 0)
+     - 52.606 °C
+     - 110.053 °C
+     - 64
+     - 38 s
+
+.. list-table:: model against transistors at tt
+   :header-rows: 1
+
+   * - code
+     - transistor trip
+     - transistor trim
+     - model trip, trim held
+     - delta
+   * - 0
+     - 51.938 °C
+     - 64
+     - 52.016 °C
+     - +0.078 °C
+   * - 15
+     - 109.287 °C
+     - 64
+     - 109.771 °C
+     - +0.484 °C
+
+So ``trip_delta_c`` is 0.484 °C at tt, inside the ±1 °C of model_agreement.
+The tt run spends about 11 of its 12 minutes in the ten transistor runs,
+four at a time for the bracket ends and then two, one for each code.
+Across the codes the model's trips rise about 3.87 °C a code, not 4 °C, so
+the error moves from about +2 °C at code 0 to about −0.2 °C at code 15.
+
+Planted fault
+-------------
+
+tests/faults/thr_dac_fingers.patch gives bits 2 and 3 of the code DAC each
+other's finger counts in one half of the mirrored finger row, in the
+layout script and the schematic alike. Both bits then carry six fingers, so
+codes 0 and 15 keep their fifteen fingers and their thresholds, and the
+transistor rows at those codes cannot see it. Codes 4 to 7 rise by two
+finger steps and codes 8 to 11 fall by two. The model bench on a patched
+copy of the tree (after ``make layout``) read code_error_c = 9.267 °C at
+tt, 8.626 °C at ss_cold and 9.754 °C at ff_hot, outside model_codes'
+±5 °C, with codes 4 to 7 at 74.6 to 86.2 °C at ss_cold and codes 0 and 15
+unchanged (working tree of 2026-12-26).
+
+Records outside CI
+------------------
+
+These make targets run the model with each corner's fit and write small
+CSV files under doc/, each marked as generated in its first line.
+``make model-fit`` makes the fits (model/records.toml, the model bench
+without its Icarus and transistor parts) into build/model. On 2026-12-26
+the fits took 2.0 minutes for the three corners, the sweep 3 s, the
+reference sweep 2 s, and the spread 6.9 minutes of block runs (the nominal
+run and 10 samples, one at a time) and 8 s of model runs.
+
+make model-sweep
+~~~~~~~~~~~~~~~~
+
+Every code is polled once a degree from −20 to 110 °C at each corner, with
+decision noise, each poll a whole wake, calibration and decision
+(doc/model_sweep.csv). On 2026-12-26 (working tree of that date) there was
+no flag more than 5 °C below its threshold, no missing flag more than 5 °C
+above it and no fault in the 6,288 polls. Near each trip the noise moves
+the first flag by about a degree, and the trim read 62 to 65. At ff_hot code 15
+trips at 110.05 °C without noise, so it raised no flag up to 110 °C.
+
+make model-vbg
+~~~~~~~~~~~~~~
+
+The trips at every code are bisected with vbg_ratio from 0.90 to 1.10 at tt
+(doc/model_vbg.csv). On 2026-12-26 (working tree of that date):
+
+.. list-table:: trips against the SoC reference, tt
+   :header-rows: 1
+
+   * - vbg_ratio
+     - code 0, model
+     - code 0, schematic
+     - code 15, model
+     - code 15, schematic
+   * - 0.90
+     - 20.92 °C
+     - 21.25 °C
+     - 73.45 °C
+     -
+   * - 1.00
+     - 52.02 °C
+     - 52.75 °C
+     - 109.77 °C
+     -
+   * - 1.10
+     - 82.85 °C
+     - 84.25 °C
+     - 145.74 °C
+     - 146 °C
+
+The schematic figures are transistor trips bisected to 0.5 °C. About
+nominal the trip moves 3.10 °C per percent of vbg at code 0 and 3.61 °C at
+code 15. The SoC must therefore hold its reference within ±0.28% for a
+trip error of ±1 °C at every code, and within ±0.8% to leave 2.2 °C of the
+specification's ±5 °C to the channel, whose worst model error is 2.6 °C.
+
+make model-spread
+~~~~~~~~~~~~~~~~~
+
+The block runs are repeated on mismatch samples at tt (``signoff sim
+model/records.toml model_fit --samples N``, the kit's mismatch libraries
+for MOS, resistors, capacitors and HBT), and the spread of each fitted
+parameter is taken from them. The npn units are also counted: the kit
+draws 10% σ of emitter area for every instance, so ln(8·r) spreads by
+0.1·√(1 + 1/8) and ΔVBE by that times NF·kT/q, and the larger of the
+counted and sampled ΔVBE spread is used. The model then runs 200 fixed
+seeds (doc/model_spread.csv).
+
+On 2026-12-26 (working tree of that date, ``make model-spread`` with 10
+samples) the block parameters spread as below, and the trips with them.
+
+.. list-table:: block spread at tt, 10 samples
+   :header-rows: 1
+
+   * - parameter
+     - σ
+   * - ΔVBE at 80 °C, sampled
+     - 4.49 mV
+   * - ΔVBE at 80 °C, npn units counted
+     - 3.31 mV
+   * - base threshold B
+     - 0.80 mV
+   * - code step (sum of W0 to W3)
+     - 1.0%
+   * - trim LSB
+     - 2.3%
+   * - raw offset Vos
+     - 0.40 mV
+
+The raw offset in this table is the pair's balance alone, because the
+comparator's own offset is not in the DC fit. The offset testbench reads
+the whole channel's raw offset from the trim code, and on two mismatch
+samples at tt it gave −3.1 and +1.5 mV (``signoff sim
+signoff/duithermtrip.toml offset --corner tt --samples 2``, working tree of
+2026-12-26), so the model understates the spread of the raw offset. That
+does not move the model's trip, since calibration nulls the offset.
+
+Over 200 seeds the trip's σ is 22.7 to 23.1 °C at every code, and 166 to
+169 of the 200 seeds lie outside ±5 °C of the programmed threshold at each
+code (doc/model_spread.csv). Calibration nulls only the pair's and the
+comparator's offset, so the spread of ΔVBE (mainly the kit's 10% draw of
+emitter area on the single 1x unit) and of the base threshold reaches the
+trip in full, at about 0.19 mV/K. The sampled ΔVBE spread also holds the
+PTAT copies' mismatch, and with 10 samples it is known to about ±25%.
+Under the kit's mismatch models the trip error of a single die is
+therefore far outside the specification's ±5 °C, while the rows that
+judge it (trip_error, model_codes) run without mismatch.

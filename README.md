@@ -161,9 +161,18 @@ with 40 % of ib; both must end in fault. `make blocks` runs the block testbenche
 capacitance (`signoff extract`) and merges its parallel fingers into
 build/layout/core_merged.spice, the netlist that the channel simulates.
 `make rules` runs our own latch-up and wide-metal spacing check on the GDS.
+`make flow` takes ctrl_core through the kit's stock OpenROAD flow into
+build/flow (doc/flow.rst). `make datasheet` writes doc/datasheet.rst and its
+plots from the last signoff run of the channel, and `make test` runs it after
+sign-off. The model's long records, outside CI, are `make model-sweep`
+(every code from −20 to 110 °C at each corner), `make model-spread` (the trip
+over 200 mismatch seeds) and `make model-vbg` (the trip against the SoC's
+reference voltage); doc/model.rst gives their results.
 
 The project needs ngspice with OSDI for the PDK's MOS models, the IHP SG13G2 PDK,
-Icarus Verilog, Yosys, Magic, Python 3 with numpy, scipy, pytest and klayout, and the
+Icarus Verilog, Yosys, Magic, OpenROAD-flow-scripts with OpenROAD and KLayout
+(under $FLOW_HOME, /opt/orfs/flow by default), Python 3 with numpy, scipy,
+pytest, matplotlib and klayout, and the
 `signoff` command, which is the project's sign-off. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
 the list in signoff/pending, which `make test` prints.
@@ -174,10 +183,11 @@ the list in signoff/pending, which `make test` prints.
 |---|---|
 | cells | one SPICE subcircuit per block, the core and the channel |
 | rtl | ctrl: the switched core (sequencer, SAR), the always-on hold part and the d_cosim wrapper |
+| model | the real-number SystemVerilog model of the channel, its testbench and its long records |
 | benches | sign-off testbenches and the block testbenches |
 | measure | trip bisection, record reading, offset staircase, batch ngspice runs |
-| flow | Yosys synthesis of ctrl to kit cells, its SPICE netlister and the kit-cell top of ctrl |
+| flow | Yosys synthesis of ctrl to kit cells, its SPICE netlister and the kit-cell top of ctrl; the ORFS script, configuration and constraints of ctrl_core |
 | layout | the Magic script of the drawn core, its EXTBlock fix-up, the parallel-finger merge of its extraction, our own rules check and the picture script |
 | signoff | the locked limits, the configuration and the pending list |
-| tests | pytest cases, RTL testbench, planted faults |
-| doc | design review table, design failures, crossing runs, wake description, layout picture |
+| tests | pytest cases, RTL testbenches, the logic testbench and reset test, planted faults |
+| doc | datasheet and its generator, design review table, design failures, crossing runs, wake description, model, logic and flow notes, layout pictures, the model's records |
