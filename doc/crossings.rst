@@ -116,3 +116,28 @@ because the preamp's slower pole had not settled. The capacitors went back
 to 200 fF. A second pass on a shift network with filtered cascode gates
 passed as well and was superseded when the filter was taken out. The table
 above is the third pass, on the design as it stands.
+
+Channel model at the supply crossings
+-------------------------------------
+
+The model bench, whose block runs are the shortest runs of the drawn core
+in the channel, was run once more at the two supply crossings on the
+extracted core, commit fa5b1f9, 2026-12-26. At a crossing it fits the
+model and reads its own calibration at all sixteen codes, and prints no
+model_agreement, which is judged at tt alone.
+
+.. code-block:: sh
+
+   signoff sim signoff/duithermtrip.toml model --corner ss_cold --at vdd=1.32
+   signoff sim signoff/duithermtrip.toml model --corner ff_hot --at vdd=1.08
+
+==================  ===============  ===============  ==================  ======
+crossing            code 0 trip      code 15 trip     worst over codes    result
+==================  ===============  ===============  ==================  ======
+ss, −20 °C, 1.32 V  50.91 °C         108.67 °C        −1.33 °C            pass
+ff, 110 °C, 1.08 V  53.32 °C         111.18 °C        +3.32 °C            pass
+==================  ===============  ===============  ==================  ======
+
+The transistor trips at the same crossings, bisected to 0.5 °C, were 50.75
+and 107.25 °C at ss and 53.25 and 110.75 °C at ff (clean-clone run of
+824d34a), within 1.5 °C of the model's.

@@ -23,8 +23,9 @@ CORNER_WORDS = {
     "ff_hot": "ff, 1.32 V, 110 °C",
 }
 NETLIST_WORDS = {
-    "layout": "extracted core",
+    "layout": "layout",
     "schematic": "schematic",
+    "configured": "configured",
 }
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 PLOT_SIZE = (6.0, 3.4)
@@ -241,7 +242,13 @@ Electrical characteristics
 ==========================
 
 The worst value of each row at each corner, from {run}. Rows at a supply
-crossing are listed under the corner that they cross.
+crossing are listed under the corner that they cross. The netlist column is
+signoff's own label. It reads schematic when any block of the run is a
+schematic, so it does so for every row of the channel, although each of them
+simulates the drawn core's extraction with the other blocks as schematics.
+The one exception is tail_conductance, whose tail and DAC units are schematic
+copies. configured marks the logic and flow rows, which simulate no analog
+netlist.
 
 {characteristics}
 
@@ -299,12 +306,16 @@ def plot_trip(run, model_records, folder):
 
 def plot_trip_error(run, folder):
     labels, values = [], []
-    for place, figures in run.printed("trip").items():
+    printed = run.printed("trip")
+    order = sorted(printed, key=lambda place: (CORNERS.index(place.split("_vdd_")[0])
+                                               if place.split("_vdd_")[0] in CORNERS else len(CORNERS), place))
+    for place in order:
+        corner, _, vdd = place.partition("_vdd_")
         for code in (0, 15):
             name = f"error_code{code}_c"
-            if name in figures:
-                labels.append(f"{place.replace('_vdd_', ' ').replace('_', ' ')}\ncode {code}")
-                values.append(figures[name])
+            if name in printed[place]:
+                labels.append(f"{corner}\n{vdd + ' V' if vdd else 'own vdd'}\ncode {code}")
+                values.append(printed[place][name])
     if not values:
         raise RuntimeError("the run holds no trip errors")
     figure, axis = plt.subplots(figsize=PLOT_SIZE)
@@ -362,7 +373,7 @@ def plot_offset(run, spread, folder):
     axes[0].hist(raw, bins=10, color="C0")
     axes[0].set_xlabel("raw offset (mV)")
     axes[0].set_ylabel("samples")
-    axes[1].hist(residual, bins=np.arange(-0.45, 0.5, 0.05), color="C2")
+    axes[1].hist(residual, bins=np.arange(-0.425, 0.45, 0.05), color="C2")
     axes[1].set_xlabel("residual offset (mV)")
     for axis in axes:
         axis.grid(alpha=0.3)
@@ -415,10 +426,10 @@ def model_text(run, sweep):
     wrong = sum(int(line["wrong_outside_5c"]) for line in lines)
     faults = sum(int(line["faults"]) for line in lines)
     return (f"The model, fitted at each corner from DC block runs on the extracted core, "
-            f"runs its own calibration through the ctrl RTL. Its trip errs by at most "
-            f"{worst:+.2f} °C over all sixteen codes (at {where}, row model_codes), and at tt, with "
-            f"the transistor run's trim code held, its trips at codes 0 and 15 lie within "
-            f"{delta:+.2f} °C of the transistors' trips bisected to 0.1 °C (row model_agreement). "
+            f"runs its own calibration through the ctrl RTL. Its worst trip error over all sixteen "
+            f"codes is {worst:+.2f} °C (at {where}, row model_codes). At tt, with the transistor "
+            f"run's trim code held, its trips at codes 0 and 15 differ from the transistors' trips, "
+            f"bisected to 0.1 °C, by at most {abs(delta):.2f} °C (row model_agreement). "
             f"In a sweep of every code over every degree from −20 to 110 °C at the three corners "
             f"with decision noise, {wrong} of the flags came more than 5 °C from their threshold "
             f"and {faults} polls ended in fault ({source}).")
@@ -454,11 +465,11 @@ def ctrl_text(run):
     names = ("violations", "setup_slack_ns", "hold_slack_ns")
     if any(name not in figures for name in names):
         raise RuntimeError("the run's flow bench printed no violations or slack")
-    return ("The switched control logic (ctrl_core) after the kit's stock OpenROAD flow. "
-            f"It has {figures['violations']:.0f} routing and antenna violations, and "
-            f"{figures['setup_slack_ns']:.2f} ns of setup and {figures['hold_slack_ns']:.2f} ns of "
-            "hold slack, worst over the slow and fast Liberty with a 5% derate, from {run}. "
-            "The nine always-on hold latches are placed beside it as kit cells.")
+    return ("The switched control logic (ctrl_core) after the kit's stock OpenROAD flow, from {run}. "
+            f"Its routing and antenna violations number {figures['violations']:.0f}, and its worst "
+            f"slack over the slow and fast Liberty with a 5% derate is {figures['setup_slack_ns']:.2f} ns "
+            f"for setup and {figures['hold_slack_ns']:.3f} ns for hold. The nine always-on hold "
+            "latches are placed beside it as kit cells, outside the flow.")
 
 
 def characteristics(run, rows, pending=()):
@@ -495,8 +506,19 @@ def pending_keys():
     return {line.split()[0] for line in (ROOT / "signoff/pending").read_text().splitlines() if line.strip()}
 
 
-def wrap(text):
-    return textwrap.fill(text, 76)
+def reflow(text):
+    """Fills every prose paragraph and figure caption to 76 columns, leaving tables and titles."""
+    blocks = []
+    for block in text.split("\n\n"):
+        lines = block.split("\n")
+        if all(line.startswith("   ") for line in lines if line):
+            blocks.append(textwrap.fill(" ".join(line.strip() for line in lines), 76,
+                                        initial_indent="   ", subsequent_indent="   "))
+        elif all(line and line[0] not in "=+|-.* " for line in lines):
+            blocks.append(textwrap.fill(" ".join(lines), 76))
+        else:
+            blocks.append(block)
+    return "\n\n".join(blocks)
 
 
 def figure_of(run, bench, place, name):
@@ -523,13 +545,13 @@ def write_rst(run, rows, name, raw, residual, folder, core_run):
         noise=", ".join(f"{value:.4g} mV rms at {where}" for where, (value, _, _) in noise.items()) or "not in this run",
         raw_sigma=np.std(raw, ddof=1), raw_count=len(raw), raw_corners=", ".join(raw_corners),
         residual_worst=max(residual, key=abs),
-        vbg_text=wrap(reference_text(ROOT / "doc/model_vbg.csv")),
-        model_text=wrap(model_text(run, ROOT / "doc/model_sweep.csv")),
-        spread_text=wrap(spread_text(ROOT / "doc/model_spread.csv")),
-        core_text=textwrap.fill(core_text(core_run), 76, initial_indent="   ", subsequent_indent="   "),
-        ctrl_layout=textwrap.fill(ctrl_text(run), 76, initial_indent="   ", subsequent_indent="   "),
+        vbg_text=(reference_text(ROOT / "doc/model_vbg.csv")),
+        model_text=(model_text(run, ROOT / "doc/model_sweep.csv")),
+        spread_text=(spread_text(ROOT / "doc/model_spread.csv")),
+        core_text="   " + core_text(core_run),
+        ctrl_layout="   " + ctrl_text(run),
     ).replace("{run}", name)
-    (folder / "datasheet.rst").write_text(text)
+    (folder / "datasheet.rst").write_text(reflow(text))
 
 
 def main():

@@ -254,8 +254,15 @@ pending list.
        824d34a the three supply transients started together 21 minutes
        into the specification check, which took 2,683 s; the planted
        faults took 1,245 s and the core configuration 214 s, and the whole
-       run 4,157 s. The 45-minute aim is out of reach without dropping a
-       corner, a row or a check.
+       run 4,157 s. The model bench, the logic and flow benches and two
+       more planted faults then came in. In the clean-clone run of fa5b1f9
+       the supply transients started 31 minutes into the specification
+       check, which took 4,009 s, beside the model bench's transistor
+       bisection at tt; the planted faults took 3,128 s, because signoff
+       ran only two of the trim-bit swap's three supply transients at a
+       time with four faults in the stage, and the whole run took
+       7,397 s, 197 s over 120 minutes. The 45-minute aim is out of reach
+       without dropping a corner, a row or a check.
      - the stage times that .ci/run prints
    * - S3
      - Power-down current was read 0.8 µs after en fell, with no sign that

@@ -46,7 +46,7 @@ def test_characteristics_keep_the_worst_of_a_corner(tmp_path, order):
     rows = {"trip_error": {"name": "trip_error", "min": -5, "max": 5, "unit": "C"}}
     [line] = datasheet.characteristics(datasheet.Run(tmp_path), rows)
     assert line[:5] == ["trip_error", "-5 to 5 C", "1.75", "-2.75", "2.75"]
-    assert line[5] == "extracted core"
+    assert line[5] == "layout"
 
 
 def test_a_run_without_values_fails(tmp_path):
@@ -79,3 +79,13 @@ def test_a_record_without_its_run_fails(tmp_path):
     record.write_text("# generated\ncorner,code\ntt,0\n")
     with pytest.raises(RuntimeError):
         datasheet.record(record)
+
+
+def test_reflow_fills_prose_and_captions_and_keeps_tables():
+    text = "Title\n=====\n\n" + "word " * 40 + "\n\n.. figure:: a.png\n\n   " + "caption " * 20 + "\n\n==  ==\na   b\n==  =="
+    out = datasheet.reflow(text)
+    blocks = out.split("\n\n")
+    assert blocks[0] == "Title\n====="
+    assert all(len(line) <= 76 for line in blocks[1].splitlines()) and len(blocks[1].splitlines()) > 1
+    assert all(line.startswith("   ") for line in blocks[3].splitlines())
+    assert blocks[4] == "==  ==\na   b\n==  =="

@@ -52,10 +52,10 @@ holds flag, fault and trim in kit latches and keeps the bias clamped.
 
 ## Results
 
-The figures are from `.ci/run` on a clean clone of commit 824d34a beside a
+The figures are from `.ci/run` on a clean clone of commit fa5b1f9 beside a
 copy of the locked limits, 2026-12-26, which ended SIGNOFF OPEN. Its design
-and benches are those of the last commit. Every row outside the supply bench
-read as in the clean-clone run of 174818a. Every row of the channel simulates the drawn core as
+and benches are those of the last commit. Every row that the clean-clone run
+of 824d34a had judged read the same. Every row of the channel simulates the drawn core as
 extracted by Magic with capacitance, its parallel fingers merged into one
 device each by layout/merge.py, with the other blocks as schematics, except
 tail_conductance, whose tail and DAC units are schematic copies held at
@@ -75,9 +75,9 @@ at every corner (doc/failures.rst).
 | wake_time | 3 µs | 2.45 µs | 2.45 µs | 2.45 µs | met |
 | active_current | 200 µA | 129.3 µA | | | met |
 | powerdown_current | 2 µA | | | 1.69 µA | met |
-| model_agreement | ±1 °C | | | | pending, the model is not built |
-| logic_bench, logic_reset | 0 | | | | pending, the logic bench is not built |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | | | pending, the flow is not built |
+| model_agreement, model less transistor trip, codes 0 and 15 | ±1 °C | 0.484 °C | | | met |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | | met |
+| flow_violations, flow_setup_slack, flow_hold_slack, worst of slow and fast | 0, 0 ns, 0 ns | 0, 7.86 ns, 0.098 ns | | | met |
 | trip_error_stretch | ±2 °C | 1.75 °C | −2.25 °C | 2.75 °C | missed, a stretch row |
 | wake_time_stretch | 1 µs | 2.45 µs | 2.45 µs | 2.45 µs | missed, a stretch row |
 
@@ -96,11 +96,32 @@ The input-referred threshold moves −0.19 to −0.27 mV/V with vdd at 80 °C
 threshold bench on the schematic of commit fea0b0f. Before the pair's drains
 were cascoded it moved about −2.3 mV/V.
 
+The model bench fits the channel's real-number model (doc/model.rst) at
+each corner from DC runs of the blocks on the same netlists, and runs it in
+Icarus with the ctrl RTL. At tt the transistor trips, bisected to 0.1 °C,
+were 51.94 and 109.29 °C, both at trim 64, and the model with trim 64 held
+tripped at 52.02 and 109.77 °C, so model_agreement reads 0.48 °C. The
+logic testbench ran 440 polls and its special cases around the model with
+no failure, and the reset test found no unknown among 72 output bits
+(doc/logic.rst). ctrl_core went through the kit's stock OpenROAD flow in 4.1
+minutes of that run, with no routing or antenna violation and 7.86 ns of
+setup and 0.098 ns of hold slack, worst over slow and fast Liberty with a 5%
+derate (doc/flow.rst). The supply bench still simulates ctrl from a plain
+Yosys synthesis, not the routed netlist, and doc/flow.rst lists how the two
+differ. doc/datasheet.rst is written from that run by `make datasheet`.
+
+Under the kit's mismatch models the model's trip spreads about 23 °C σ at
+every code over 200 seeds (`make model-spread`, doc/model.rst), because
+calibration nulls the offset but not the spread of ΔVBE that the kit draws
+for each npn instance. No row of the specification runs the trip with
+mismatch.
+
 The project's own rows, from the design review:
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | trip crossings (trip_error, no_flag_below_50 at ss_cold 1.32 V and ff_hot 1.08 V) | ±5 °C, 0 | | −2.75 °C, 0 | 3.25 °C, 0 | met |
+| model_codes, the model's trip error at all sixteen codes | ±5 °C | 2.02 °C | 1.35 °C | 2.61 °C | met |
 | tail_conductance, at 110 °C | 0.1 % | −0.084 % | −0.088 % | −0.096 % | met |
 | ib_copy | ±0.1 % | 0.0027 % | 0.0017 % | 0.0030 % | met |
 | stale_valid | 0 | 0 | 0 | 0 | met |
@@ -129,26 +150,27 @@ starved side node settled too slowly for the search (doc/failures.rst).
 The drawn core has its own configuration, signoff/core.toml. There DRC in
 the kit's deck, LVS by Magic and netgen, extraction with wire resistance,
 the planted layout fault and core_threshold passed (SIGNOFF PASS), with
-core_threshold between −0.145 and +0.048 mV of the schematic over the three
-corners (−0.081 to +0.048 mV in the run of 174818a; Magic cuts the wires
-into other pieces at each extraction with resistance). The core measures 404.4 × 527.5 µm (doc/core_layout.png).
+core_threshold between −0.081 and +0.048 mV of the schematic over the three
+corners. The core measures 404.4 × 527.5 µm (doc/core_layout.png).
 
-That run took 4,157 s on 8 cores: build, pytest and rules 13 s, the core
-configuration 214 s, the channel's specification check 2,683 s and its
-planted faults 1,245 s. Both planted faults were caught: the npn-ratio fault
-by function_typical, and the swap of trim bits 5 and 6 by supply_trim at
-every corner (trim 96 against 64). The run of 174818a took 5,030 s, when the
-supply bench did not run at ss_cold. The run's time is inside CI's 120
-minutes and over the 45-minute aim: the kit-cell supply transient takes
-about half an hour a corner beside the other runs, the planted trim-bit swap
-runs it again at every corner, and the design review (V5) gives the
-analysis that puts the aim out of reach without dropping a corner, a row or
-a check. The CI run of 683b78d failed on core_threshold, whose sweeps
-at ff_hot failed their operating point on that run's extraction; the bench
-now tries a second gmin (doc/failures.rst). What is not built yet (the
-model, the logic bench, the flow, the datasheet and two planted faults) is
-listed in signoff/pending with the rows that are not met, each with its
-figure and what was tried.
+That run took 7,397 s on 8 cores: build, pytest and rules 24 s, the core
+configuration 222 s, the channel's specification check 4,009 s and its
+planted faults 3,128 s. All four planted faults of the channel were caught:
+the npn-ratio fault by function_typical, the swap of thr_dac's bit 2 and 3
+fingers by model_codes at every corner (8.6 to 9.8 °C), the early valid by
+logic_bench (607 failures), and the swap of trim bits 5 and 6 by supply_trim
+at every corner. The run of 824d34a took 4,157 s. The run's time is over
+the 45-minute aim and, by 197 s, over 120 minutes. Two things made it
+longer than the run of 824d34a. The model bench's transistor bisection at
+tt ran beside the trip bisections, and the supply transients started 31
+minutes into the specification check instead of 21. In the faults stage
+signoff ran two of the trim-bit swap's three supply transients together and
+started the third, ff_hot, only when the first had ended, so that fault
+took 52 minutes where it took about 21 in the run of 824d34a, with two
+faults. We take this to be signoff sharing the 8 cores among the four
+faults; it was not traced further. The design review (V5) gives the analysis.
+What is not met is listed in signoff/pending, each row with its figure and
+what was tried.
 
 ## Use
 
