@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import ngspice  # noqa: E402
-from measure.records import worst  # noqa: E402
+from measure.records import RecordError, read_wrdata, worst  # noqa: E402
 
 WORKERS = 4
 GMIN_TRIES = (None, "1e-10")
@@ -144,27 +144,20 @@ def deck(title, header, netlist, temperature, vdd, lines):
 
 
 # records
-def read_sweep(path):
+def read_sweep(path, scale):
     """A DC record as (sweep, columns); any unreadable line fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no record")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise BenchError(f"{path}: too short")
-    names = lines[0].split()
     try:
-        data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise BenchError(f"{path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise BenchError(f"{path}: rows do not match its header {names}")
-    return data[:, 0], {name: data[:, index] for index, name in enumerate(names)}
+        columns = read_wrdata(path, scale=scale)
+    except RecordError as error:
+        raise BenchError(str(error)) from None
+    if len(columns[scale]) < 2:
+        raise BenchError(f"{path}: too short")
+    return columns[scale], columns
 
 
 def balance_mv(path):
     """vid in mV where outp and outn cross, once and only once in the sweep."""
-    vid, columns = read_sweep(path)
+    vid, columns = read_sweep(path, "v-sweep")
     difference = columns["v(outp)"] - columns["v(outn)"]
     sign = np.sign(difference)
     changes = np.nonzero(sign[:-1] * sign[1:] <= 0)[0]
@@ -319,7 +312,7 @@ def run_blocks(folder, header, netlist, vdd):
         supply[code] = (ends[1] - ends[0]) / (SUPPLIES[1] - SUPPLIES[0])
     blocks["supply_mv_per_v"] = supply
 
-    temperatures, columns = read_sweep(places["dvbe"] / "dvbe.txt")
+    temperatures, columns = read_sweep(places["dvbe"] / "dvbe.txt", "temp-sweep")
     blocks["dvbe_temperatures"] = temperatures
     blocks["dvbe_mv"] = 1000.0 * (columns["v(q1)"] - columns["v(q8)"])
     if len(temperatures) < 3 or not np.all(np.isfinite(blocks["dvbe_mv"])):

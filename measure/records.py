@@ -8,12 +8,13 @@ class RecordError(ValueError):
     pass
 
 
-def read_wrdata(path, names=None, t_end=None):
+def read_wrdata(path, names=None, t_end=None, scale="time"):
     """Read a record written with wr_singlescale and wr_vecnames.
 
-    Returns a dict of numpy arrays keyed by the header's names. A missing
-    file, a missing column, a short or unparsable row, or a record that stops
-    before t_end raises RecordError.
+    Returns a dict of numpy arrays keyed by the header's names. scale is the
+    first column's name: time for a transient, v-sweep or temp-sweep for a DC
+    sweep. A missing file, a missing column, a short or unparsable row, or a
+    record that stops before t_end raises RecordError.
     """
     path = Path(path)
     if not path.is_file():
@@ -23,8 +24,8 @@ def read_wrdata(path, names=None, t_end=None):
         raise RecordError(f"{path}: empty record")
 
     header = lines[0].split()
-    if not header or header[0] != "time":
-        raise RecordError(f"{path}:1: header must start with 'time', got {lines[0][:60]!r}")
+    if not header or header[0] != scale:
+        raise RecordError(f"{path}:1: header must start with {scale!r}, got {lines[0][:60]!r}")
 
     rows = []
     for number, line in enumerate(lines[1:], start=2):
@@ -42,7 +43,7 @@ def read_wrdata(path, names=None, t_end=None):
 
     data = np.array(rows)
     if np.any(np.diff(data[:, 0]) < 0):
-        raise RecordError(f"{path}: time goes backwards")
+        raise RecordError(f"{path}: {scale} goes backwards")
     if t_end is not None and data[-1, 0] < t_end * (1 - 1e-6):
         raise RecordError(f"{path}: record ends at {data[-1, 0]:.4g} s, expected {t_end:.4g} s")
 

@@ -61,3 +61,12 @@ def test_worst_keeps_sign_in_both_orders():
 def test_crossing_edge_name_is_checked():
     with pytest.raises(ValueError):
         crossings(np.arange(3.0), np.arange(3.0), 1.0, "up")
+
+
+def test_a_dc_sweep_reads_by_its_scale(tmp_path):
+    record = tmp_path / "sweep.txt"
+    record.write_text(" temp-sweep v(q1) v(q8)\n 30 0.70 0.65\n 35 0.69 0.64\n")
+    columns = read_wrdata(record, ["v(q1)"], scale="temp-sweep")
+    assert list(columns["temp-sweep"]) == [30.0, 35.0]
+    with pytest.raises(RecordError):
+        read_wrdata(record)
