@@ -106,7 +106,7 @@ blocks: build
 # ctrl_core through ORFS into build/flow, and the picture of its routed layout
 flow:
 	flow/run_orfs.sh build/flow
-	klayout -zz -r flow/snapshot.py -rd gds=build/flow/results/ihp-sg13g2/ctrl_core/base/6_final.gds -rd png=doc/ctrl_layout.png
+	klayout -zz -r layout/snapshot.py -rd gds=build/flow/results/ihp-sg13g2/ctrl_core/base/6_final.gds -rd png=doc/ctrl_layout.png -rd size=560x560
 
 # datasheet from the last signoff run of the channel and the model's records in doc/
 DATASHEET_RUN  ?= build/signoff/duithermtrip

@@ -30,7 +30,7 @@ cells, metal fill) and then the platform's KLayout deck on the final GDS
 a fixed place. The default is build/flow, and the flow testbench runs it in
 its own run folder ($SIGNOFF_DIR/orfs). The flow uses three threads and
 takes about two minutes on this machine. The picture above comes from
-``klayout -zz -r flow/snapshot.py`` on the routed GDS.
+``make flow``, which runs ``layout/snapshot.py`` in KLayout on the routed GDS.
 
 The settings that differ from the platform's defaults are in
 flow/orfs/config.mk:

@@ -1,4 +1,4 @@
-# klayout -zz -r layout/snapshot.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
+# klayout -zz -r layout/snapshot.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png [-rd size=900x960]
 import os
 
 import pya
@@ -10,4 +10,5 @@ view.max_hier()
 view.zoom_fit()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.save_image(png, 900, 960)
+width, height = (int(side) for side in globals().get("size", "900x960").split("x"))
+view.save_image(png, width, height)

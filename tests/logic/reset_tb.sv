@@ -103,8 +103,20 @@ module reset_tb;
         if (checking)
             #1 scan();
 
+    // The running instance must decide within 60 clocks, or the scan has
+    // checked nothing.
+    task automatic expect_valid(input string after);
+        int seen = 0;
+        repeat (60) begin
+            @(posedge clk);
+            if (valid === 1'b1)
+                seen++;
+        end
+        if (seen == 0)
+            $fatal(1, "running.valid never rose after %s", after);
+    endtask
+
     int unknowns;
-    int seen;
 
     initial begin
         $timeformat(-9, 1, " ns", 0);
@@ -120,14 +132,7 @@ module reset_tb;
         phase = "after rst_n at power-up";
 
         // the running instance wakes, decides and sleeps again
-        seen = 0;
-        repeat (60) begin
-            @(posedge clk);
-            if (valid === 1'b1)
-                seen++;
-        end
-        if (seen == 0)
-            $fatal(1, "running.valid never rose after power-up");
+        expect_valid("power-up");
         @(negedge clk) en = 1'b0;
         repeat (10) @(posedge clk);
 
@@ -139,14 +144,7 @@ module reset_tb;
         repeat (3) @(posedge clk);
         #10 rst_n = 1'b1;
         phase = "after rst_n mid-poll";
-        seen = 0;
-        repeat (60) begin
-            @(posedge clk);
-            if (valid === 1'b1)
-                seen++;
-        end
-        if (seen == 0)
-            $fatal(1, "running.valid never rose after the reset mid-poll");
+        expect_valid("the reset mid-poll");
         scan();
 
         unknowns = 0;
