@@ -2,6 +2,7 @@
 """Writes doc/datasheet.rst and its plots from one signoff run of the channel and the model's records."""
 import argparse
 import csv
+import functools
 import textwrap
 import json
 import re
@@ -51,6 +52,7 @@ class Run:
         return {record["where"]: (float(record["value"]), record["unit"], record["netlist"])
                 for record in self.rows.get(name, [])}
 
+    @functools.cache
     def printed(self, bench):
         """{run folder name: {figure: value}} of every 'name = number' line a bench printed."""
         found = {}
