@@ -9,6 +9,11 @@ CONFIGS   := $(wildcard signoff/*.toml)
 CODE      ?= 0
 TJ        ?= 80
 IB        ?= reference
+# signoff gives each planted fault the job count divided by the number of faults.
+# The channel has four, and dac_swap's row runs the supply transient at three
+# corners, so 12 lets each fault run three at once; in the specification check it
+# queues up to 12 runs on the machine's 8 cores.
+SIGNOFF_JOBS ?= 12
 
 export TMPDIR := /tmp
 
@@ -89,7 +94,7 @@ signoff: build
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; start=$$(date +%s); \
-	  signoff run $$config || status=1; \
+	  signoff run $$config -j $(SIGNOFF_JOBS) || status=1; \
 	  echo "== signoff run $$config took $$(( $$(date +%s) - start )) s"; \
 	done; exit $$status
 
