@@ -15,7 +15,8 @@ sys.path.insert(0, str(ROOT))
 from measure import ngspice  # noqa: E402
 from measure.records import RecordError, read_wrdata, worst  # noqa: E402
 
-WORKERS = 4
+# two ngspice runs at a time, as the trip bench: signoff counts the bench as one core
+WORKERS = 2
 GMIN_TRIES = (None, "1e-10")
 
 # fit temperatures: the codes trip between 50 and 110 C

@@ -17,6 +17,7 @@ from measure.records import RecordError, crossings, read_wrdata, value_at, worst
 CODES = {0: (50.0, (50.5, 54.5)), 15: (110.0, (108.0, 112.0))}
 COOL_CHECKS = (-20.0, 49.5)
 RESOLUTION = 0.5
+WORKERS = 2
 # gmin of a run's tries: ngspice's default (1e-12 S), then 1e-10 S where that fails
 GMIN_TRIES = (None, "1e-10")
 T_STOP = 2.65e-6
@@ -109,7 +110,11 @@ class Channel:
 
 def main():
     channel = Channel()
-    workers = max(1, min(8, len(os.sched_getaffinity(0))))
+    # Two runs at a time, one per code: signoff counts a bench run as one core and queues
+    # up to 12 runs on 8 cores. With eight here, the three corners' trip runs put 33
+    # ngspice processes on the machine, and the wake and offset runs beside them took
+    # two to three times as long as with 22.
+    workers = max(1, min(WORKERS, len(os.sched_getaffinity(0))))
 
     # cool checks and bracket ends together
     first = [(code, t) for code in CODES for t in COOL_CHECKS]
