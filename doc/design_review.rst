@@ -261,8 +261,24 @@ pending list.
        bisection at tt; the planted faults took 3,128 s, because signoff
        ran only two of the trim-bit swap's three supply transients at a
        time with four faults in the stage, and the whole run took
-       7,397 s, 197 s over 120 minutes. The 45-minute aim is out of reach
-       without dropping a corner, a row or a check.
+       7,397 s, 197 s over 120 minutes. signoff gives each planted fault
+       the job count divided by the number of faults, so `make test` now
+       runs it with 12 jobs, three a fault. A clean-clone run with 12 jobs
+       and the trip bench's eight ngspice processes a run put 33 processes
+       on the 8 cores: the first wake runs took about 1,040 s where they
+       had taken about 540 s, the supply transient started about 40
+       minutes in, and the run was stopped 44 minutes into the
+       specification check. The trip and model benches now run two
+       processes at a time. In the clean-clone run of 1f57d5d the supply
+       transients started 35 to 38 minutes into the specification check
+       and took 36 to 39 minutes each; the check took 4,574 s, the planted
+       faults 2,102 s with the three supply transients side by side (33 to
+       35 minutes each), the core configuration 181 s, and the whole run
+       6,883 s, 317 s inside 120 minutes. The supply transient bounds both
+       stages; a shorter one, or fewer CPU-seconds in the offset and wake
+       runs queued before it, are what would widen that margin. The
+       45-minute aim is out of reach without dropping a corner, a row or a
+       check.
      - the stage times that .ci/run prints
    * - S3
      - Power-down current was read 0.8 µs after en fell, with no sign that

@@ -428,3 +428,14 @@ Strobe gate had no timing check in the flow
   untimed against the clock that they gate. The flow's constraints find the
   gate behind the strobe pin and put a setup and a hold data check on each
   enable input (doc/flow.rst).
+
+Sign-off ran over 120 minutes
+  The clean-clone run of fa5b1f9 took 7,397 s. signoff gives each planted
+  fault its job count divided by the number of faults; with four faults and
+  8 jobs the trim-bit swap got two, so its three supply transients ran two
+  and then one, 52 minutes in all. `make test` now runs signoff with 12
+  jobs. That alone put the trip bench's eight ngspice processes a corner
+  beside 12 queued runs, 33 processes on 8 cores, and the runs beside
+  them took two to three times as long (the run was stopped). The trip and
+  model benches now run two processes at a time, and the clean-clone run of
+  1f57d5d took 6,883 s, with the planted faults in 2,102 s.

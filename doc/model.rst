@@ -114,7 +114,7 @@ Fit
 
 benches/model.py runs five DC decks (benches/lib/model_blocks.cir and a
 control section that it writes) on the bias, ptat_mirror and the drawn
-core's extraction at the run's corner, four at a time.
+core's extraction at the run's corner, two at a time.
 
 .. list-table:: block runs
    :header-rows: 1
@@ -263,8 +263,9 @@ entries of signoff/duithermtrip.toml in a scratch configuration
      - +0.484 °C
 
 So ``trip_delta_c`` is 0.484 °C at tt, inside the ±1 °C of model_agreement.
-The tt run spends about 11 of its 12 minutes in the ten transistor runs,
-four at a time for the bracket ends and then two, one for each code.
+The tt run spends most of its time in the ten transistor runs, two at a
+time, one for each code: in the clean-clone run of 1f57d5d it took 900 s
+in all, beside the other runs of the specification check.
 Across the codes the model's trips rise about 3.87 °C a code, not 4 °C, so
 the error moves from about +2 °C at code 0 to about −0.2 °C at code 15.
 

@@ -52,10 +52,11 @@ holds flag, fault and trim in kit latches and keeps the bias clamped.
 
 ## Results
 
-The figures are from `.ci/run` on a clean clone of commit fa5b1f9 beside a
-copy of the locked limits, 2026-12-26, which ended SIGNOFF OPEN. Its design
-and benches are those of the last commit. Every row that the clean-clone run
-of 824d34a had judged read the same. Every row of the channel simulates the drawn core as
+The figures are from `.ci/run` on a clean clone of commit 1f57d5d beside a
+copy of the locked limits, 2026-12-27, which ended SIGNOFF OPEN. Its design
+and benches are those of the last commit. Its values.csv equals that of the
+clean-clone run of fa5b1f9 line for line, and every row that the clean-clone
+run of 824d34a had judged read the same. Every row of the channel simulates the drawn core as
 extracted by Magic with capacitance, its parallel fingers merged into one
 device each by layout/merge.py, with the other blocks as schematics, except
 tail_conductance, whose tail and DAC units are schematic copies held at
@@ -153,22 +154,24 @@ the planted layout fault and core_threshold passed (SIGNOFF PASS), with
 core_threshold between −0.081 and +0.048 mV of the schematic over the three
 corners. The core measures 404.4 × 527.5 µm (doc/core_layout.png).
 
-That run took 7,397 s on 8 cores: build, pytest and rules 24 s, the core
-configuration 222 s, the channel's specification check 4,009 s and its
-planted faults 3,128 s. All four planted faults of the channel were caught:
+That run took 6,883 s on 8 cores: build, pytest and rules 20 s, the core
+configuration 181 s, the channel's specification check 4,574 s and its
+planted faults 2,102 s. All four planted faults of the channel were caught:
 the npn-ratio fault by function_typical, the swap of thr_dac's bit 2 and 3
 fingers by model_codes at every corner (8.6 to 9.8 °C), the early valid by
 logic_bench (607 failures), and the swap of trim bits 5 and 6 by supply_trim
-at every corner. The run of 824d34a took 4,157 s. The run's time is over
-the 45-minute aim and, by 197 s, over 120 minutes. Two things made it
-longer than the run of 824d34a. The model bench's transistor bisection at
-tt ran beside the trip bisections, and the supply transients started 31
-minutes into the specification check instead of 21. In the faults stage
-signoff ran two of the trim-bit swap's three supply transients together and
-started the third, ff_hot, only when the first had ended, so that fault
-took 52 minutes where it took about 21 in the run of 824d34a, with two
-faults. We take this to be signoff sharing the 8 cores among the four
-faults; it was not traced further. The design review (V5) gives the analysis.
+at every corner. The run is over the 45-minute aim and 317 s inside 120
+minutes; the run of fa5b1f9 had taken 7,397 s. signoff hands each planted
+fault the job count divided by the number of faults, so with four faults
+and its default of 8 jobs it ran only two of the trim-bit swap's three
+supply transients at a time. `make test` now runs signoff with 12 jobs,
+three a fault, and the trip and model benches run two ngspice processes at
+a time instead of eight and four, so that 12 queued runs do not put over 30
+processes on the 8 cores. The kit-cell supply transient, 33 to 39
+minutes a corner, bounds both stages: signoff starts it only after the
+locked wake, trip and offset runs, 35 to 38 minutes into the specification
+check, and the trim-bit swap runs it again at every corner. The design
+review (V5) gives the analysis.
 What is not met is listed in signoff/pending, each row with its figure and
 what was tried.
 
@@ -177,7 +180,8 @@ what was tried.
     make decide CODE=0 TJ=80    # one wake-and-decide at tt: flag, time to valid, trim
     make test                   # build, pytest, signoff run on each configuration, pending list
 
-`make decide IB=open` runs the same wake with the ib pin open, and `IB=partial`
+`make test` runs signoff with 12 jobs (SIGNOFF_JOBS), so that each of the
+channel's four planted faults gets three. `make decide IB=open` runs the same wake with the ib pin open, and `IB=partial`
 with 40 % of ib; both must end in fault. `make blocks` runs the block testbenches at tt, outside CI.
 `make layout` draws the core into build/layout/core.gds, extracts it with
 capacitance (`signoff extract`) and merges its parallel fingers into
