@@ -266,7 +266,7 @@ pending list.
        runs it with 12 jobs, three a fault. A clean-clone run with 12 jobs
        and the trip bench's eight ngspice processes a run put 33 processes
        on the 8 cores: the first wake runs took about 1,040 s where they
-       had taken about 540 s, the supply transient started about 40
+       had taken about 540 s, the supply transient had not started 33
        minutes in, and the run was stopped 44 minutes into the
        specification check. The trip and model benches now run two
        processes at a time. In the clean-clone run of 1f57d5d the supply
