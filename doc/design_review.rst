@@ -274,7 +274,10 @@ pending list.
        and took 36 to 39 minutes each; the check took 4,574 s, the planted
        faults 2,102 s with the three supply transients side by side (33 to
        35 minutes each), the core configuration 181 s, and the whole run
-       6,883 s, 317 s inside 120 minutes. The supply transient bounds both
+       6,883 s, 317 s inside 120 minutes. A second clean-clone run, of
+       c550916 with the same design and benches, took 7,315 s: the
+       specification check 4,918 s, with the supply transients starting
+       39 to 42 minutes in, and the planted faults 2,166 s. The supply transient bounds both
        stages; a shorter one, or fewer CPU-seconds in the offset and wake
        runs queued before it, are what would widen that margin. The
        45-minute aim is out of reach without dropping a corner, a row or a

@@ -171,7 +171,11 @@ processes on the 8 cores. The kit-cell supply transient, 33 to 39
 minutes a corner, bounds both stages: signoff starts it only after the
 locked wake, trip and offset runs, 35 to 38 minutes into the specification
 check, and the trim-bit swap runs it again at every corner. The design
-review (V5) gives the analysis.
+review (V5) gives the analysis. A second clean-clone run, of c550916,
+whose design and benches are the same, took 7,315 s: the core configuration
+200 s, the specification check 4,918 s with the supply transients
+starting 39 to 42 minutes in, and the planted faults 2,166 s. The run's
+time is thus within a few hundred seconds of 120 minutes either way.
 What is not met is listed in signoff/pending, each row with its figure and
 what was tried.
 
