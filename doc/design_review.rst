@@ -263,8 +263,8 @@ pending list.
        time with four faults in the stage, and the whole run took
        7,397 s, 197 s over 120 minutes. signoff gives each planted fault
        the job count divided by the number of faults, so `make test` now
-       runs it with 12 jobs, three a fault. A clean-clone run with 12 jobs
-       and the trip bench's eight ngspice processes a run put 33 processes
+       runs it with 12 jobs, three a fault. The clean-clone run of 0c2bfd2,
+       with 12 jobs and the trip bench's eight ngspice processes a run put 33 processes
        on the 8 cores: the first wake runs took about 1,040 s where they
        had taken about 540 s, the supply transient had not started 33
        minutes in, and the run was stopped 44 minutes into the

@@ -436,6 +436,9 @@ Sign-off ran over 120 minutes
   and then one, 52 minutes in all. `make test` now runs signoff with 12
   jobs. That alone put the trip bench's eight ngspice processes a corner
   beside 12 queued runs, 33 processes on 8 cores, and the runs beside
-  them took two to three times as long (the run was stopped). The trip and
-  model benches now run two processes at a time, and the clean-clone run of
-  1f57d5d took 6,883 s, with the planted faults in 2,102 s.
+  them took two to three times as long (clean-clone run of 0c2bfd2,
+  stopped). The trip and model benches now run two processes at a time.
+  The clean-clone run of 1f57d5d took 6,883 s, with the planted faults in
+  2,102 s, but that of c550916, with the same design and benches, took
+  7,315 s: the margin is not fixed yet, and the supply transient, which
+  bounds both stages, is what is left to shorten.

@@ -263,9 +263,10 @@ entries of signoff/duithermtrip.toml in a scratch configuration
      - +0.484 °C
 
 So ``trip_delta_c`` is 0.484 °C at tt, inside the ±1 °C of model_agreement.
-The tt run spends most of its time in the ten transistor runs, two at a
-time, one for each code: in the clean-clone run of 1f57d5d it took 900 s
-in all, beside the other runs of the specification check.
+In the clean-clone run of fa5b1f9 the tt run spent about 11 of its 12
+minutes in the ten transistor runs; they now run two at a time, one for
+each code, and in the clean-clone run of 1f57d5d the tt run took 900 s in
+all, beside the other runs of the specification check.
 Across the codes the model's trips rise about 3.87 °C a code, not 4 °C, so
 the error moves from about +2 °C at code 0 to about −0.2 °C at code 15.
 

@@ -185,8 +185,10 @@ what was tried.
     make test                   # build, pytest, signoff run on each configuration, pending list
 
 `make test` runs signoff with 12 jobs (SIGNOFF_JOBS), so that each of the
-channel's four planted faults gets three. `make decide IB=open` runs the same wake with the ib pin open, and `IB=partial`
-with 40 % of ib; both must end in fault. `make blocks` runs the block testbenches at tt, outside CI.
+channel's four planted faults gets three. `make decide IB=open` runs the
+same wake with the ib pin open, and `IB=partial` with 40 % of ib; both
+must end in fault. `make blocks` runs the block testbenches at tt, outside
+CI.
 `make layout` draws the core into build/layout/core.gds, extracts it with
 capacitance (`signoff extract`) and merges its parallel fingers into
 build/layout/core_merged.spice, the netlist that the channel simulates.
