@@ -9,11 +9,11 @@ CONFIGS   := $(wildcard signoff/*.toml)
 CODE      ?= 0
 TJ        ?= 80
 IB        ?= reference
-# signoff gives each planted fault the job count divided by the number of faults.
-# The channel has four, and dac_swap's row runs the supply transient at three
-# corners, so 12 lets each fault run three at once; in the specification check it
-# queues up to 12 runs on the machine's 8 cores.
-SIGNOFF_JOBS ?= 12
+# The specification check of the channel has about 70 runs. With 96 jobs signoff
+# starts them all at once, and the kit-cell supply transients, the longest, share
+# the cores from the start instead of waiting behind the locked rows' runs. Each
+# planted fault gets the job count divided by the number of faults.
+SIGNOFF_JOBS ?= 96
 
 export TMPDIR := /tmp
 
@@ -39,8 +39,12 @@ build/rtl/kit_cells.v: $(KIT_CELLS)/verilog/sg13g2_stdcell.v $(KIT_CELLS)/verilo
 build/rtl/ctrl.vvp: rtl/ctrl_cosim.sv $(RTL) build/rtl/kit_cells.v
 	iverilog -g2012 -Wall -s ctrl_cosim -o $@ rtl/ctrl_cosim.sv $(RTL) build/rtl/kit_cells.v
 
-# ctrl as kit cells for the supply testbench
-ctrl: build/ctrl/ctrl.spice
+# ctrl as kit cells for the supply testbench, and the same netlist as Verilog for the logic bench
+ctrl: build/ctrl/ctrl.spice build/ctrl/ctrl_gates.v
+
+build/ctrl/ctrl_gates.v: build/ctrl/ctrl.spice flow/spice_verilog.py rtl/ctrl_core.sv
+	$(PYTHON) flow/spice_verilog.py $< $(KIT_CELLS)/spice/sg13g2_stdcell.spice \
+	  $(KIT_CELLS)/verilog/sg13g2_stdcell.v $@ --parameters-from rtl/ctrl_core.sv
 
 build/ctrl/ctrl.spice: $(RTL) flow/synth.tcl flow/netlist_spice.py flow/ctrl_top.spice
 	mkdir -p $(@D)

@@ -15,8 +15,8 @@ sys.path.insert(0, str(ROOT))
 from measure import ngspice  # noqa: E402
 from measure.records import RecordError, read_wrdata, worst  # noqa: E402
 
-# two ngspice runs at a time, as the trip bench: signoff counts the bench as one core
-WORKERS = 2
+# four ngspice runs at a time, as the trip bench
+WORKERS = 4
 GMIN_TRIES = (None, "1e-10")
 
 # fit temperatures: the codes trip between 50 and 110 C
@@ -44,10 +44,13 @@ NOISE_MV_RMS = {"tt": 0.0997, "ss_cold": 0.088, "ff_hot": 0.120}
 SETTLE_NS = 400.0
 IB_OK_FRACTION = 0.55
 
-# transistor trips at tt from the last sign-off run, bisected to 0.5 C
-TRANSISTOR_TRIPS = {0: 51.75, 15: 109.25}
+# Final brackets of the transistor trips at tt in the last sign-off run, on the
+# 0.075 C grid of a bisection to 0.1 C from +-0.3 C about 51.75 and 109.25 C. The
+# search starts from them and, where a trip has moved, widens in steps of one grid
+# cell that double.
+TRANSISTOR_BRACKETS = {0: (51.9, 51.975), 15: (109.25, 109.325)}
 TRANSISTOR_RESOLUTION = 0.1
-TRANSISTOR_BRACKET = 0.3
+TRANSISTOR_STEP = 0.075
 
 MODEL_SOURCES = ["model/model_tb.sv", "model/duithermtrip_model.sv", "model/channel.sv",
                  "rtl/ctrl.sv", "rtl/ctrl_core.sv", "rtl/ctrl_hold.sv", "rtl/sequencer.sv", "rtl/sar.sv",
@@ -371,14 +374,14 @@ def transistor_trips(folder):
                   f"trim {result['trim']}", flush=True)
         return runs[(code, temperature)]["flag"]
 
-    brackets = {code: (trip - TRANSISTOR_BRACKET, trip + TRANSISTOR_BRACKET)
-                for code, trip in TRANSISTOR_TRIPS.items()}
+    brackets = TRANSISTOR_BRACKETS
     ends = [(code, t) for code, bracket in brackets.items() for t in bracket]
     with ThreadPoolExecutor(WORKERS) as pool:
         list(pool.map(lambda job: decide(*job), ends))
 
     def search(code):
-        return bisect_trip(lambda t: decide(code, t), brackets[code], resolution=TRANSISTOR_RESOLUTION, step=1.0)
+        return bisect_trip(lambda t: decide(code, t), brackets[code], resolution=TRANSISTOR_RESOLUTION,
+                           step=TRANSISTOR_STEP)
 
     with ThreadPoolExecutor(len(brackets)) as pool:
         trips = dict(zip(brackets, pool.map(search, brackets)))
@@ -420,7 +423,8 @@ def main():
         print(f"model_trim_code{code} = {trim:.0f}")
     print(f"code_error_c = {worst(errors):.3f}")
 
-    if corner != "tt":
+    # the transistor comparison, at tt only; MODEL_TRANSISTORS=0 leaves it out (the codes bench)
+    if corner != "tt" or os.environ.get("MODEL_TRANSISTORS") == "0":
         return 0
 
     transistor = transistor_trips(folder)

@@ -17,7 +17,19 @@ from measure.records import RecordError, crossings, read_wrdata, value_at, worst
 CODES = {0: (50.0, (50.5, 54.5)), 15: (110.0, (108.0, 112.0))}
 COOL_CHECKS = (-20.0, 49.5)
 RESOLUTION = 0.5
-WORKERS = 2
+
+# Trips of the last sign-off run at each corner and supply, each the middle of a
+# final bracket on the 0.5 C grid of the aim brackets. The search starts from that
+# bracket and, where the trip has moved, widens it in steps of 0.5 C that double,
+# so it ends in the grid cell that the aim bracket would give, in fewer runs.
+LAST_TRIPS = {
+    ("tt", 1.2): {0: 51.75, 15: 109.25},
+    ("ss_cold", 1.08): {0: 50.75, 15: 107.75},
+    ("ss_cold", 1.32): {0: 50.75, 15: 107.25},
+    ("ff_hot", 1.32): {0: 52.75, 15: 110.25},
+    ("ff_hot", 1.08): {0: 53.25, 15: 110.75},
+}
+WORKERS = 4
 # gmin of a run's tries: ngspice's default (1e-12 S), then 1e-10 S where that fails
 GMIN_TRIES = (None, "1e-10")
 T_STOP = 2.65e-6
@@ -108,24 +120,34 @@ class Channel:
               f"valid {result['t_valid'] * 1e6:.3f} us after en, trim {result['trim']}", flush=True)
         return result["flag"]
 
+def starting_brackets(corner, vdd):
+    """({code: bracket}, {code: widening step}) for a corner and supply."""
+    last = next((trips for (name, level), trips in LAST_TRIPS.items()
+                 if name == corner and abs(level - vdd) < 1e-6), None)
+    if last is None:
+        return {code: bracket for code, (_, bracket) in CODES.items()}, {code: 4.0 for code in CODES}
+    half = 0.5 * RESOLUTION
+    return ({code: (last[code] - half, last[code] + half) for code in CODES},
+            {code: RESOLUTION for code in CODES})
+
+
 def main():
     channel = Channel()
-    # Two runs at a time, one per code: signoff counts a bench run as one core and queues
-    # up to 12 runs on 8 cores. With eight here, the three corners' trip runs put 33
-    # ngspice processes on the machine, and the wake and offset runs beside them took
-    # two to three times as long as with 22.
+    # Four runs at a time, so the cool checks and the bracket ends take two rounds.
+    # signoff starts every run of the check at once, and all share the cores.
     workers = max(1, min(WORKERS, len(os.sched_getaffinity(0))))
+
+    brackets, steps = starting_brackets(os.environ["SIGNOFF_CORNER"], channel.vdd)
 
     # cool checks and bracket ends together
     first = [(code, t) for code in CODES for t in COOL_CHECKS]
-    first += [(code, t) for code, (_, bracket) in CODES.items() for t in bracket]
+    first += [(code, t) for code in CODES for t in brackets[code]]
     with ThreadPoolExecutor(workers) as pool:
         results = dict(zip(first, pool.map(lambda job: channel.decide(*job), first)))
 
     def search(code):
-        bracket = CODES[code][1]
         return bisect_trip(lambda t: results[(code, t)] if (code, t) in results else channel.decide(code, t),
-                           bracket, resolution=RESOLUTION)
+                           brackets[code], resolution=RESOLUTION, step=steps[code])
 
     with ThreadPoolExecutor(len(CODES)) as pool:
         trips = dict(zip(CODES, pool.map(search, CODES)))

@@ -569,7 +569,7 @@ def main():
     run = Run(arguments.run)
     folder = Path(arguments.out)
     rows = limits()
-    model = run.printed("model")
+    model = run.printed("codes")
 
     plot_trip(run, model, folder)
     plot_trip_error(run, folder)

@@ -11,12 +11,25 @@ up the bench, and ``benches/logic.py`` compiles and runs both with the RTL,
 the kit's latch and clock-gate models (``build/rtl/kit_cells.v``) and the
 model at its tt defaults.
 
-==============================  ==================  =======================================
-testbench                       figure              judged by
-==============================  ==================  =======================================
-tests/logic/logic_tb.sv         ``failures``        logic_bench, at most 0
-tests/logic/reset_tb.sv         ``reset_unknowns``  logic_reset, at most 0
-==============================  ==================  =======================================
+==============================  =======================  =======================================
+testbench                       figure                   judged by
+==============================  =======================  =======================================
+tests/logic/logic_tb.sv         ``failures``             logic_bench, at most 0
+tests/logic/reset_tb.sv         ``reset_unknowns``       logic_reset, at most 0
+tests/logic/logic_tb.sv         ``gate_failures``        gate_logic, at most 0
+tests/logic/reset_tb.sv         ``gate_reset_unknowns``  gate_reset, at most 0
+==============================  =======================  =======================================
+
+The last two rows run the same testbenches with ctrl as kit cells. The
+supply bench simulates ctrl's kit-cell netlist (``build/ctrl/ctrl.spice``) in
+ngspice, which takes about half an hour a corner. ``make ctrl`` also
+translates that SPICE netlist, top-level wiring included, into gate-level
+Verilog (``build/ctrl/ctrl_gates.v``, by ``flow/spice_verilog.py``), and the
+bench runs it with the kit's Verilog cell models in a few seconds. A slip in
+the synthesised netlist or in the wiring of its core and hold parts thus
+shows up in the logic bench as well. The planted swap of trim bits 5 and 6
+in the kit-cell top is caught there: the search ends at trim 96 and the
+polls without noise fail.
 
 Both testbenches print one line for every failure (``FAIL``) or unknown
 output bit (``UNKNOWN``), and the bench passes those lines on. A compile or

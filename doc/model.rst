@@ -114,7 +114,7 @@ Fit
 
 benches/model.py runs five DC decks (benches/lib/model_blocks.cir and a
 control section that it writes) on the bias, ptat_mirror and the drawn
-core's extraction at the run's corner, two at a time.
+core's extraction at the run's corner, four at a time.
 
 .. list-table:: block runs
    :header-rows: 1
@@ -204,10 +204,14 @@ through the ctrl RTL and no decision noise (the transistor runs have
 none either). Each code's trip is bisected on wake-and-decide polls to
 0.05 °C and checked against ``trip_c`` at the trim that the polls read.
 
-At tt only it also prints ``trip_delta_c``. The transistor trips at codes
+The configuration runs the same script twice. The codes bench
+(``MODEL_TRANSISTORS=0``) runs at every corner and gives model_codes. The
+model bench runs at tt, for model_agreement, and there also prints
+``trip_delta_c``. The transistor trips at codes
 0 and 15 are bisected to 0.1 °C with the channel's wake-and-decide runs
-(benches/trip.py's Channel), in a bracket of ±0.3 °C about the trips of the
-last sign-off run, whose ends are checked first. One trim LSB is about
+(benches/trip.py's Channel). The search starts from the final brackets of
+the last sign-off run (0.075 °C wide), whose ends are checked first, and
+widens them where a trip has moved. One trim LSB is about
 1 °C, so the model then runs with the trim that the transistor run nearest
 the trip read, held in measure, and not with its own search.
 

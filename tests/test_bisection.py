@@ -47,3 +47,31 @@ def test_far_trip_reached_by_doubling():
     decide = step_at(-12.3)
     trip = bisect_trip(decide, (50.5, 54.5))
     assert trip.temperature == pytest.approx(-12.3, abs=0.25)
+
+
+# trip bench: a start from the last run's bracket ends in the aim bracket's grid cell
+@pytest.mark.parametrize("true_trip", [51.9, 51.6, 52.62, 50.1, 54.3, 57.05, 49.2])
+def test_last_trip_bracket_gives_the_aim_brackets_cell(true_trip):
+    import sys
+    from pathlib import Path
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import trip as bench
+
+    wide = bisect_trip(step_at(true_trip), bench.CODES[0][1], resolution=bench.RESOLUTION)
+    brackets, steps = bench.starting_brackets("tt", 1.2)
+    decide = step_at(true_trip)
+    narrow = bisect_trip(decide, brackets[0], resolution=bench.RESOLUTION, step=steps[0])
+    assert (narrow.low, narrow.high) == (wide.low, wide.high)
+    if brackets[0][0] < true_trip <= brackets[0][1]:
+        assert len(decide.calls) == 2
+
+
+def test_point_with_no_record_starts_from_the_aim():
+    import sys
+    from pathlib import Path
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import trip as bench
+
+    brackets, steps = bench.starting_brackets("tt", 1.32)
+    assert brackets == {code: bracket for code, (_, bracket) in bench.CODES.items()}
+    assert set(steps.values()) == {4.0}

@@ -184,8 +184,8 @@ what was tried.
     make decide CODE=0 TJ=80    # one wake-and-decide at tt: flag, time to valid, trim
     make test                   # build, pytest, signoff run on each configuration, pending list
 
-`make test` runs signoff with 12 jobs (SIGNOFF_JOBS), so that each of the
-channel's four planted faults gets three. `make decide IB=open` runs the
+`make test` runs signoff with 96 jobs (SIGNOFF_JOBS), so that every run of
+the channel's specification check starts at once. `make decide IB=open` runs the
 same wake with the ib pin open, and `IB=partial` with 40 % of ib; both
 must end in fault. `make blocks` runs the block testbenches at tt, outside
 CI.
