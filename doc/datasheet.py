@@ -553,7 +553,7 @@ def write_rst(run, rows, name, raw, residual, folder, core_run):
         core_text="   " + core_text(core_run),
         ctrl_layout="   " + ctrl_text(run),
     ).replace("{run}", name)
-    (folder / "datasheet.rst").write_text(reflow(text))
+    (folder / "datasheet.rst").write_text(reflow(text).rstrip("\n") + "\n")
 
 
 def main():

@@ -74,8 +74,8 @@ pending list.
      - The model runs with the transistor run's trim code; the transistor
        trip for that row is bisected to 0.1 °C.
      - model bench at tt (row model_agreement: both trips, the transistor
-       run's trim and their difference printed); own row model_codes at
-       every corner for codes 1 to 14
+       run's trim and their difference printed); codes bench at every
+       corner (own row model_codes) for codes 1 to 14
    * - R7
      - A drawn core listed only in kind models is never checked for DRC or
        LVS.
@@ -208,80 +208,41 @@ pending list.
        6 in the kit-cell top is a planted fault. A swap of bits 2 and 3, as
        first proposed, is not caught, because with no mismatch the search
        ends at 64 and every trial of those bits decides the same way.
-     - supply bench (own rows supply_flag, supply_trim); fault
-       tests/faults/dac_swap.patch. On the extracted core the bench did not
-       start at ss_cold; it now starts from power-up, with the npn units'
-       self-heating off and rshunt, and runs at every corner
+     - supply bench (own rows supply_flag, supply_trim); logic bench on
+       the gate-level translation of the same netlist (own rows gate_logic
+       and gate_reset), which catches the planted swap
+       (tests/faults/dac_swap.patch). On the extracted core the supply
+       bench did not start at ss_cold; it now starts from power-up, with
+       the npn units' self-heating off and rshunt, and runs at every corner
        (doc/failures.rst).
    * - V5
      - Sign-off took 41 to 43 minutes against the 30-minute aim.
      - moderate
-     - The supply transient ends 0.2 µs sooner. The drawn core, extracted,
-       doubled the time of every channel transient, as Magic gives each
-       finger a device of its own; the channel now simulates the extraction
-       with its parallel fingers merged (610 MOSFETs into 120), and a
-       wake-and-decide at tt takes 47 s instead of 119 s. In the clean-clone
-       run of 4d4c5d4, .ci/run took 4,741 s: the core configuration 114 s,
-       the channel's specification check 2,855 s and its planted faults
-       1,761 s. The kit-cell supply transient takes about half an hour a
-       corner, and the planted trim-bit swap runs it again at every corner,
-       so the 45-minute aim is not met. In a run of the specification check
-       outside CI (b7685d5) signoff started the supply transient 19 minutes
-       in, after the wake, trip and offset runs, and the check took
-       2,876 s. Listing the supply bench first in the configuration did not
-       move it: in the clean-clone run of 174818a signoff again started the
-       wake, trip and offset runs first, so the listing was put back. With
-       KLU in place of ngspice's default solver the supply transient at tt
-       was still running after 28 minutes, when it was stopped, where the
-       default solver's run had ended in about 27 (both beside other runs);
-       reltol of 1e-3 stalled it at 0.105 µs on an npn unit. The
-       clean-clone run of 174818a took 5,030 s: the core configuration
-       134 s, the specification check 3,223 s and the planted faults
-       1,660 s. ngspice's resource report of a 0.6 µs supply run at tt,
-       outside CI on the supply deck of 93e6540, put 205 of its 262 s in
-       loading the models of about
-       2,800 MOSFETs, 2,552 of them in ctrl's 233 kit cells; a whole run
-       holds about 10,500 time points, 8,000 of them in the 2.5 µs of
-       kit-cell clocking, and rejects some 3,000 more. trtol of 20 and
-       reltol of 1e-3 stalled its start-up. The second half of the
-       power-down window is still 8 to 32% below the first, so the window
-       was not shortened. signoff queues the runs in the order of the rows,
-       and the locked rows put 42 wake, trip and offset runs before the
-       supply bench's; the project's supply and crossing rows now stand
-       first among its own rows. With the bench running at ss_cold, a third
-       long transient joins the specification check, and the planted
-       trim-bit swap runs all three again. In the clean-clone run of
-       824d34a the three supply transients started together 21 minutes
-       into the specification check, which took 2,683 s; the planted
-       faults took 1,245 s and the core configuration 214 s, and the whole
-       run 4,157 s. The model bench, the logic and flow benches and two
-       more planted faults then came in. In the clean-clone run of fa5b1f9
-       the supply transients started 31 minutes into the specification
-       check, which took 4,009 s, beside the model bench's transistor
-       bisection at tt; the planted faults took 3,128 s, because signoff
-       ran only two of the trim-bit swap's three supply transients at a
-       time with four faults in the stage, and the whole run took
-       7,397 s, 197 s over 120 minutes. signoff gives each planted fault
-       the job count divided by the number of faults, so `make test` now
-       runs it with 12 jobs, three a fault. The clean-clone run of 0c2bfd2,
-       with 12 jobs and the trip bench's eight ngspice processes a run put 33 processes
-       on the 8 cores: the first wake runs took about 1,040 s where they
-       had taken about 540 s, the supply transient had not started 33
-       minutes in, and the run was stopped 44 minutes into the
-       specification check. The trip and model benches now run two
-       processes at a time. In the clean-clone run of 1f57d5d the supply
-       transients started 35 to 38 minutes into the specification check
-       and took 36 to 39 minutes each; the check took 4,574 s, the planted
-       faults 2,102 s with the three supply transients side by side (33 to
-       35 minutes each), the core configuration 181 s, and the whole run
-       6,883 s, 317 s inside 120 minutes. A second clean-clone run, of
-       c550916 with the same design and benches, took 7,315 s: the
-       specification check 4,918 s, with the supply transients starting
-       39 to 42 minutes in, and the planted faults 2,166 s. The supply transient bounds both
-       stages; a shorter one, or fewer CPU-seconds in the offset and wake
-       runs queued before it, are what would widen that margin. The
-       45-minute aim is out of reach without dropping a corner, a row or a
-       check.
+     - The kit-cell supply transient takes about half an hour a corner on
+       one thread. ngspice's resource report of a 0.6 µs supply run at tt
+       (supply deck of 93e6540, outside CI) put 205 of its 262 s in loading
+       the models of about 2,800 MOSFETs, 2,552 of them in ctrl's 233 kit
+       cells, and a whole run holds about 10,500 time points, 8,000 of them
+       in the 2.5 µs of clocking. KLU, reltol of 1e-3 and trtol of 20 did
+       not shorten it (KLU was no faster, the others stalled its start-up).
+       The channel simulates the extraction with its parallel fingers
+       merged, which cut a wake-and-decide at tt from 119 s to 47 s. signoff
+       queues runs in the order of the rows and starts the locked rows' 42
+       wake, trip and offset runs first, so in the clean-clone runs of
+       1f57d5d and c550916 the supply transients started 35 to 42 minutes
+       into the specification check, and the planted trim-bit swap, then
+       judged by supply_trim, ran them again at every corner. Those runs
+       took 6,883 and 7,315 s, and a CI run of 3d78b5b did not end within
+       120 minutes. The swap is now judged by the logic bench on a
+       gate-level translation of the same kit-cell netlist, `make test`
+       starts every run of the check at once (96 jobs), the supply bench
+       raises its scheduling priority, and the trip and model benches start
+       their searches from the last run's brackets. With every run started
+       at once and no priority, the clean-clone run of 5854ffe left the
+       three supply transients running alone on three cores for the last 18
+       minutes of the check. The clean-clone run of 7c3559e took 2,978 s,
+       the specification check 2,628 s and the planted faults 176 s. The
+       30-minute aim is still missed.
      - the stage times that .ci/run prints
    * - S3
      - Power-down current was read 0.8 µs after en fell, with no sign that

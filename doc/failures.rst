@@ -397,14 +397,15 @@ Core threshold sweep failed its operating point in CI, again
   schematic references at all three corners read the same as before.
 
 Planted trim-bit swap could not be judged
-  The planted dac5/dac6 swap is caught by supply_trim, but that row fails at
-  ss_cold without the fault, where the supply bench does not run, so
+  The planted dac5/dac6 swap was caught by supply_trim, but that row failed
+  at ss_cold without the fault, where the supply bench did not run, so
   signoff refused to judge the fault (clean-clone run of 4d4c5d4, which also
   read trim 96 against 64 under the fault at ff_hot). The bench now runs
   at ss_cold, and a run there outside CI, from power-up with en at 0.1 µs,
   the npn units' self-heating off, gmin 1e-9 S and rshunt 1e10 ohm, and
   dac5 and dac6 exchanged in ctrl's top as the patch does, read trim 96
-  against 64, so the fault left the pending list.
+  against 64, so the fault left the pending list. gate_logic now judges
+  it (see the last note).
 
 Model's ib detector did not see a partly open pin
   The first cut of the channel model wrote ib_ok as a continuous assignment
@@ -430,15 +431,20 @@ Strobe gate had no timing check in the flow
   enable input (doc/flow.rst).
 
 Sign-off ran over 120 minutes
-  The clean-clone run of fa5b1f9 took 7,397 s. signoff gives each planted
-  fault its job count divided by the number of faults; with four faults and
-  8 jobs the trim-bit swap got two, so its three supply transients ran two
-  and then one, 52 minutes in all. `make test` now runs signoff with 12
-  jobs. That alone put the trip bench's eight ngspice processes a corner
-  beside 12 queued runs, 33 processes on 8 cores, and the runs beside
-  them took two to three times as long (clean-clone run of 0c2bfd2,
-  stopped). The trip and model benches now run two processes at a time.
-  The clean-clone run of 1f57d5d took 6,883 s, with the planted faults in
-  2,102 s, but that of c550916, with the same design and benches, took
-  7,315 s: the margin is not fixed yet, and the supply transient, which
-  bounds both stages, is what is left to shorten.
+  The clean-clone run of fa5b1f9 took 7,397 s, those of 1f57d5d and c550916
+  6,883 and 7,315 s, and a CI run of 3d78b5b did not end within 120 minutes.
+  The kit-cell supply transient, about half an hour a corner, bounded both
+  stages of the channel's check. signoff starts runs in the order of the
+  rows, locked rows first, so the supply transients waited 35 to 42 minutes
+  behind the wake, trip and offset runs, and the planted trim-bit swap,
+  judged by supply_trim, ran them again at every corner. More jobs (12, so
+  that the swap got three) and fewer ngspice processes in the trip and model
+  benches did not fix the margin. The swap is now judged by the logic bench
+  on a gate-level translation of the same kit-cell netlist, in seconds.
+  `make test` gives signoff 96 jobs, so every run of the check starts at
+  once. With an equal share of the cores, the supply transients then ran
+  alone on three cores for the last 18 minutes of the check (clean-clone run
+  of 5854ffe, 4,215 s in all), so the supply bench now raises its scheduling
+  priority. The trip and model benches start their searches from the last
+  run's final brackets on the same grid, 8 runs a corner instead of 14 and 4
+  instead of 10. The clean-clone run of 7c3559e took 2,978 s.

@@ -268,9 +268,10 @@ entries of signoff/duithermtrip.toml in a scratch configuration
 
 So ``trip_delta_c`` is 0.484 °C at tt, inside the ±1 °C of model_agreement.
 In the clean-clone run of fa5b1f9 the tt run spent about 11 of its 12
-minutes in the ten transistor runs; they now run two at a time, one for
-each code, and in the clean-clone run of 1f57d5d the tt run took 900 s in
-all, beside the other runs of the specification check.
+minutes in ten transistor runs from a bracket of ±0.3 °C. From the last
+run's final brackets it needs four, which run at once, and in the
+clean-clone run of 7c3559e the model bench ended 35 minutes into the
+specification check, whose runs all start together.
 Across the codes the model's trips rise about 3.87 °C a code, not 4 °C, so
 the error moves from about +2 °C at code 0 to about −0.2 °C at code 15.
 

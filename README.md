@@ -52,17 +52,18 @@ holds flag, fault and trim in kit latches and keeps the bias clamped.
 
 ## Results
 
-The figures are from `.ci/run` on a clean clone of commit 1f57d5d beside a
+The figures are from `.ci/run` on a clean clone of commit 7c3559e beside a
 copy of the locked limits, 2026-12-27, which ended SIGNOFF OPEN. Its design
-and benches are those of the last commit. Its values.csv equals that of the
-clean-clone run of fa5b1f9 line for line, and every row that the clean-clone
-run of 824d34a had judged read the same. Every row of the channel simulates the drawn core as
-extracted by Magic with capacitance, its parallel fingers merged into one
-device each by layout/merge.py, with the other blocks as schematics, except
-tail_conductance, whose tail and DAC units are schematic copies held at
-fixed source voltages. Each corner is the specification's: tt at 1.2 V and
-27 °C, ss_cold at 1.08 V and −20 °C, ff_hot at 1.32 V and 110 °C. The
-supply bench, which gives active_current, powerdown_current and the
+and benches are those of the last commit. The worst value of every row at
+every corner, as the datasheet's table gives it, equals that of the
+clean-clone run of 1f57d5d except ib_copy, which the trip bench now reads
+over 8 runs a corner instead of 14. Every row of the channel simulates the
+drawn core as extracted by Magic with capacitance, its parallel fingers
+merged into one device each by layout/merge.py, with the other blocks as
+schematics, except tail_conductance, whose tail and DAC units are schematic
+copies held at fixed source voltages. Each corner is the specification's: tt
+at 1.2 V and 27 °C, ss_cold at 1.08 V and −20 °C, ff_hot at 1.32 V and 110
+°C. The supply bench, which gives active_current, powerdown_current and the
 kit-cell rows below, now starts from power-up, with en 0.4 µs in, and runs
 at every corner (doc/failures.rst).
 
@@ -97,18 +98,21 @@ The input-referred threshold moves −0.19 to −0.27 mV/V with vdd at 80 °C
 threshold bench on the schematic of commit fea0b0f. Before the pair's drains
 were cascoded it moved about −2.3 mV/V.
 
-The model bench fits the channel's real-number model (doc/model.rst) at
-each corner from DC runs of the blocks on the same netlists, and runs it in
-Icarus with the ctrl RTL. At tt the transistor trips, bisected to 0.1 °C,
+The codes bench fits the channel's real-number model (doc/model.rst) at each
+corner from DC runs of the blocks on the same netlists, and runs it in
+Icarus with the ctrl RTL. The model bench does the same at tt and compares
+it with the transistors. There the transistor trips, bisected to 0.1 °C,
 were 51.94 and 109.29 °C, both at trim 64, and the model with trim 64 held
-tripped at 52.02 and 109.77 °C, so model_agreement reads 0.48 °C. The
-logic testbench ran 440 polls and its special cases around the model with
-no failure, and the reset test found no unknown among 72 output bits
-(doc/logic.rst). ctrl_core went through the kit's stock OpenROAD flow in 4.1
-minutes of that run, with no routing or antenna violation and 7.86 ns of
-setup and 0.098 ns of hold slack, worst over slow and fast Liberty with a 5%
-derate (doc/flow.rst). The supply bench still simulates ctrl from a plain
-Yosys synthesis, not the routed netlist, and doc/flow.rst lists how the two
+tripped at 52.02 and 109.77 °C, so model_agreement reads 0.48 °C. The logic
+testbench ran 440 polls and its special cases around the model with no
+failure, and the reset test found no unknown among 72 output bits, both with
+ctrl as RTL and as the kit-cell netlist of the supply bench, translated to
+gate-level Verilog (doc/logic.rst). ctrl_core went through the kit's stock
+OpenROAD flow in 26.5 minutes of that run, beside every other run of the
+check, with no routing or antenna violation and 7.86 ns of setup and 0.098
+ns of hold slack, worst over slow and fast Liberty with a 5% derate
+(doc/flow.rst). The supply bench still simulates ctrl from a plain Yosys
+synthesis, not the routed netlist, and doc/flow.rst lists how the two
 differ. doc/datasheet.rst is written from that run by `make datasheet`.
 
 Under the kit's mismatch models the model's trip spreads about 23 °C σ at
@@ -124,11 +128,12 @@ The project's own rows, from the design review:
 | trip crossings (trip_error, no_flag_below_50 at ss_cold 1.32 V and ff_hot 1.08 V) | ±5 °C, 0 | | −2.75 °C, 0 | 3.25 °C, 0 | met |
 | model_codes, the model's trip error at all sixteen codes | ±5 °C | 2.02 °C | 1.35 °C | 2.61 °C | met |
 | tail_conductance, at 110 °C | 0.1 % | −0.084 % | −0.088 % | −0.096 % | met |
-| ib_copy | ±0.1 % | 0.0027 % | 0.0017 % | 0.0030 % | met |
+| ib_copy | ±0.1 % | 0.0021 % | 0.0011 % | 0.0024 % | met |
 | stale_valid | 0 | 0 | 0 | 0 | met |
 | open_pin_fault, open_pin_flag, at 80 °C | fault 1, flag 0 | 1, 0 | 1, 0 | 1, 0 | met |
 | partial_pin_fault, partial_pin_flag, ib at 40 %, code 15, −20 °C | fault 1, flag 0 | 1, 0 | 1, 0 | 1, 0 | met |
 | decision_noise, an estimate from .noise | 0.1 mV rms | 0.0997 mV | 0.088 mV | 0.120 mV | pending at ff_hot, three attempts recorded |
+| gate_logic, gate_reset, the logic bench with ctrl as kit cells | 0, 0 | 0, 0 | | | met |
 | supply_flag, supply_trim (kit-cell logic) | 0, ±1 code | 0, 0 | 0, 0 | 0, 0 | met |
 | supply_flag_lead | 1 ns | 49.7 ns | 49.6 ns | 49.8 ns | met |
 | kit_logic_wake | 2.3 to 3 µs | 2.45 µs | 2.45 µs | 2.45 µs | met |
@@ -154,30 +159,21 @@ the planted layout fault and core_threshold passed (SIGNOFF PASS), with
 core_threshold between −0.081 and +0.048 mV of the schematic over the three
 corners. The core measures 404.4 × 527.5 µm (doc/core_layout.png).
 
-That run took 6,883 s on 8 cores: build, pytest and rules 20 s, the core
-configuration 181 s, the channel's specification check 4,574 s and its
-planted faults 2,102 s. All four planted faults of the channel were caught:
+That run took 2,978 s on 8 cores: build, pytest and rules 15 s, the core
+configuration 155 s, the channel's specification check 2,628 s and its
+planted faults 176 s. All four planted faults of the channel were caught:
 the npn-ratio fault by function_typical, the swap of thr_dac's bit 2 and 3
 fingers by model_codes at every corner (8.6 to 9.8 °C), the early valid by
-logic_bench (607 failures), and the swap of trim bits 5 and 6 by supply_trim
-at every corner. The run is over the 45-minute aim and 317 s inside 120
-minutes; the run of fa5b1f9 had taken 7,397 s. signoff hands each planted
-fault the job count divided by the number of faults, so with four faults
-and its default of 8 jobs it ran only two of the trim-bit swap's three
-supply transients at a time. `make test` now runs signoff with 12 jobs,
-three a fault, and the trip and model benches run two ngspice processes at
-a time instead of eight and four, so that 12 queued runs do not put over 30
-processes on the 8 cores. The kit-cell supply transient, 33 to 39
-minutes a corner, bounds both stages: signoff starts it only after the
-locked wake, trip and offset runs, 35 to 38 minutes into the specification
-check, and the trim-bit swap runs it again at every corner. The design
-review (V5) gives the analysis. A second clean-clone run, of c550916,
-whose design and benches are the same, took 7,315 s: the core configuration
-200 s, the specification check 4,918 s with the supply transients
-starting 39 to 42 minutes in, and the planted faults 2,166 s. The run's
-time is thus within a few hundred seconds of 120 minutes either way.
-What is not met is listed in signoff/pending, each row with its figure and
-what was tried.
+logic_bench (607 failures), and the swap of trim bits 5 and 6 in the
+kit-cell top by gate_logic (40 failures). The kit-cell supply transient,
+about half an hour a corner on one thread, is the longest run. `make test`
+starts every run of the check at once, the supply bench raises its
+scheduling priority so that the transient takes close to a core from the
+start, and the logic bench, not a second round of supply transients, judges
+the trim-bit swap on the gate-level translation of the same netlist. The run
+is over the 30-minute aim; the design review (V5) gives the history. What is
+not met is listed in signoff/pending, each row with its figure and what was
+tried.
 
 ## Use
 
