@@ -120,6 +120,7 @@ class Channel:
               f"valid {result['t_valid'] * 1e6:.3f} us after en, trim {result['trim']}", flush=True)
         return result["flag"]
 
+
 def starting_brackets(corner, vdd):
     """({code: bracket}, {code: widening step}) for a corner and supply."""
     last = next((trips for (name, level), trips in LAST_TRIPS.items()

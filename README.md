@@ -171,7 +171,9 @@ starts every run of the check at once, the supply bench raises its
 scheduling priority so that the transient takes close to a core from the
 start, and the logic bench, not a second round of supply transients, judges
 the trim-bit swap on the gate-level translation of the same netlist. The run
-is over the 30-minute aim; the design review (V5) gives the history. What is
+is over the 30-minute aim; the design review (V5) gives the history. A
+second clean-clone run, of 833ba2f, read the same values.csv line for line
+and took 3,062 s. What is
 not met is listed in signoff/pending, each row with its figure and what was
 tried.
 
