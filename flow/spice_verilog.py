@@ -10,6 +10,8 @@ import re
 import sys
 from pathlib import Path
 
+from netlist_spice import kit_ports as kit_spice_ports
+
 SUPPLIES = {"vdd", "vss", "vdd_logic"}
 KEYWORDS = {"always", "assign", "begin", "buf", "case", "default", "end", "for", "if", "initial", "inout",
             "input", "logic", "module", "nand", "nor", "not", "or", "and", "output", "reg", "wire", "xor"}
@@ -61,11 +63,6 @@ def subcircuits(text):
     if current:
         raise NetlistError(f".subckt {current} has no .ends")
     return found
-
-
-def kit_spice_ports(text):
-    return {fields[1]: fields[2:] for fields in (line.split() for line in spice_lines(text))
-            if fields[0].lower() == ".subckt"}
 
 
 def kit_verilog_directions(text):
@@ -225,7 +222,7 @@ def main(argv=None):
 
     parameters = parameter_defaults(Path(args.parameters_from).read_text()) if args.parameters_from else {}
     try:
-        text = translate(Path(args.netlist).read_text(), kit_spice_ports(Path(args.kit_spice).read_text()),
+        text = translate(Path(args.netlist).read_text(), kit_spice_ports(args.kit_spice),
                          kit_verilog_directions(Path(args.kit_verilog).read_text()), parameters, args.top)
     except NetlistError as error:
         sys.exit(f"{args.netlist}: {error}")

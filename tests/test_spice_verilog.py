@@ -42,7 +42,7 @@ endmodule
 
 
 def kit():
-    return (spice_verilog.kit_spice_ports((KIT / "spice/sg13g2_stdcell.spice").read_text()),
+    return (spice_verilog.kit_spice_ports(KIT / "spice/sg13g2_stdcell.spice"),
             spice_verilog.kit_verilog_directions((KIT / "verilog/sg13g2_stdcell.v").read_text()))
 
 
