@@ -2,13 +2,26 @@
 .subckt duithermtrip vdd vss ib en rst_n clk code0 code1 code2 code3 tmode
 + flag valid fault trim0 trim1 trim2 trim3 trim4 trim5 trim6
 xchannel vdd vss ib en rst_n clk code0 code1 code2 code3 tmode
-+ flag valid fault trim0 trim1 trim2 trim3 trim4 trim5 trim6 q1 q8 q8 channel
++ flag valid fault trim0 trim1 trim2 trim3 trim4 trim5 trim6 qy qx qx channel
 .ends duithermtrip
 
-* The offset testbench drives the input switch's q8 side (q8_switch) from q1
+* The offset testbench drives the input switch's qx side (qx_switch) from qy
 * through its staircase, so the channel keeps these nodes as ports.
 .subckt channel vdd vss ib en rst_n clk code0 code1 code2 code3 tmode
-+ flag valid fault trim0 trim1 trim2 trim3 trim4 trim5 trim6 q1 q8 q8_switch
++ flag valid fault trim0 trim1 trim2 trim3 trim4 trim5 trim6 qy qx qx_switch
+
+* analog
+* The kit draws its mismatch per instance as the netlist is expanded, so a
+* sample is one die only where every deck expands the same devices in the
+* same order. The model's block runs expand the reference, bias, copies and
+* core in this order, so these come first here, ahead of the buffers and logic.
+xbias ib pd vbn vbp ibok vdd vss bias
+xptat vbp qy qx thr_on pd vdd vss ptat_mirror
+xcore qy qx inp inn outp outn vbn thr_on cq0 cq1 cq2 cq3
++ tr0 tr1 tr2 tr3 tr4 tr5 tr6 half vdd vss core
+xswitch qy qx_switch cal inp inn vdd vss inswitch
+xpre outp outn prep pren vbn pd vdd vss preamp
+xlatch prep pren strobe dec vdd vss strongarm
 
 * input pins
 xin_en en_i en vdd vss sg13g2_buf_1
@@ -63,22 +76,13 @@ xout_tr4 trim4 tr4_c vdd vss sg13g2_buf_1
 xout_tr5 trim5 tr5_c vdd vss sg13g2_buf_1
 xout_tr6 trim6 tr6_c vdd vss sg13g2_buf_1
 
-* analog
-xbias ib pd vbn vbp ibok vdd vss bias
-xptat vbp q1 q8 vdd vss ptat_mirror
-xswitch q1 q8_switch cal inp inn vdd vss inswitch
-xcore q1 q8 inp inn outp outn vbn thr_on cq0 cq1 cq2 cq3
-+ tr0 tr1 tr2 tr3 tr4 tr5 tr6 half vdd vss core
-xpre outp outn prep pren vbn pd vdd vss preamp
-xlatch prep pren strobe dec vdd vss strongarm
-
 * wire estimates, bias lines
 cw_vbn vbn vss 10f
 cw_vbp vbp vss 10f
 
 * wire estimates, signals
-cw_q1 q1 vss 2f
-cw_q8 q8 vss 2f
+cw_qy qy vss 2f
+cw_qx qx vss 2f
 cw_inp inp vss 2f
 cw_inn inn vss 2f
 cw_outp outp vss 2f
