@@ -8,6 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from trip import IB_MODES, Channel  # noqa: E402
 
+from measure import die  # noqa: E402
+
 
 def main():
     code = int(os.environ.get("DECIDE_CODE", "0"))
@@ -18,7 +20,8 @@ def main():
     if ib not in IB_MODES:
         sys.exit(f"DECIDE_IB must be one of {', '.join(IB_MODES)}, not {ib}")
 
-    result = Channel(ib).measure(code, temperature)
+    channel = Channel(ib)
+    result = channel.measure(code, temperature)
     print(f"ib_open = {int(ib == 'open')}")
     print(f"ib_ua = {result['ib_ua']:.3f}")
     print(f"code = {code}")
@@ -27,6 +30,9 @@ def main():
     print(f"fault = {int(result['fault'])}")
     print(f"t_valid_us = {result['t_valid'] * 1e6:.3f}")
     print(f"trim = {result['trim']}")
+    print(f"ratio = {result['ratio']}")
+    for label, value in die.scaled(channel.die()).items():
+        print(f"die_{label} = {value:.7g}")
 
 
 if __name__ == "__main__":

@@ -6,16 +6,17 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import ngspice  # noqa: E402
+from measure import die, ngspice  # noqa: E402
 from measure.records import RecordError, read_wrdata, worst  # noqa: E402
 
-# four ngspice runs at a time, as the trip bench
+# four ngspice runs at a time, as the trip bench, or fewer where the affinity allows fewer
 WORKERS = 4
 GMIN_TRIES = (None, "1e-10")
 
@@ -44,13 +45,16 @@ NOISE_MV_RMS = {"tt": 0.0997, "ss_cold": 0.088, "ff_hot": 0.120}
 SETTLE_NS = 400.0
 IB_OK_FRACTION = 0.55
 
-# Final brackets of the transistor trips at tt in the last sign-off run, on the
-# 0.075 C grid of a bisection to 0.1 C from +-0.3 C about 51.75 and 109.25 C. The
-# search starts from them and, where a trip has moved, widens in steps of one grid
-# cell that double.
+# Final brackets of the transistor trips at tt in the clean-clone run of 7c3559e,
+# on the 0.075 C grid of a bisection to 0.1 C from +-0.3 C about 51.75 and
+# 109.25 C, before the ratio calibration. The search starts from them and, where a
+# trip has moved, widens in steps of one grid cell that double.
 TRANSISTOR_BRACKETS = {0: (51.9, 51.975), 15: (109.25, 109.325)}
 TRANSISTOR_RESOLUTION = 0.1
 TRANSISTOR_STEP = 0.075
+# A mismatch sample has no last run, so its search starts +-0.3 C about the
+# model's own trip on the same die and widens from there.
+SAMPLE_HALF_WIDTH = 0.3
 
 MODEL_SOURCES = ["model/model_tb.sv", "model/duithermtrip_model.sv", "model/channel.sv",
                  "rtl/ctrl.sv", "rtl/ctrl_core.sv", "rtl/ctrl_hold.sv", "rtl/sequencer.sv", "rtl/sar.sv",
@@ -60,6 +64,13 @@ FIT_FILE = "channel_fit.svh"
 
 class BenchError(RuntimeError):
     pass
+
+
+class ModelTrip(NamedTuple):
+    trip: float
+    trim: int
+    ratio: int
+    closed: float
 
 
 # parameter file
@@ -134,14 +145,20 @@ def supply_lines(vdd):
     return calibration_lines(vdd) + threshold_lines(vdd, (0, 15))
 
 
-def dvbe_lines():
+def dvbe_lines(vdd):
+    """dVBE over temperature at equal density (thr_on low), then in measure (thr_on high)."""
     low, high, step = DVBE_SWEEP
-    return [f"dc temp {low:g} {high:g} {step:g}", "wrdata dvbe.txt v(q1) v(q8)"]
+    lines = []
+    for name, level in (("equal", 0.0), ("dvbe", vdd)):
+        lines += alter({"vthr": level})
+        lines += [f"dc temp {low:g} {high:g} {step:g}", f"wrdata {name}.txt v(qy) v(qx)"]
+    return lines
 
 
 def deck(title, header, netlist, temperature, vdd, lines):
     body = (ROOT / "benches/lib/model_blocks.cir").read_text()
-    control = [".control", "set wr_singlescale", "set wr_vecnames", *lines, ".endc", ".end"]
+    prints = die.control_lines(die.probes(netlist))
+    control = [".control", "set wr_singlescale", "set wr_vecnames", *prints, *lines, ".endc", ".end"]
     text = "\n".join([f"* {title}", header, f".temp {temperature:g}", f".param supply={vdd:g}",
                       netlist, body, *control]) + "\n"
     return text.replace("$ROOT", str(ROOT))
@@ -179,10 +196,13 @@ def nf_vt_mv(temperature_c):
     return 1000.0 * NF * (1 + TNF * (temperature_c - TNOM_C)) * BOLTZMANN_OVER_Q * (temperature_c + KELVIN)
 
 
-def fit_dvbe(temperatures, dvbe_mv):
-    """Current ratio and offset term of dVBE = NF(T) kT/q ln(8 ratio) + fit, by least squares."""
+def fit_dvbe(temperatures, dvbe_mv, density=8.0):
+    """Ratio and offset term of dVBE = NF(T) kT/q ln(density ratio) + fit, by least squares.
+
+    density is the copies' nominal ratio: 8 in measure, 1 at equal density.
+    """
     slope = nf_vt_mv(temperatures)
-    rest = np.asarray(dvbe_mv) - slope * np.log(8.0)
+    rest = np.asarray(dvbe_mv) - slope * np.log(density)
     matrix = np.column_stack([slope, np.ones_like(slope)])
     (log_ratio, offset), *_ = np.linalg.lstsq(matrix, rest, rcond=None)
     residual = rest - matrix @ np.array([log_ratio, offset])
@@ -201,6 +221,7 @@ def fit_code_weights(thresholds):
 def fit_parameters(blocks, corner, vdd):
     """Model parameters from the block figures (see run_blocks) at one corner."""
     ratio, dvbe_fit, dvbe_residual = fit_dvbe(blocks["dvbe_temperatures"], blocks["dvbe_mv"])
+    equal_ratio, equal_fit, equal_residual = fit_dvbe(blocks["dvbe_temperatures"], blocks["equal_mv"], density=1.0)
 
     (cool_t, hot_t), span = THRESHOLD_TEMPERATURES, THRESHOLD_TEMPERATURES[1] - THRESHOLD_TEMPERATURES[0]
     weights, residuals = {}, []
@@ -220,6 +241,7 @@ def fit_parameters(blocks, corner, vdd):
     parameters = {
         "NF": NF, "TNF": TNF, "TNOM_C": TNOM_C, "AREA_RATIO": 8.0,
         "CURRENT_RATIO": ratio, "DVBE_MV": dvbe_fit,
+        "EQUAL_RATIO": equal_ratio, "EQUAL_MV": equal_fit,
         "THR_T_REF_C": REFERENCE_TEMPERATURE,
         "THR_BASE_MV": at_reference[0],
         "THR_BIT0_MV": at_reference[1], "THR_BIT1_MV": at_reference[2],
@@ -233,7 +255,8 @@ def fit_parameters(blocks, corner, vdd):
         "SETTLE_NS": SETTLE_NS,
         "IB_OK_FRACTION": IB_OK_FRACTION,
     }
-    quality = {"dvbe_residual_mv": dvbe_residual, "code_residual_mv": max(residuals)}
+    quality = {"dvbe_residual_mv": dvbe_residual, "equal_residual_mv": equal_residual,
+               "code_residual_mv": max(residuals)}
     return {name: float(value) for name, value in parameters.items()}, quality
 
 
@@ -276,7 +299,7 @@ def run_blocks(folder, header, netlist, vdd):
     after an alter of the supplies failed on an npn unit (ss_cold, 1.32 V).
     """
     header = re.sub(r"(?im)^\s*\.temp\b.*$", "", header)
-    jobs = {"dvbe": (REFERENCE_TEMPERATURE, vdd, dvbe_lines())}
+    jobs = {"dvbe": (REFERENCE_TEMPERATURE, vdd, dvbe_lines(vdd))}
     for temperature in THRESHOLD_TEMPERATURES:
         jobs[f"threshold_{temperature:g}c"] = (temperature, vdd, calibration_lines(vdd) + threshold_lines(vdd, range(16)))
     for level in SUPPLIES:
@@ -293,10 +316,11 @@ def run_blocks(folder, header, netlist, vdd):
             raise BenchError(f"{name}: no gmin solved it: {failures[0].strip()}, see {place}/run.log")
         return place
 
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(workers()) as pool:
         places = dict(zip(jobs, pool.map(run, jobs)))
 
     blocks = {"offset_mv": {}, "trim_lsb_mv": {}, "thresholds_mv": {}}
+    blocks["die"] = one_die({name: read_die(place, netlist) for name, place in places.items()})
     for temperature in THRESHOLD_TEMPERATURES:
         place = places[f"threshold_{temperature:g}c"]
         centre = balance_mv(place / f"cal_{TRIM_CENTRE:g}.txt")
@@ -316,12 +340,49 @@ def run_blocks(folder, header, netlist, vdd):
         supply[code] = (ends[1] - ends[0]) / (SUPPLIES[1] - SUPPLIES[0])
     blocks["supply_mv_per_v"] = supply
 
-    temperatures, columns = read_sweep(places["dvbe"] / "dvbe.txt", "temp-sweep")
-    blocks["dvbe_temperatures"] = temperatures
-    blocks["dvbe_mv"] = 1000.0 * (columns["v(q1)"] - columns["v(q8)"])
-    if len(temperatures) < 3 or not np.all(np.isfinite(blocks["dvbe_mv"])):
-        raise BenchError(f"{places['dvbe']}/dvbe.txt: dVBE sweep unreadable")
+    blocks["dvbe_temperatures"], blocks["dvbe_mv"], blocks["equal_mv"] = read_dvbe(places["dvbe"])
     return blocks
+
+
+def read_dvbe(place):
+    """Temperatures and dVBE (qy less qx, mV) in measure and at equal density from one run's records."""
+    sweeps = {}
+    for name in ("dvbe", "equal"):
+        path = Path(place) / f"{name}.txt"
+        temperatures, columns = read_sweep(path, "temp-sweep")
+        for column in ("v(qy)", "v(qx)"):
+            if column not in columns:
+                raise BenchError(f"{path}: no column {column}")
+        dvbe = 1000.0 * (columns["v(qy)"] - columns["v(qx)"])
+        if len(temperatures) < 3 or not np.all(np.isfinite(dvbe)):
+            raise BenchError(f"{path}: dVBE sweep unreadable")
+        sweeps[name] = (temperatures, dvbe)
+    if not np.array_equal(sweeps["dvbe"][0], sweeps["equal"][0]):
+        raise BenchError(f"{place}: the two dVBE sweeps differ in temperature")
+    return sweeps["dvbe"][0], sweeps["dvbe"][1], sweeps["equal"][1]
+
+
+def workers():
+    return max(1, min(WORKERS, len(os.sched_getaffinity(0))))
+
+
+def read_die(place, netlist):
+    try:
+        return die.read((Path(place) / "run.log").read_text(), die.probes(netlist))
+    except (OSError, die.DieError) as error:
+        raise BenchError(f"{place}: {error}") from None
+
+
+def one_die(dies):
+    """The die that every run in {name: die} drew; a run that drew another fails the bench."""
+    if not dies:
+        raise BenchError("no run to read a die from")
+    (first, reference), *others = dies.items()
+    for name, values in others:
+        differ = die.differences(reference, values)
+        if differ:
+            raise BenchError(f"{name} drew another die than {first}: {', '.join(differ)}")
+    return reference
 
 
 # the model in Icarus
@@ -337,26 +398,44 @@ def compile_model(folder):
 
 
 def run_model(program, folder, name, arguments, codes):
-    """Runs the model's bench; returns {code: (trip, trim, closed-form trip)}."""
+    """Runs the model's bench; returns {code: ModelTrip}."""
     plusargs = [f"+{key}={value}" for key, value in arguments.items()]
     result = subprocess.run(["vvp", "-n", str(program), *plusargs], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "Error" in result.stdout:
         raise BenchError(f"model run {name} failed, see {folder}/{name}.log")
+    try:
+        return model_trips(result.stdout, codes)
+    except BenchError as error:
+        raise BenchError(f"model run {name}: {error}, see {folder}/{name}.log") from None
+
+
+def model_trips(output, codes):
+    """{code: ModelTrip} from model_tb's lines; each must be printed exactly once, as a number."""
     found = {}
     for code in codes:
         values = []
-        for key in (f"trip_code{code}_c", f"trim_code{code}", f"closed_code{code}_c"):
-            match = re.findall(rf"^{key} = (\S+)$", result.stdout, re.MULTILINE)
+        for key, kind in ((f"trip_code{code}_c", float), (f"trim_code{code}", int),
+                          (f"ratio_code{code}", int), (f"closed_code{code}_c", float)):
+            match = re.findall(rf"^{key} = (\S+)$", output, re.MULTILINE)
             if len(match) != 1:
-                raise BenchError(f"model run {name} printed {key} {len(match)} times, see {folder}/{name}.log")
-            values.append(float(match[0]))
-        found[code] = tuple(values)
+                raise BenchError(f"{key} printed {len(match)} times")
+            try:
+                values.append(kind(match[0]))
+            except ValueError:
+                raise BenchError(f"{key} = {match[0]!r} is not a number") from None
+        found[code] = ModelTrip(*values)
     return found
 
 
 # transistor trips at tt
-def transistor_trips(folder):
+def transistor_trips(folder, brackets, step, block_die):
+    """{code: (trip, trim, ratio code)} bisected on the channel.
+
+    The channel's runs must draw the die of the block runs (block_die), because a
+    comparison of two dies means nothing. That is checked after the first runs, so
+    that a deck drawing another die fails before the bisection.
+    """
     sys.path.insert(0, str(ROOT / "benches"))
     from trip import Channel  # noqa: E402
     from measure.bisection import bisect_trip  # noqa: E402
@@ -371,26 +450,44 @@ def transistor_trips(folder):
                 raise BenchError(f"{result['run']}: calibration fault, no decision")
             runs[(code, temperature)] = result
             print(f"transistor run code {code} at {temperature:.4f} C: flag {int(result['flag'])}, "
-                  f"trim {result['trim']}", flush=True)
+                  f"trim {result['trim']}, ratio {result['ratio']}", flush=True)
         return runs[(code, temperature)]["flag"]
 
-    brackets = TRANSISTOR_BRACKETS
     ends = [(code, t) for code, bracket in brackets.items() for t in bracket]
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(workers()) as pool:
         list(pool.map(lambda job: decide(*job), ends))
+    same_die(block_die, channel)
 
     def search(code):
-        return bisect_trip(lambda t: decide(code, t), brackets[code], resolution=TRANSISTOR_RESOLUTION,
-                           step=TRANSISTOR_STEP)
+        return bisect_trip(lambda t: decide(code, t), brackets[code], resolution=TRANSISTOR_RESOLUTION, step=step)
 
     with ThreadPoolExecutor(len(brackets)) as pool:
         trips = dict(zip(brackets, pool.map(search, brackets)))
 
+    same_die(block_die, channel)
     found = {}
     for code, trip in trips.items():
-        nearest = min((t for c, t in runs if c == code), key=lambda t: abs(t - trip.temperature))
-        found[code] = (trip.temperature, runs[(code, nearest)]["trim"])
+        nearest = runs[(code, min((t for c, t in runs if c == code), key=lambda t: abs(t - trip.temperature)))]
+        found[code] = (trip.temperature, nearest["trim"], nearest["ratio"])
     return found
+
+
+def same_die(block_die, channel):
+    """Fails unless every channel run so far drew the block runs' die."""
+    try:
+        channel_die = channel.die()
+    except RuntimeError as error:
+        raise BenchError(str(error)) from None
+    differ = die.differences(block_die, channel_die)
+    for label in differ:
+        print(f"die {label}: block runs {block_die[label]:.7g}, channel runs {channel_die[label]:.7g}", flush=True)
+    if differ:
+        raise BenchError(f"the channel runs drew another die than the block runs ({', '.join(differ)})")
+
+
+def sample_brackets(codes):
+    """Starting brackets about the model's own trips at codes 0 and 15."""
+    return {code: (codes[code].trip - SAMPLE_HALF_WIDTH, codes[code].trip + SAMPLE_HALF_WIDTH) for code in (0, 15)}
 
 
 def main():
@@ -401,8 +498,11 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    sample = bool(os.environ.get("SIGNOFF_SEED", "").strip())
 
     blocks = run_blocks(folder, header, netlist, vdd)
+    for label, value in die.scaled(blocks["die"]).items():
+        print(f"die_{label} = {value:.7g}")
     parameters, quality = fit_parameters(blocks, corner, vdd)
     write_fit(folder / FIT_FILE, parameters, f"the block runs at {corner}, {vdd:g} V")
     for name, value in parameters.items():
@@ -417,25 +517,31 @@ def main():
     program = compile_model(folder)
     codes = run_model(program, folder, "codes", {"vdd": vdd, "noise": 0}, range(16))
     errors = []
-    for code, (trip, trim, closed) in codes.items():
-        errors.append(trip - (50.0 + 4.0 * code))
-        print(f"model_trip_code{code}_c = {trip:.3f}")
-        print(f"model_trim_code{code} = {trim:.0f}")
+    for code, result in codes.items():
+        errors.append(result.trip - (50.0 + 4.0 * code))
+        print(f"model_trip_code{code}_c = {result.trip:.3f}")
+        print(f"model_trim_code{code} = {result.trim}")
+        print(f"model_ratio_code{code} = {result.ratio}")
     print(f"code_error_c = {worst(errors):.3f}")
+    print(f"trips_below_50 = {sum(result.trip < 50.0 for result in codes.values())}")
 
     # the transistor comparison, at tt only; MODEL_TRANSISTORS=0 leaves it out (the codes bench)
     if corner != "tt" or os.environ.get("MODEL_TRANSISTORS") == "0":
         return 0
 
-    transistor = transistor_trips(folder)
+    if sample:
+        transistor = transistor_trips(folder, sample_brackets(codes), 2 * SAMPLE_HALF_WIDTH, blocks["die"])
+    else:
+        transistor = transistor_trips(folder, TRANSISTOR_BRACKETS, TRANSISTOR_STEP, blocks["die"])
     deltas = []
-    for code, (trip, trim) in transistor.items():
+    for code, (trip, trim, ratio) in transistor.items():
         held = run_model(program, folder, f"held_code{code}",
-                         {"vdd": vdd, "noise": 0, "trim_hold": trim, "first": code, "last": code}, [code])
-        model_trip = held[code][0]
+                         {"vdd": vdd, "noise": 0, "trim_hold": ratio, "first": code, "last": code}, [code])
+        model_trip = held[code].trip
         deltas.append(model_trip - trip)
         print(f"transistor_trip_code{code}_c = {trip:.3f}")
         print(f"transistor_trim_code{code} = {trim}")
+        print(f"transistor_ratio_code{code} = {ratio}")
         print(f"held_trip_code{code}_c = {model_trip:.3f}")
         print(f"trip_delta_code{code}_c = {model_trip - trip:.3f}")
     print(f"trip_delta_c = {worst(deltas):.3f}")

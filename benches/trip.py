@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import ngspice  # noqa: E402
+from measure import die, ngspice  # noqa: E402
 from measure.bisection import bisect_trip  # noqa: E402
 from measure.records import RecordError, crossings, read_wrdata, value_at, worst  # noqa: E402
 
@@ -32,7 +32,11 @@ LAST_TRIPS = {
 WORKERS = 4
 # gmin of a run's tries: ngspice's default (1e-12 S), then 1e-10 S where that fails
 GMIN_TRIES = (None, "1e-10")
-T_STOP = 2.65e-6
+T_STOP = 3.0e-6
+# inner nodes read at the decision: the strobe and the buffered DAC bits
+STROBE = "v(xdut.xchannel.strobe)"
+RATIO_BITS = [f"v(xdut.xchannel.tr{bit})" for bit in range(7)]
+DIE_PREFIX = "xdut.xchannel."
 INCLUDES = ["cells/duithermtrip.spice", "benches/lib/ctrl_rtl.spice",
             "benches/lib/reference.spice"]
 
@@ -59,6 +63,8 @@ class Channel:
             assert wired in self.body, "decide.cir no longer wires the pin as expected"
             self.body = self.body.replace(wired, "rload ib_pin 0 10k\nvsense_ib ib_float ib 0\nropen ib_float 0 1g\n")
         self.ib_errors = []
+        self.probes = die.probes(self.netlist, DIE_PREFIX)
+        self.dies = {}
 
     def deck(self, code, temperature):
         lines = [f"* trip run, code {code}, {temperature} C", self.header, f".temp {temperature}",
@@ -69,7 +75,11 @@ class Channel:
         for bit in range(4):
             level = self.vdd if (code >> bit) & 1 else 0.0
             lines.append(f"vcode{bit} code{bit}_src 0 {level}")
-        text = "\n".join(lines) + "\n" + self.body
+        body = self.body.split(".control\n")
+        if len(body) != 2:
+            raise RuntimeError("decide.cir must have exactly one .control line")
+        body = body[0] + ".control\n" + "\n".join(die.control_lines(self.probes)) + "\n" + body[1]
+        text = "\n".join(lines) + "\n" + body
         return text.replace("$ROOT", str(ROOT))
 
     def measure(self, code, temperature):
@@ -85,31 +95,9 @@ class Channel:
         if errors:
             raise RuntimeError(f"ngspice error in {run}: {errors[0]}")
 
-        names = ["v(en)", "v(valid)", "v(flag)", "v(fault)", "i(vsense_ib)", "i(v.xref.vsense)"]
-        names += [f"v(trim{bit})" for bit in range(7)]
-        record = read_wrdata(run / "decide.txt", names, t_end=T_STOP)
-        time = record["time"]
-        level = self.vdd / 2
-        rises = crossings(time, record["v(valid)"], level, "rise")
-        if len(rises) != 1:
-            raise RecordError(f"{run}: valid rose {len(rises)} times, expected once")
-        enable = crossings(time, record["v(en)"], level, "rise")
-        if len(enable) != 1:
-            raise RecordError(f"{run}: en rose {len(enable)} times, expected once")
-        when = rises[0] + 5e-9
-
-        replica = value_at(time, record["i(v.xref.vsense)"], rises[0] - 100e-9)
-        pin = value_at(time, record["i(vsense_ib)"], rises[0] - 100e-9)
-        trim = sum(1 << bit for bit in range(7) if value_at(time, record[f"v(trim{bit})"], when) > level)
-        return {
-            "flag": value_at(time, record["v(flag)"], when) > level,
-            "fault": value_at(time, record["v(fault)"], when) > level,
-            "t_valid": rises[0] - enable[0],
-            "trim": trim,
-            "ib_error_pct": 100.0 * (pin - replica) / replica,
-            "ib_ua": pin * 1e6,
-            "run": run,
-        }
+        result = read_decision(run / "decide.txt", self.vdd)
+        self.dies[run] = die.read((run / "run.log").read_text(), self.probes)
+        return {**result, "run": run}
 
     def decide(self, code, temperature):
         result = self.measure(code, temperature)
@@ -117,8 +105,56 @@ class Channel:
             raise RuntimeError(f"{result['run']}: calibration fault, no decision")
         self.ib_errors.append(result["ib_error_pct"])
         print(f"run code {code} at {temperature:.2f} C: flag {int(result['flag'])}, "
-              f"valid {result['t_valid'] * 1e6:.3f} us after en, trim {result['trim']}", flush=True)
+              f"valid {result['t_valid'] * 1e6:.3f} us after en, trim {result['trim']}, "
+              f"ratio {result['ratio']}", flush=True)
         return result["flag"]
+
+    def die(self):
+        """The die that every run so far drew; runs of one sample that drew others fail."""
+        if not self.dies:
+            raise RuntimeError("no run has been read")
+        (first, reference), *others = sorted(self.dies.items())
+        for run, values in others:
+            differ = die.differences(reference, values)
+            if differ:
+                raise RuntimeError(f"{run} drew another die than {first}: {', '.join(differ)}")
+        return reference
+
+
+def read_decision(path, vdd):
+    """Flag, fault, trim, ratio code, wake time and ib copy error of one wake-and-decide record."""
+    names = ["v(en)", "v(valid)", "v(flag)", "v(fault)", "i(vsense_ib)", "i(v.xref.vsense)"]
+    names += [f"v(trim{bit})" for bit in range(7)] + [STROBE] + RATIO_BITS
+    record = read_wrdata(path, names, t_end=T_STOP)
+    time = record["time"]
+    level = vdd / 2
+    rises = crossings(time, record["v(valid)"], level, "rise")
+    if len(rises) != 1:
+        raise RecordError(f"{path}: valid rose {len(rises)} times, expected once")
+    enable = crossings(time, record["v(en)"], level, "rise")
+    if len(enable) != 1:
+        raise RecordError(f"{path}: en rose {len(enable)} times, expected once")
+    when = rises[0] + 5e-9
+
+    # the decision is the last strobe before valid, and the DAC holds the ratio code through it
+    strobes = crossings(time, record[STROBE], level, "rise")
+    strobes = strobes[strobes < rises[0]]
+    if len(strobes) == 0:
+        raise RecordError(f"{path}: no strobe before valid")
+    ratio = sum(1 << bit for bit, name in enumerate(RATIO_BITS) if value_at(time, record[name], strobes[-1]) > level)
+
+    replica = value_at(time, record["i(v.xref.vsense)"], rises[0] - 100e-9)
+    pin = value_at(time, record["i(vsense_ib)"], rises[0] - 100e-9)
+    trim = sum(1 << bit for bit in range(7) if value_at(time, record[f"v(trim{bit})"], when) > level)
+    return {
+        "flag": value_at(time, record["v(flag)"], when) > level,
+        "fault": value_at(time, record["v(fault)"], when) > level,
+        "t_valid": rises[0] - enable[0],
+        "trim": trim,
+        "ratio": ratio,
+        "ib_error_pct": 100.0 * (pin - replica) / replica,
+        "ib_ua": pin * 1e6,
+    }
 
 
 def starting_brackets(corner, vdd):
@@ -166,6 +202,8 @@ def main():
     print(f"error_c = {worst(errors):.3f}")
     print(f"false_flags = {false_flags}")
     print(f"ib_error_pct = {worst(channel.ib_errors):.4f}")
+    for label, value in die.scaled(channel.die()).items():
+        print(f"die_{label} = {value:.7g}")
 
 
 if __name__ == "__main__":

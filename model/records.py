@@ -31,9 +31,9 @@ BAND_C = 5.0
 SEEDS = 200
 VBG_RATIOS = [round(0.90 + 0.01 * step, 2) for step in range(21)]
 
-# the kit's npn13G2 mismatch: 10% sigma of emitter area for every instance
+# the kit's npn13G2 mismatch: 10% sigma of emitter area for every instance, in groups qy and qx
 NPN_AREA_SIGMA = 0.10
-NPN_UNITS = (1, 8)
+NPN_UNITS = (8, 8)
 
 
 class RecordsError(RuntimeError):
@@ -128,6 +128,43 @@ def dvbe_80(parameters):
     return float(bench.nf_vt_mv(80.0) * math.log(8.0 * parameters["CURRENT_RATIO"]) + parameters["DVBE_MV"])
 
 
+def equal_80(parameters):
+    return float(bench.nf_vt_mv(80.0) * math.log(parameters["EQUAL_RATIO"]) + parameters["EQUAL_MV"])
+
+
+def mismatch_sigmas(drawn):
+    """The model's mismatch parameters from the fits of block samples.
+
+    Both dVBEs hold the npn area term, so their covariance is its variance, and
+    what each has beyond it is its own copies' part.
+    """
+    if len(drawn) < 3:
+        raise RecordsError(f"{len(drawn)} fits, too few for a spread")
+
+    def sigma(values):
+        return float(np.std(values, ddof=1))
+
+    measure = np.array([dvbe_80(fit) for fit in drawn])
+    equal = np.array([equal_80(fit) for fit in drawn])
+    common = float(np.cov(measure, equal, ddof=1)[0, 1])
+    steps = [sum(fit[f"THR_BIT{bit}_MV"] for bit in range(4)) for fit in drawn]
+    lsbs = [fit["TRIM_LSB_MV"] for fit in drawn]
+    return {
+        "AREA_SIGMA_MV": math.sqrt(max(common, 0.0)),
+        "DVBE_SIGMA_MV": math.sqrt(max(sigma(measure) ** 2 - common, 0.0)),
+        "EQUAL_SIGMA_MV": math.sqrt(max(sigma(equal) ** 2 - common, 0.0)),
+        "THR_BASE_SIGMA_MV": sigma([fit["THR_BASE_MV"] for fit in drawn]),
+        "THR_STEP_SIGMA": sigma(steps) / float(np.mean(steps)),
+        "TRIM_LSB_SIGMA": sigma(lsbs) / float(np.mean(lsbs)),
+        "OFFSET_SIGMA_MV": sigma([fit["OFFSET_MV"] for fit in drawn]),
+    }
+
+
+def worst_code(rows):
+    """The row of largest trip sigma, and the largest count outside the band, from spread rows."""
+    return max(rows, key=lambda row: float(row[3])), max(rows, key=lambda row: row[6])
+
+
 def spread(fits, samples, out):
     nominal = corner_fit(fits, "tt")
     # the mismatch run holds its nominal run beside the samples (tt_sample_N)
@@ -135,23 +172,14 @@ def spread(fits, samples, out):
     if len(drawn) < 5:
         raise RecordsError(f"{len(drawn)} mismatch fits under {samples}, too few for a spread")
 
-    def sigma(values):
-        return float(np.std(values, ddof=1))
-
-    steps = [sum(fit[f"THR_BIT{bit}_MV"] for bit in range(4)) for fit in drawn]
-    sampled = {
-        "DVBE_SIGMA_MV": sigma([dvbe_80(fit) for fit in drawn]),
-        "THR_BASE_SIGMA_MV": sigma([fit["THR_BASE_MV"] for fit in drawn]),
-        "THR_STEP_SIGMA": sigma(steps) / float(np.mean(steps)),
-        "TRIM_LSB_SIGMA": sigma([fit["TRIM_LSB_MV"] for fit in drawn]) / float(np.mean([fit["TRIM_LSB_MV"] for fit in drawn])),
-        "OFFSET_SIGMA_MV": sigma([fit["OFFSET_MV"] for fit in drawn]),
-    }
-    # ln of the area ratio spreads by the two groups' draws, one unit against the mean of eight
+    sampled = mismatch_sigmas(drawn)
+    # ln of the area ratio spreads by the two groups' draws, each the mean of its units
     counted = float(bench.nf_vt_mv(80.0)) * NPN_AREA_SIGMA * math.sqrt(sum(1.0 / units for units in NPN_UNITS))
     for name, value in sampled.items():
         print(f"sampled {name} = {value:.5g} over {len(drawn)} fits")
-    print(f"counted DVBE_SIGMA_MV = {counted:.5g} from {NPN_AREA_SIGMA:.0%} of area a unit")
-    sigmas = dict(sampled, DVBE_SIGMA_MV=max(counted, sampled["DVBE_SIGMA_MV"]))
+    print(f"counted AREA_SIGMA_MV = {counted:.5g} from {NPN_AREA_SIGMA:.0%} of area a unit, "
+          f"{NPN_UNITS[0]} and {NPN_UNITS[1]} units")
+    sigmas = dict(sampled, AREA_SIGMA_MV=max(counted, sampled["AREA_SIGMA_MV"]))
 
     work = Path(fits) / "records" / "spread"
     program = compile_with({**nominal, **sigmas}, work, f"the tt fit and the spread of {len(drawn)} mismatch fits")
@@ -171,7 +199,11 @@ def spread(fits, samples, out):
                      f"{values.min():.3f}", f"{values.max():.3f}", outside])
         print(f"code {code}: mean {values.mean():.2f} C, sigma {values.std(ddof=1):.2f} C, "
               f"{values.min():.2f} to {values.max():.2f} C, {outside} of {SEEDS} outside +-{BAND_C:g} C")
-    title = (f"make model-spread, {SEEDS} seeds; sigma dVBE {sigmas['DVBE_SIGMA_MV']:.3f} mV, "
+    widest, most = worst_code(rows)
+    print(f"worst code by sigma: {widest[0]}, {widest[3]} C; most outside +-{BAND_C:g} C: "
+          f"code {most[0]}, {most[6]} of {SEEDS}")
+    title = (f"make model-spread, {SEEDS} seeds; sigma area {sigmas['AREA_SIGMA_MV']:.3f} mV, "
+             f"measure dVBE {sigmas['DVBE_SIGMA_MV']:.3f} mV, equal dVBE {sigmas['EQUAL_SIGMA_MV']:.3f} mV, "
              f"base {sigmas['THR_BASE_SIGMA_MV']:.3f} mV, step {sigmas['THR_STEP_SIGMA']:.4f}, "
              f"LSB {sigmas['TRIM_LSB_SIGMA']:.4f}, offset {sigmas['OFFSET_SIGMA_MV']:.3f} mV")
     write_csv(out, title, ["code", "programmed_c", "mean_c", "sigma_c", "min_c", "max_c",

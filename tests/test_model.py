@@ -16,7 +16,7 @@ spec.loader.exec_module(model)
 # parameters of a tt fit, rounded
 PARAMETERS = {
     "NF": 1.018, "TNF": 1.5e-4, "TNOM_C": 27.0, "AREA_RATIO": 8.0,
-    "CURRENT_RATIO": 0.995, "DVBE_MV": 0.12,
+    "CURRENT_RATIO": 0.995, "DVBE_MV": 0.12, "EQUAL_RATIO": 1.004, "EQUAL_MV": 0.05,
     "THR_T_REF_C": 80.0, "THR_BASE_MV": 59.85,
     "THR_BIT0_MV": 0.748, "THR_BIT1_MV": 1.497, "THR_BIT2_MV": 2.995, "THR_BIT3_MV": 6.02,
     "THR_BASE_TC": 1.7e-5, "THR_STEP_TC": 1.1e-5,
@@ -49,6 +49,123 @@ def test_dvbe_fit_recovers_ratio_and_offset():
     assert ratio == pytest.approx(1.02, rel=1e-6)
     assert offset == pytest.approx(-0.3, abs=1e-6)
     assert residual < 1e-9
+
+
+def test_equal_density_fit_is_apart_from_the_measure_fit():
+    temperatures = np.arange(30.0, 121.0, 5.0)
+    equal = model.nf_vt_mv(temperatures) * np.log(1.03) + 0.4
+    ratio, offset, residual = model.fit_dvbe(temperatures, equal, density=1.0)
+    assert ratio == pytest.approx(1.03, rel=1e-6)
+    assert offset == pytest.approx(0.4, abs=1e-6)
+    assert residual < 1e-9
+    # the same record read as a measure fit takes the missing ln 8 as a ratio of 1/8
+    assert model.fit_dvbe(temperatures, equal)[0] == pytest.approx(1.03 / 8, rel=1e-6)
+
+
+def write_sweep(path, temperatures, qy, qx):
+    rows = [" temp-sweep v(qy) v(qx)"] + [f" {t:.6e} {y:.9e} {x:.9e}" for t, y, x in zip(temperatures, qy, qx)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_dvbe_records_are_read_as_qy_less_qx(tmp_path):
+    temperatures = np.arange(30.0, 121.0, 5.0)
+    qx = 0.7 - 1.6e-3 * (temperatures - 30.0)
+    write_sweep(tmp_path / "dvbe.txt", temperatures, qx + 0.19e-3 * (temperatures + 273.15), qx)
+    write_sweep(tmp_path / "equal.txt", temperatures, qx - 0.5e-3, qx)
+    found, dvbe, equal = model.read_dvbe(tmp_path)
+    assert found == pytest.approx(temperatures)
+    assert dvbe[0] == pytest.approx(0.19 * 303.15, rel=1e-6)
+    assert equal == pytest.approx(np.full_like(temperatures, -0.5), abs=1e-6)
+
+
+def test_dvbe_records_missing_or_unlike_fail(tmp_path):
+    temperatures = np.arange(30.0, 121.0, 5.0)
+    write_sweep(tmp_path / "dvbe.txt", temperatures, temperatures * 0 + 0.75, temperatures * 0 + 0.69)
+    with pytest.raises(model.BenchError, match="no record|equal.txt"):
+        model.read_dvbe(tmp_path)
+    write_sweep(tmp_path / "equal.txt", temperatures + 1.0, temperatures * 0 + 0.69, temperatures * 0 + 0.69)
+    with pytest.raises(model.BenchError, match="differ in temperature"):
+        model.read_dvbe(tmp_path)
+    (tmp_path / "equal.txt").write_text(" temp-sweep v(q1) v(q8)\n 30 0.7 0.6\n 35 0.7 0.6\n 40 0.7 0.6\n")
+    with pytest.raises(model.BenchError, match="no column v\\(qy\\)"):
+        model.read_dvbe(tmp_path)
+
+
+def test_dvbe_deck_sweeps_equal_density_then_measure():
+    lines = model.dvbe_lines(1.2)
+    assert lines.index("alter vthr dc = 0") < lines.index("wrdata equal.txt v(qy) v(qx)")
+    assert lines.index("wrdata equal.txt v(qy) v(qx)") < lines.index("alter vthr dc = 1.2")
+    assert lines.index("alter vthr dc = 1.2") < lines.index("wrdata dvbe.txt v(qy) v(qx)")
+    assert sum(line.startswith("dc temp") for line in lines) == 2
+
+
+MODEL_OUTPUT = """polls = 40
+trip_code0_c = 52.0163
+trim_code0 = 64
+ratio_code0 = 71
+closed_code0_c = 52.0201
+trip_code15_c = 109.7710
+trim_code15 = 63
+ratio_code15 = 58
+closed_code15_c = 109.7702
+"""
+
+
+def test_model_lines_are_read_per_code():
+    found = model.model_trips(MODEL_OUTPUT, [0, 15])
+    assert found[0] == model.ModelTrip(52.0163, 64, 71, 52.0201)
+    assert found[15].ratio == 58 and found[15].trim == 63
+    assert found[15].trip == pytest.approx(109.771)
+
+
+def test_model_lines_missing_repeated_or_garbled_fail():
+    with pytest.raises(model.BenchError, match="ratio_code0 printed 0 times"):
+        model.model_trips(MODEL_OUTPUT.replace("ratio_code0 = 71\n", ""), [0])
+    with pytest.raises(model.BenchError, match="trip_code15_c printed 2 times"):
+        model.model_trips(MODEL_OUTPUT + "trip_code15_c = 110.0\n", [15])
+    with pytest.raises(model.BenchError, match="not a number"):
+        model.model_trips(MODEL_OUTPUT.replace("trim_code0 = 64", "trim_code0 = 6x4"), [0])
+    with pytest.raises(model.BenchError, match="printed 0 times"):
+        model.model_trips(MODEL_OUTPUT, [3])
+
+
+def test_block_runs_must_draw_one_die():
+    one = {"npn_area_first": 1.1607, "ptat_vt_first": -3.9e-5}
+    other = {"npn_area_first": 1.1607, "ptat_vt_first": 4.8e-4}
+    assert model.one_die({"dvbe": one, "threshold_50c": dict(one)}) == one
+    for first, second in ((one, other), (other, one)):
+        with pytest.raises(model.BenchError, match="ptat_vt_first"):
+            model.one_die({"dvbe": first, "supply_1.08v": second})
+    with pytest.raises(model.BenchError, match="no run"):
+        model.one_die({})
+
+
+class FakeChannel:
+    def __init__(self, values):
+        self.values = values
+
+    def die(self):
+        if self.values is None:
+            raise RuntimeError("run b drew another die than run a: npn_area_first")
+        return self.values
+
+
+def test_channel_runs_must_draw_the_block_runs_die():
+    one = {"npn_area_first": 1.1607, "core_vt_last": 2.7e-4}
+    other = {"npn_area_first": 1.1607, "core_vt_last": -1.1e-4}
+    model.same_die(one, FakeChannel(dict(one)))
+    for first, second in ((one, other), (other, one)):
+        with pytest.raises(model.BenchError, match="another die than the block runs \\(core_vt_last\\)"):
+            model.same_die(first, FakeChannel(second))
+    with pytest.raises(model.BenchError, match="run b drew another die"):
+        model.same_die(one, FakeChannel(None))
+
+
+def test_sample_search_starts_about_the_model_trips():
+    codes = {0: model.ModelTrip(48.2, 60, 75, 48.2), 15: model.ModelTrip(112.6, 60, 75, 112.6)}
+    brackets = model.sample_brackets(codes)
+    assert brackets[0] == pytest.approx((47.9, 48.5))
+    assert brackets[15] == pytest.approx((112.3, 112.9))
 
 
 def test_code_weights_follow_a_moved_finger():
@@ -93,23 +210,23 @@ def program(tmp_path_factory):
 def test_icarus_trips_match_the_closed_form(program):
     folder, binary = program
     trips = model.run_model(binary, folder, "codes", {"vdd": 1.2, "noise": 0, "first": 0, "last": 15}, range(16))
-    for code, (trip, trim, closed) in trips.items():
-        python = model.closed_trip(PARAMETERS, code, trim)
-        assert trip == pytest.approx(python, abs=0.05), code
-        assert closed == pytest.approx(python, abs=1e-3), code
+    for code, result in trips.items():
+        python = model.closed_trip(PARAMETERS, code, result.ratio)
+        assert result.trip == pytest.approx(python, abs=0.05), code
+        assert result.closed == pytest.approx(python, abs=1e-3), code
 
 
 def test_icarus_holds_a_trim(program):
     folder, binary = program
     held = model.run_model(binary, folder, "held", {"vdd": 1.2, "noise": 0, "trim_hold": 70, "first": 15, "last": 15}, [15])
-    assert held[15][0] == pytest.approx(model.closed_trip(PARAMETERS, 15, 70), abs=0.05)
+    assert held[15].ratio == 70
+    assert held[15].trip == pytest.approx(model.closed_trip(PARAMETERS, 15, 70), abs=0.05)
 
 
 def test_icarus_trips_follow_the_reference(program):
     folder, binary = program
     high = model.run_model(binary, folder, "vbg", {"vdd": 1.2, "noise": 0, "vbg": 1.01, "first": 0, "last": 0}, [0])
-    trip, trim, _ = high[0]
-    assert trip == pytest.approx(model.closed_trip(PARAMETERS, 0, trim, vbg_ratio=1.01), abs=0.05)
+    assert high[0].trip == pytest.approx(model.closed_trip(PARAMETERS, 0, high[0].ratio, vbg_ratio=1.01), abs=0.05)
 
 
 def poll(program, **arguments):

@@ -1,6 +1,8 @@
 * one wake-and-decide cycle at a static junction temperature
 * The trip bench writes .temp, the code pins, replica_stretch and the includes
-* above this text.
+* above this text, and the die's device prints into the control section.
+* xref and then xdut expand first, so the kit draws their devices in the order
+* of the model's block runs and both are one die under a mismatch seed.
 
 vsupply vdd 0 {vdd}
 vsupply_ref vddref 0 {vdd}
@@ -41,8 +43,12 @@ set wr_singlescale
 set wr_vecnames
 save v(en) v(valid) v(flag) v(fault) i(vsense_ib) i(v.xref.vsense)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
-tran 2n 2.65u
++ v(xdut.xchannel.strobe) v(xdut.xchannel.tr0) v(xdut.xchannel.tr1) v(xdut.xchannel.tr2)
++ v(xdut.xchannel.tr3) v(xdut.xchannel.tr4) v(xdut.xchannel.tr5) v(xdut.xchannel.tr6)
+tran 2n 3u
 wrdata decide.txt v(en) v(valid) v(flag) v(fault) i(vsense_ib) i(v.xref.vsense)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
++ v(xdut.xchannel.strobe) v(xdut.xchannel.tr0) v(xdut.xchannel.tr1) v(xdut.xchannel.tr2)
++ v(xdut.xchannel.tr3) v(xdut.xchannel.tr4) v(xdut.xchannel.tr5) v(xdut.xchannel.tr6)
 .endc
 .end

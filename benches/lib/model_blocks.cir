@@ -10,15 +10,19 @@ vbandgap vref 0 {vbg}
 xref vref ib vddref ibref
 
 * front end, awake
+* xref, xbias, xptat and xcore expand in the order of the channel's netlist, so
+* under a mismatch seed the kit draws the same die here as in the channel's runs.
 vpd pd 0 0
 xbias ib pd vbn vbp ibok vdd 0 bias
-xptat vbp q1 q8 vdd 0 ptat_mirror
+xptat vbp qy qx thr_on pd vdd 0 ptat_mirror
 
-* inp sits on q1 and inn follows it down by vid
-vcommon inp q1 0
+* inp sits on qy and inn follows it down by vid
+vcommon inp qy 0
 vid inp inn 0
 
 * controls, each from its own source so that a run can alter it
+* thr_on low runs the copies at equal density with the threshold at zero, as
+* both calibrations do. High sets the measure density and steers the threshold.
 vthr thr_on 0 0
 vcode0 code0 0 0
 vcode1 code1 0 0
@@ -32,7 +36,7 @@ vtrim4 trim4 0 {supply}
 vtrim5 trim5 0 {supply}
 vtrim6 trim6 0 0
 vhalf half 0 {supply}
-xcore q1 q8 inp inn outp outn vbn thr_on code0 code1 code2 code3
+xcore qy qx inp inn outp outn vbn thr_on code0 code1 code2 code3
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 half vdd 0 core
 
 * KLU failed the operating point at ss_cold and 1.32 V on an npn unit, where the default solver does not

@@ -40,6 +40,45 @@ def main():
     lines[150] = " ".join(fields)
     (HERE / "wake_garbled.txt").write_text("\n".join(lines) + "\n")
 
+    decide_record()
+
+
+def levels(time, changes, bit):
+    """A DAC or trim bit from [(time, code)], each change a 10 ns ramp centred on its time."""
+    value = np.zeros_like(time)
+    for start, code in changes:
+        target = VDD * ((code >> bit) & 1)
+        share = np.clip((time - (start - 5e-9)) / 10e-9, 0.0, 1.0)
+        value = value + share * (target - value)
+    return value
+
+
+def decide_record():
+    # One wake on a 10 ns grid to 3 us. en and valid cross 0.6 V at 0.1 and 2.4 us,
+    # so the wake takes 2.3 us. The strobe rises through 0.6 V at 0.5, 1.0, 1.5, 2.0
+    # and 2.3 us and once more after valid at 2.7 us. The DAC steps to 100 at 1.9 us,
+    # to the ratio code 89 at 2.15 us and to 5 at 2.5 us, so the decision at 2.3 us
+    # reads 89, an earlier strobe 100 and a later one 5. The trim pins show 70 from
+    # 1.2 us, flag rises at 2.35 us, fault stays low, and the pin's current is 0.05%
+    # above the replica's.
+    time = np.round(np.arange(0.0, 3.0e-6 + 1e-12, 10e-9), 12)
+    columns = {"time": time}
+    columns["v(en)"] = ramp(time, 0.09e-6, 20e-9)
+    columns["v(valid)"] = ramp(time, 2.39e-6, 20e-9)
+    columns["v(flag)"] = ramp(time, 2.34e-6, 20e-9)
+    columns["v(fault)"] = np.zeros_like(time)
+    columns["i(vsense_ib)"] = np.full_like(time, 10.005e-6)
+    columns["i(v.xref.vsense)"] = np.full_like(time, 10.0e-6)
+    for bit in range(7):
+        columns[f"v(trim{bit})"] = levels(time, [(1.2e-6, 70)], bit)
+    strobe = np.zeros_like(time)
+    for rise in (0.5e-6, 1.0e-6, 1.5e-6, 2.0e-6, 2.3e-6, 2.7e-6):
+        strobe += ramp(time, rise - 10e-9, 20e-9) - ramp(time, rise + 40e-9, 20e-9)
+    columns["v(xdut.xchannel.strobe)"] = strobe
+    for bit in range(7):
+        columns[f"v(xdut.xchannel.tr{bit})"] = levels(time, [(0.3e-6, 64), (1.9e-6, 100), (2.15e-6, 89), (2.5e-6, 5)], bit)
+    write("decide_record.txt", list(columns), np.column_stack(list(columns.values())))
+
 
 if __name__ == "__main__":
     main()
