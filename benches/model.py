@@ -486,8 +486,9 @@ def same_die(block_die, channel):
 
 
 def sample_brackets(codes):
-    """Starting brackets about the model's own trips at codes 0 and 15."""
-    return {code: (codes[code].trip - SAMPLE_HALF_WIDTH, codes[code].trip + SAMPLE_HALF_WIDTH) for code in (0, 15)}
+    """Starting brackets about the model's own trips at codes 0 and 15, on a 0.01 C grid."""
+    centres = {code: round(codes[code].trip, 2) for code in (0, 15)}
+    return {code: (centre - SAMPLE_HALF_WIDTH, centre + SAMPLE_HALF_WIDTH) for code, centre in centres.items()}
 
 
 def main():

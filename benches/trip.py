@@ -18,10 +18,11 @@ CODES = {0: (50.0, (50.5, 54.5)), 15: (110.0, (108.0, 112.0))}
 COOL_CHECKS = (-20.0, 49.5)
 RESOLUTION = 0.5
 
-# Trips of the last sign-off run at each corner and supply, each the middle of a
-# final bracket on the 0.5 C grid of the aim brackets. The search starts from that
-# bracket and, where the trip has moved, widens it in steps of 0.5 C that double,
-# so it ends in the grid cell that the aim bracket would give, in fewer runs.
+# Trips of the clean-clone run of 7c3559e, before the ratio calibration, at each
+# corner and supply, each the middle of a final bracket on the 0.5 C grid of the
+# aim brackets. The search starts from that bracket and, where the trip has moved,
+# widens it in steps of 0.5 C that double, so it ends in the grid cell that the aim
+# bracket would give, in fewer runs.
 LAST_TRIPS = {
     ("tt", 1.2): {0: 51.75, 15: 109.25},
     ("ss_cold", 1.08): {0: 50.75, 15: 107.75},

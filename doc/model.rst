@@ -114,7 +114,11 @@ Fit
 
 benches/model.py runs five DC decks (benches/lib/model_blocks.cir and a
 control section that it writes) on the bias, ptat_mirror and the drawn
-core's extraction at the run's corner, four at a time.
+core's extraction at the run's corner, four at a time. thr_on drives both
+the copies' density and the threshold, as in the channel. With thr_on low
+the copies run qy and qx at equal density and the threshold is at zero,
+which is the state of both calibrations. With thr_on high qy is the dense
+group and the threshold is steered, which is the state of measure.
 
 .. list-table:: block runs
    :header-rows: 1
@@ -124,9 +128,10 @@ core's extraction at the run's corner, four at a time.
      - supply
      - gives
    * - dvbe
-     - swept 30 to 120 °C in 5 °C steps
+     - swept 30 to 120 °C in 5 °C steps, thr_on low and then high
      - corner's
-     - r and d, by least squares
+     - ΔVBE (qy less qx) at equal density and in measure, and from each
+       a ratio and an offset term by least squares
    * - threshold_50c, threshold_110c
      - 50 and 110 °C
      - corner's
@@ -138,8 +143,21 @@ core's extraction at the run's corner, four at a time.
      - 1.08 and 1.32 V
      - S at codes 0 and 15
 
-Each balance is the vid where outp and outn cross in a DC sweep, read from
-the sweep's record with linear interpolation, and must cross exactly once.
+The measure sweep gives r and d of the ΔVBE equation above, written as
+CURRENT_RATIO and DVBE_MV. The equal-density sweep is fitted to
+
+    ΔVBE_eq(T) = NF(T) · kT/q · ln(r_eq) + d_eq
+
+and written as EQUAL_RATIO and EQUAL_MV. On a nominal die r_eq is close
+to 1 and d_eq to 0. Under mismatch r_eq holds the npn groups' area ratio
+and the copies' ratio at equal density, which the ratio calibration nulls
+together with the offset.
+
+The calibration sweeps run with thr_on low and the pair's inputs on qy,
+and the threshold sweeps with thr_on high, inp on qy and inn following it
+down by vid. Each balance is the vid where outp and outn cross in a DC
+sweep, read from the sweep's record with linear interpolation, and must
+cross exactly once.
 The decks run without KLU, which failed the operating point at ss_cold and
 1.32 V on an npn unit where the default solver does not. The fit is written
 into the run folder as channel_fit.svh, a list of ``define`` lines that
@@ -212,8 +230,12 @@ model bench runs at tt, for model_agreement, and there also prints
 (benches/trip.py's Channel). The search starts from the final brackets of
 the last sign-off run (0.075 °C wide), whose ends are checked first, and
 widens them where a trip has moved. One trim LSB is about
-1 °C, so the model then runs with the trim that the transistor run nearest
-the trip read, held in measure, and not with its own search.
+1 °C, so the model then runs with the DAC code that the transistor run
+nearest the trip held at its decision (the ratio code, read from the
+buffered DAC bits tr0 to tr6 at the last strobe before valid), held while
+thr_on is high, and not with its own search. The bench prints both codes
+of each transistor trip: the trim pins, which show the offset code, and
+the ratio code.
 
 The figures below were made by the model bench with the bench and row
 entries of signoff/duithermtrip.toml in a scratch configuration

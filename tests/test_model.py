@@ -162,7 +162,7 @@ def test_channel_runs_must_draw_the_block_runs_die():
 
 
 def test_sample_search_starts_about_the_model_trips():
-    codes = {0: model.ModelTrip(48.2, 60, 75, 48.2), 15: model.ModelTrip(112.6, 60, 75, 112.6)}
+    codes = {0: model.ModelTrip(48.2031, 60, 75, 48.2), 15: model.ModelTrip(112.5962, 60, 75, 112.6)}
     brackets = model.sample_brackets(codes)
     assert brackets[0] == pytest.approx((47.9, 48.5))
     assert brackets[15] == pytest.approx((112.3, 112.9))
