@@ -10,10 +10,10 @@ vbandgap vref 0 {vbg}
 xref vref ib vddref ibref
 vpd pd 0 0
 xbias ib pd vbn vbp ibok vdd 0 bias
-xptat vbp q1 q8 vdd 0 ptat_mirror
+xptat vbp qy qx thr_on pd vdd 0 ptat_mirror
 
-* inp sits on q1 and inn follows it down by vid
-vcommon inp q1 0
+* inp sits on qy and inn follows it down by vid
+vcommon inp qy 0
 vid inp inn 0
 
 * trim at its centre (63 with the half step set)
@@ -24,7 +24,7 @@ vcode2 code2 0 0
 vcode3 code3 0 0
 vhigh high 0 {vdd}
 vlow low 0 0
-xcore q1 q8 inp inn outp outn vbn thr_on code0 code1 code2 code3
+xcore qy qx inp inn outp outn vbn thr_on code0 code1 code2 code3
 + high high high high high high low high vdd 0 core
 
 .control

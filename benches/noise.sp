@@ -17,13 +17,13 @@ vlow low 0 0
 vhigh high 0 {vdd}
 
 * front end and core
-* vin sits between q8 and the switch, so the pair can be set to its balance
+* vin sits between qx and the switch, so the pair can be set to its balance
 * at the run's temperature while both diodes keep their own noise.
 xbias ib pd vbn vbp ibok vdd 0 bias
-xptat vbp q1 q8 vdd 0 ptat_mirror
-vin q8_switch q8 dc 0 ac 1
-xswitch q1 q8_switch cal inp inn vdd 0 inswitch
-xcore q1 q8 inp inn outp outn vbn thr_on low low low low
+xptat vbp qy qx thr_on pd vdd 0 ptat_mirror
+vin qx_switch qx dc 0 ac 1
+xswitch qy qx_switch cal inp inn vdd 0 inswitch
+xcore qy qx inp inn outp outn vbn thr_on low low low low
 + low low low low low low high low vdd 0 core
 
 * preamp and the latch in reset as its load

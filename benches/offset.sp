@@ -25,13 +25,13 @@ rcode3 code3 0 1k
 vtmode tmode_src 0 {vdd}
 rtmode tmode_src tmode 1k
 
-* The input switch sees q1 less the staircase on its q8 side, so in measure
+* The input switch sees qy less the staircase on its qx side, so in measure
 * the pair's input is the staircase itself. Each step takes 1 ns.
-bstair q1 q8_switch v=stair_first + stair_rise * max(floor(max(time - stair_start, 0) / stair_step) - 1
+bstair qy qx_switch v=stair_first + stair_rise * max(floor(max(time - stair_start, 0) / stair_step) - 1
 + + min(1, (max(time - stair_start, 0) - stair_step * floor(max(time - stair_start, 0) / stair_step)) / 1n), 0)
 
 xdut vdd 0 ib en rst_n clk code0 code1 code2 code3 tmode
-+ flag valid fault trim0 trim1 trim2 trim3 trim4 trim5 trim6 q1 q8 q8_switch channel
++ flag valid fault trim0 trim1 trim2 trim3 trim4 trim5 trim6 qy qx qx_switch channel
 
 cflag flag 0 10f
 cvalid valid 0 10f
@@ -49,8 +49,8 @@ ctrim6 trim6 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(valid) v(flag) v(fault) v(q1) v(q8_switch) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
+save v(valid) v(flag) v(fault) v(qy) v(qx_switch) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
 tran 2n 4.4u
-wrdata offset.txt v(valid) v(flag) v(fault) v(q1,q8_switch) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
+wrdata offset.txt v(valid) v(flag) v(fault) v(qy,qx_switch) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
 .endc
 .end

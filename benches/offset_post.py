@@ -23,7 +23,7 @@ LSB_MV = 0.2
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    record = read_wrdata(folder / "offset.txt", ["v(valid)", "v(flag)", "v(fault)", "v(q1,q8_switch)"],
+    record = read_wrdata(folder / "offset.txt", ["v(valid)", "v(flag)", "v(fault)", "v(qy,qx_switch)"],
                          t_end=T_STOP)
     time = record["time"]
 
@@ -39,7 +39,7 @@ def main():
 
     # the flag after each level's second decision
     starts = STAIR_START + STAIR_STEP * np.arange(STAIR_LEVELS)
-    levels = np.array([value_at(time, record["v(q1,q8_switch)"], t + 0.9 * STAIR_STEP) for t in starts]) * 1e3
+    levels = np.array([value_at(time, record["v(qy,qx_switch)"], t + 0.9 * STAIR_STEP) for t in starts]) * 1e3
     flags = np.array([value_at(time, record["v(flag)"], t + 1.2 * STAIR_STEP) > vdd / 2 for t in starts])
     try:
         residual, wrong = switching_point(levels, flags.astype(int))

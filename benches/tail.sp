@@ -1,4 +1,4 @@
-* tail: tail 2 and its DAC units at the calibration and trip source voltages
+* tail: each tail and its DAC units at the calibration and trip source voltages
 .include $ROOT/cells/pair.spice
 .include $ROOT/cells/thr_dac.spice
 .include $ROOT/cells/trim_dac.spice
@@ -10,6 +10,8 @@ vbandgap vref 0 {vbg}
 xref vref ib vddref ibref
 
 * the core in calibration or at the code 15 trip, by vstate (0 or 1)
+* Calibration has both inputs on qy at equal density, the trip has qy dense
+* and inn on qx.
 vstate state 0 0
 bcal cal 0 v = {vdd} * (1 - v(state))
 bthr thr_on 0 v = {vdd} * v(state)
@@ -18,13 +20,16 @@ vcode code 0 {vdd}
 vlow low 0 0
 vhigh high 0 {vdd}
 xbias ib pd vbn vbp ibok vdd 0 bias
-xptat vbp q1 q8 vdd 0 ptat_mirror
-xswitch q1 q8 cal inp inn vdd 0 inswitch
-xcore q1 q8 inp inn outp outn vbn thr_on code code code code
+xptat vbp qy qx thr_on pd vdd 0 ptat_mirror
+xswitch qy qx cal inp inn vdd 0 inswitch
+xcore qy qx inp inn outp outn vbn thr_on code code code code
 + low low low low low low high low vdd 0 core
 
-* tail 2 and the DAC units on the s2 side, drains held by sources
-xcascode q1 vbn vcas vdd 0 pair_cascode
+* both tails and the DAC units, drains held by sources
+* The copies' cascode bias takes inp, as the core's does, so vcas moves with
+* the state as it does in the core.
+xcascode inp vbn vcas vdd 0 pair_cascode
+xtail1 s1_held vbn vcas 0 pair_tail
 xtail2 s2_held vbn vcas 0 pair_tail
 xthr high code code code code s1_held s2_held sc_held st_held vbn vcas vdd 0 thr_dac
 xtrim low low low low low low high low s1_held s2_held vbn vcas vdd 0 trim_dac
@@ -57,25 +62,42 @@ set sc_trip = $&sc
 let st = v(xcore.st)
 set st_trip = $&st
 
-* s2 side current with the drains at each set
+* side currents with the drains at each set
 alter vs1 dc = $s1_cal
 alter vs2 dc = $s2_cal
 alter vsc dc = $sc_cal
 alter vst dc = $st_cal
 op
-let i_side = -(i(vs2) + i(vst))
-set i_cal = $&i_side
+let i_side1 = -(i(vs1) + i(vsc))
+set i1_cal = $&i_side1
+let i_side2 = -(i(vs2) + i(vst))
+set i2_cal = $&i_side2
 alter vs1 dc = $s1_trip
 alter vs2 dc = $s2_trip
 alter vsc dc = $sc_trip
 alter vst dc = $st_trip
 op
-let i_trip = -(i(vs2) + i(vst))
+let i1_trip = -(i(vs1) + i(vsc))
+let i2_trip = -(i(vs2) + i(vst))
 
-let change = 100 * (i_trip - $i_cal) / $i_cal
+* The s1 side now moves most, as inp rises by dVBE at measure; the figure is
+* the larger change of the two sides.
+let change1 = 100 * (i1_trip - $i1_cal) / $i1_cal
+let change2 = 100 * (i2_trip - $i2_cal) / $i2_cal
+let change = change2
+if abs(change1) gt abs(change2)
+  let change = change1
+end
+let s1_cal_mv = 1000 * $s1_cal
+let s1_mv = 1000 * $s1_trip
+let s2_cal_mv = 1000 * $s2_cal
 let s2_mv = 1000 * $s2_trip
-let i_ua = 1e6 * i_trip
-echo "s2 at the trip: $&s2_mv mV, s2 side current $&i_ua uA"
+let i1_ua = 1e6 * i1_trip
+let i2_ua = 1e6 * i2_trip
+echo "s1 from $&s1_cal_mv to $&s1_mv mV, s1 side current $&i1_ua uA"
+echo "s2 from $&s2_cal_mv to $&s2_mv mV, s2 side current $&i2_ua uA"
+echo "change1_pct = $&change1"
+echo "change2_pct = $&change2"
 echo "change_pct = $&change"
 .endc
 .end

@@ -47,7 +47,7 @@ btemp tsense 0 v=temper
 .control
 set num_threads=1
 save v(en) v(valid) v(flag) v(fault) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
-+ v(xdut.xchannel.vbn) v(xdut.q1) v(xdut.q8) v(xdut.xchannel.prep) v(xdut.xchannel.pren) v(xdut.xchannel.outp) v(xdut.xchannel.outn) v(tsense)
++ v(xdut.xchannel.vbn) v(xdut.qy) v(xdut.qx) v(xdut.xchannel.prep) v(xdut.xchannel.pren) v(xdut.xchannel.outp) v(xdut.xchannel.outn) v(tsense)
 tran 2n 5.8u
 
 meas tran tj find v(tsense) at=10n
@@ -103,6 +103,6 @@ echo "flag_code0 = $&hot_code0"
 echo "flag_code15 = $&hot_code15"
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(en) v(valid) v(flag) v(xdut.xchannel.vbn) v(xdut.q1) v(xdut.q8) v(xdut.xchannel.prep) v(xdut.xchannel.pren) v(xdut.xchannel.outp) v(xdut.xchannel.outn) v(trim6)
+wrdata wake.txt v(en) v(valid) v(flag) v(xdut.xchannel.vbn) v(xdut.qy) v(xdut.qx) v(xdut.xchannel.prep) v(xdut.xchannel.pren) v(xdut.xchannel.outp) v(xdut.xchannel.outn) v(trim6)
 .endc
 .end

@@ -23,8 +23,23 @@ xreference4 vbn vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd
 xsinkswitch vbp pdb sink vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; a few mV drop at 5 uA
 xsink1 sink vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit, 2.5 uA
 xsink2 sink vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit, 2.5 uA
-xdiode1 vbp vbp vdd vdd sg13_lv_pmos w=10u l=5u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; PTAT unit, two give W/L 4 at 5 uA, VDSAT about 0.16 V at ss, -20 C
-xdiode2 vbp vbp vdd vdd sg13_lv_pmos w=10u l=5u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; PTAT unit
+xdiode1 vbp vbp vdd vdd sg13_lv_pmos w=15u l=7.5u as=5.1p ad=5.1p ps=30.68u pd=30.68u   ; PTAT unit, two give W/L 4 at 5 uA, VDSAT about 0.16 V at ss, -20 C
+xdiode2 vbp vbp vdd vdd sg13_lv_pmos w=15u l=7.5u as=5.1p ad=5.1p ps=30.68u pd=30.68u   ; PTAT unit
+
+* vbp start-up boost
+* vbp carries the gates of nine PTAT copies, and 5 uA alone took about
+* 0.6 us to pull it from vdd into conduction. Four more units sink from vbp
+* until a half-size copy of the diode outruns a half unit, which happens
+* about 50 mV above vbp's final level, and stay off in power-down.
+xboostsense ready vbp vdd vdd sg13_lv_pmos w=15u l=7.5u as=5.1p ad=5.1p ps=30.68u pd=30.68u   ; half the diode, 2.5 uA at the final vbp
+xboostload ready vbn vss vss sg13_lv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; half a bias unit, so ready rises at half the final current
+xboostclamp ready pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; holds ready low in power-down
+xboostnor boost ready pd vdd vss bias_nor
+xboostswitch vbp boost boostsink vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; a few mV at 10 uA
+xboost1 boostsink vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit, 2.5 uA
+xboost2 boostsink vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit
+xboost3 boostsink vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit
+xboost4 boostsink vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit
 
 * power-down clamps
 xclampn vbn pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; discharges vbn, short l for the higher threshold, since its leakage is taken out of ib
@@ -53,4 +68,15 @@ cwire_vbp vbp vss 10f
 cwire_detload detload vss 2f
 cwire_sense sense vss 2f
 cwire_ibok ibok vss 2f
+cwire_ready ready vss 2f
+cwire_boost boost vss 2f
+cwire_boostsink boostsink vss 2f
 .ends bias
+
+* y = nor(a, b)
+.subckt bias_nor y a b vdd vss
+xpa mid a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; twice the inverter's, for the series pair
+xpb y b mid vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; same
+xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; logic size
+xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; logic size
+.ends bias_nor

@@ -1,17 +1,32 @@
-* npn_array: 3x3 common centroid, 1x unit in the centre
-.subckt npn_array q1 q8 vss
+* npn_array: groups qy and qx of eight units each, 4x4 checkerboard
+.subckt npn_array qy qx vss
 
-* centre unit
-xcentre q1 q1 vss vss npn13G2 Nx=1   ; 1x diode
+* The kit draws 10% of emitter area per unit, so the groups are equal and
+* the ratio calibration compares them at equal density. The 1:8 density in
+* measure comes from the PTAT copies.
 
-* ring of eight
-xring1 q8 q8 vss vss npn13G2 Nx=1   ; 8x diode unit
-xring2 q8 q8 vss vss npn13G2 Nx=1   ; 8x diode unit
-xring3 q8 q8 vss vss npn13G2 Nx=1   ; 8x diode unit
-xring4 q8 q8 vss vss npn13G2 Nx=1   ; 8x diode unit
-xring5 q8 q8 vss vss npn13G2 Nx=1   ; 8x diode unit
-xring6 q8 q8 vss vss npn13G2 Nx=1   ; 8x diode unit
-xring7 q8 q8 vss vss npn13G2 Nx=1   ; 8x diode unit
-xring8 q8 q8 vss vss npn13G2 Nx=1   ; 8x diode unit
+* row 1: y x y x
+xy1 qy qy vss vss npn13G2 Nx=1   ; group y unit
+xx1 qx qx vss vss npn13G2 Nx=1   ; group x unit
+xy2 qy qy vss vss npn13G2 Nx=1   ; group y unit
+xx2 qx qx vss vss npn13G2 Nx=1   ; group x unit
+
+* row 2: x y x y
+xx3 qx qx vss vss npn13G2 Nx=1   ; group x unit
+xy3 qy qy vss vss npn13G2 Nx=1   ; group y unit
+xx4 qx qx vss vss npn13G2 Nx=1   ; group x unit
+xy4 qy qy vss vss npn13G2 Nx=1   ; group y unit
+
+* row 3: y x y x
+xy5 qy qy vss vss npn13G2 Nx=1   ; group y unit
+xx5 qx qx vss vss npn13G2 Nx=1   ; group x unit
+xy6 qy qy vss vss npn13G2 Nx=1   ; group y unit
+xx6 qx qx vss vss npn13G2 Nx=1   ; group x unit
+
+* row 4: x y x y
+xx7 qx qx vss vss npn13G2 Nx=1   ; group x unit
+xy7 qy qy vss vss npn13G2 Nx=1   ; group y unit
+xx8 qx qx vss vss npn13G2 Nx=1   ; group x unit
+xy8 qy qy vss vss npn13G2 Nx=1   ; group y unit
 
 .ends npn_array

@@ -349,7 +349,7 @@ def plot_wake(run, folder):
     top.set_ylabel("V")
     top.legend(fontsize=7, ncol=4, loc="upper right")
     top.grid(alpha=0.3)
-    dvbe = (column["v(xdut.q1)"] - column["v(xdut.q8)"]) * 1e3
+    dvbe = (column["v(xdut.qy)"] - column["v(xdut.qx)"]) * 1e3
     pair = (column["v(xdut.xchannel.outp)"] - column["v(xdut.xchannel.outn)"]) * 1e3
     bottom.plot(time, dvbe, label="ΔVBE", linewidth=1)
     bottom.plot(time, pair, label="pair output", linewidth=1)

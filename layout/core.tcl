@@ -177,10 +177,11 @@ proc share {} {
     set ::rows [lreplace $::rows end-1 end [concat $below $above]]
 }
 
-# npn array, 1x unit in the centre
-lappend rows [list ptap {q q8} {q q8} {q q8}]
-lappend rows [list ptap {q q8} {q q1} {q q8}]
-lappend rows [list ptap {q q8} {q q8} {q q8}]
+# npn array, groups qy and qx in a checkerboard
+lappend rows [list ptap {q qy} {q qx} {q qy} {q qx}]
+lappend rows [list ptap {q qx} {q qy} {q qx} {q qy}]
+lappend rows [list ptap {q qy} {q qx} {q qy} {q qx}]
+lappend rows [list ptap {q qx} {q qy} {q qx} {q qy}]
 
 # output capacitors
 lappend rows [list ptap {c 23.79 outn vss} {c 23.79 outp vss} {c 23.79 outp vss} {c 23.79 outn vss}]
@@ -272,7 +273,7 @@ lappend plogic {p 4 4 1 vcas vp vdd} {p 4 4 1 vp vp vdd} {p 4 4 1 vcas vp vdd} \
     {p 10 2 8 g1 vps vdd} {p 10 2 8 vps vps vdd} {p 10 2 8 g2 vps vdd}
 lappend rows [list ntap {*}$plogic]
 
-set ports {q1 q8 inp inn outp outn vbn thr_on code0 code1 code2 code3 trim0 trim1 trim2 trim3 trim4 trim5 trim6 half vdd vss}
+set ports {qy qx inp inn outp outn vbn thr_on code0 code1 code2 code3 trim0 trim1 trim2 trim3 trim4 trim5 trim6 half vdd vss}
 
 # Rs chain nets carry the threshold current, so their tracks and spines are wide to keep wire
 # resistance out of the threshold. vss is wider still, because a drop along it between the bias

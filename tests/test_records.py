@@ -65,8 +65,8 @@ def test_crossing_edge_name_is_checked():
 
 def test_a_dc_sweep_reads_by_its_scale(tmp_path):
     record = tmp_path / "sweep.txt"
-    record.write_text(" temp-sweep v(q1) v(q8)\n 30 0.70 0.65\n 35 0.69 0.64\n")
-    columns = read_wrdata(record, ["v(q1)"], scale="temp-sweep")
+    record.write_text(" temp-sweep v(qy) v(qx)\n 30 0.70 0.65\n 35 0.69 0.64\n")
+    columns = read_wrdata(record, ["v(qy)"], scale="temp-sweep")
     assert list(columns["temp-sweep"]) == [30.0, 35.0]
     with pytest.raises(RecordError):
         read_wrdata(record)

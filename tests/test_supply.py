@@ -9,9 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import supply  # noqa: E402
 from measure.records import RecordError  # noqa: E402
 
-NETLIST = """.subckt core q1 q8 vss
-X643 q8 q8 vss vss npn13g2 nx=1
-Xnpn_xcentre q1 q1 vss vss npn13g2 nx=1
+NETLIST = """.subckt core qy qx vss
+X643 qx qx vss vss npn13g2 nx=1
+Xnpn_xy1 qy qy vss vss npn13g2 nx=1
 xm1 a b c vss sg13_lv_nmos w=1u l=1u
 .ends core
 """
@@ -20,8 +20,8 @@ xm1 a b c vss sg13_lv_nmos w=1u l=1u
 def test_every_npn_unit_loses_self_heating():
     edited, count = supply.without_self_heating(NETLIST)
     assert count == 2
-    assert "X643 q8 q8 vss vss npn13g2 nx=1 selft=0" in edited
-    assert "Xnpn_xcentre q1 q1 vss vss npn13g2 nx=1 selft=0" in edited
+    assert "X643 qx qx vss vss npn13g2 nx=1 selft=0" in edited
+    assert "Xnpn_xy1 qy qy vss vss npn13g2 nx=1 selft=0" in edited
     assert "sg13_lv_nmos w=1u l=1u\n" in edited
 
 

@@ -15,19 +15,22 @@ xreference vbg soc vddref ibref
 vpin soc ib 0
 
 * controls through kit buffers
-* The dc values set the active state for op. The transient wakes at 1 us and goes to measure at 3 us.
+* The dc values set the measure state for op. The transient wakes at 1 us,
+* starts the ratio calibration at 2 us and goes to measure at 3 us.
 vpdsource pdsource 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.0002u 0)
-vcalsource calsource 0 dc 0 pwl(0 {vdd} 3u {vdd} 3.0002u 0)
+vcalsource calsource 0 dc 0 pwl(0 {vdd} 2u {vdd} 2.0002u 0)
+vthrsource thrsource 0 dc {vdd} pwl(0 0 3u 0 3.0002u {vdd})
 xpdbuffer pd pdsource vddlogic 0 sg13g2_buf_1
 xcalbuffer cal calsource vddlogic 0 sg13g2_buf_1
+xthrbuffer thr_on thrsource vddlogic 0 sg13g2_buf_2
 
 * device under test
 xbias ib pd vbn vbp ibok vdd 0 bias
-xptat vbp q1mirror q8mirror vdd 0 ptat_mirror
-vq1 q1mirror q1 0
-vq8 q8mirror q8 0
-xarray q1 q8 0 npn_array
-xswitch q1 q8 cal inp inn vdd 0 inswitch
+xptat vbp qymirror qxmirror thr_on pd vdd 0 ptat_mirror
+vqy qymirror qy 0
+vqx qxmirror qx 0
+xarray qy qx 0 npn_array
+xswitch qy qx cal inp inn vdd 0 inswitch
 
 * load estimates
 * 25 more bias units on vbn (tails, DAC units, preamp tail) with their drains on a bench supply
@@ -64,46 +67,65 @@ cgate_inn inn 0 0.3p
 .control
 set num_threads=1
 
-* active operating point
+* measure operating point
 op
 let vdd_v = v(vdd)
 let i_replica = i(v.xreference.vsense)
 let i_pin = i(vpin)
 let vbn_final = v(vbn)
-let margin1 = vdd_v - v(q1mirror) - @n.xptat.xcopy1a.nsg13_lv_pmos[vdss]
-let margin8 = vdd_v - v(q8mirror) - @n.xptat.xcopy8a.nsg13_lv_pmos[vdss]
+
+* headroom of every copy unit above its VDSAT
+let margin_x = vdd_v - v(xptat.xcopyx.source) - @n.xptat.xcopyx.xunita.nsg13_lv_pmos[vdss]
+let margin_y = vdd_v - v(xptat.xcopyy.source) - @n.xptat.xcopyy.xunita.nsg13_lv_pmos[vdss]
+let margin_steered = vdd_v - v(xptat.xcopy7.source) - @n.xptat.xcopy7.xunita.nsg13_lv_pmos[vdss]
+let ptat_margin_mv = 1000*min(margin_x, min(margin_y, margin_steered))
+let switch_x_mv = 1000*(v(xptat.xcopyx.source) - v(qxmirror))
+let switch_y_mv = 1000*(v(xptat.xcopyy.source) - v(qymirror))
+let switch_steered_mv = 1000*(v(xptat.xcopy7.source) - v(qymirror))
+let gm_id = @n.xptat.xcopyx.xunita.nsg13_lv_pmos[gm]/@n.xptat.xcopyx.xunita.nsg13_lv_pmos[ids]
 let vbn_mv = 1000*v(vbn)
 let vbp_mv = 1000*v(vbp)
 let v_ib_mv = 1000*v(ib)
 let ib_ua = 1e6*i_pin
-let i_q1_ua = 1e6*i(vq1)
-let i_q8_ua = 1e6*i(vq8)
-let dvbe_mv = 1000*(v(q1) - v(q8))
-let ptat_margin_mv = 1000*min(margin1, margin8)
+let i_qy_ua = 1e6*i(vqy)
+let i_qx_ua = 1e6*i(vqx)
+let ratio = i(vqy)/i(vqx)
+let dvbe_mv = 1000*(v(qy) - v(qx))
+let qy_mv = 1000*v(qy)
+let qx_mv = 1000*v(qx)
 let ib_error_pct = 100*(i_pin - i_replica)/i_replica
 let i_vdd_ua = -1e6*i(vdd)
 echo "vbn_mv = $&vbn_mv"
 echo "vbp_mv = $&vbp_mv"
 echo "v_ib_mv = $&v_ib_mv"
 echo "ib_ua = $&ib_ua"
-echo "i_q1_ua = $&i_q1_ua"
-echo "i_q8_ua = $&i_q8_ua"
+echo "i_qy_ua = $&i_qy_ua"
+echo "i_qx_ua = $&i_qx_ua"
+echo "copy_ratio = $&ratio"
+echo "qy_mv = $&qy_mv"
+echo "qx_mv = $&qx_mv"
 echo "dvbe_mv = $&dvbe_mv"
 echo "ptat_margin_mv = $&ptat_margin_mv"
+echo "switch_x_mv = $&switch_x_mv"
+echo "switch_y_mv = $&switch_y_mv"
+echo "switch_steered_mv = $&switch_steered_mv"
+echo "copy_gm_id = $&gm_id"
 echo "ib_error_pct = $&ib_error_pct"
 echo "i_vdd_ua = $&i_vdd_ua"
 set vdd_value = $&vdd_v
 set vbn_value = $&vbn_final
 let vbp_final = v(vbp)
 set vbp_value = $&vbp_final
-let dvbe_final = v(q1) - v(q8)
+let dvbe_final = v(qy) - v(qx)
 set dvbe_value = $&dvbe_final
-let inn_final = v(inn)
-set inn_value = $&inn_final
+let qy_final = v(qy)
+set qy_value = $&qy_final
 
-* power-down, wake and measure
-* vbn and vbp settle to 0.03%, dVBE and inn to 20 uV (0.1 C)
-tran 0.2n 3.2u 0 2n
+* power-down, wake, ratio calibration and measure
+* vbn and vbp settle to 0.03 %, dVBE to 20 uV (0.1 C) and qy to 0.1 % of
+* its step. The equal density dVBE is timed from the fall of cal against its
+* value at the end of the ratio calibration.
+tran 0.2n 3.6u 0 2n
 let i_down = -i(vdd) + i(vpin)
 meas tran i_pd_avg avg i_down from=0.8u to=0.98u
 meas tran t_pd_fall when v(pd)=$vdd_value/2 fall=1
@@ -111,20 +133,30 @@ let vbn_error = abs(v(vbn) - $vbn_value) - 3e-4*$vbn_value
 meas tran t_vbn_in when vbn_error=0 from=1u to=2.99u cross=last
 let vbp_error = abs(v(vbp) - $vbp_value) - 3e-4*$vbp_value
 meas tran t_vbp_in when vbp_error=0 from=1u to=2.99u cross=last
-let dvbe_error = abs(v(q1) - v(q8) - $dvbe_value) - 20e-6
-meas tran t_dvbe_in when dvbe_error=0 from=1u to=2.99u cross=last
+let equal = v(qy) - v(qx)
+meas tran equal_end find equal at=2.99u
+let equal_error = abs(v(qy) - v(qx) - equal_end) - 20e-6
 meas tran t_cal_fall when v(cal)=$vdd_value/2 fall=1
-let inn_error = abs(v(inn) - $inn_value) - 20e-6
-meas tran t_inn_in when inn_error=0 cross=last
+meas tran t_equal_in when equal_error=0 from=2u to=2.99u cross=last
+meas tran t_thr_rise when v(thr_on)=$vdd_value/2 rise=1
+let dvbe_error = abs(v(qy) - v(qx) - $dvbe_value) - 20e-6
+meas tran t_dvbe_in when dvbe_error=0 from=3u to=3.6u cross=last
+meas tran qy_before find v(qy) at=2.99u
+let qy_error = abs(v(qy) - $qy_value) - 1e-3*abs($qy_value - qy_before)
+meas tran t_qy_in when qy_error=0 from=3u to=3.6u cross=last
 let i_pd_ua = 1e6*i_pd_avg
 let t_settle_ns = 1e9*(t_vbn_in - t_pd_fall)
 let t_vbp_ns = 1e9*(t_vbp_in - t_pd_fall)
-let t_dvbe_ns = 1e9*(t_dvbe_in - t_pd_fall)
-let t_inn_ns = 1e9*(t_inn_in - t_cal_fall)
+let t_equal_ns = 1e9*(t_equal_in - t_cal_fall)
+let equal_mv = 1000*equal_end
+let t_dvbe_ns = 1e9*(t_dvbe_in - t_thr_rise)
+let t_qy_ns = 1e9*(t_qy_in - t_thr_rise)
 echo "i_pd_ua = $&i_pd_ua"
 echo "t_settle_ns = $&t_settle_ns"
 echo "t_vbp_ns = $&t_vbp_ns"
+echo "t_equal_ns = $&t_equal_ns"
+echo "equal_mv = $&equal_mv"
 echo "t_dvbe_ns = $&t_dvbe_ns"
-echo "t_inn_ns = $&t_inn_ns"
+echo "t_qy_ns = $&t_qy_ns"
 .endc
 .end

@@ -18,13 +18,13 @@ vlow low 0 0
 vhigh high 0 {vdd}
 
 * front end and core
-* vin sits between q8 and the switch, so the pair can be set to its balance
+* vin sits between qx and the switch, so the pair can be set to its balance
 * at the run's temperature while both diodes keep their own noise.
 xbias ib pd vbn vbp ibok vdd 0 bias
-xptat vbp q1 q8 vdd 0 ptat_mirror
-vin q8_switch q8 dc 0 ac 1
-xswitch q1 q8_switch cal inp inn vdd 0 inswitch
-xcore q1 q8 inp inn outp outn vbn thr_on low low low low
+xptat vbp qy qx thr_on pd vdd 0 ptat_mirror
+vin qx_switch qx dc 0 ac 1
+xswitch qy qx_switch cal inp inn vdd 0 inswitch
+xcore qy qx inp inn outp outn vbn thr_on low low low low
 + low low low low low low high low vdd 0 core
 
 * preamp and the latch in reset as its load
@@ -91,12 +91,16 @@ let base = base + onoise_n.xcore.xthr.xbases1.nsg13_lv_nmos^2 + onoise_n.xcore.x
 let preamp = onoise_n.xpre.xm1a.nsg13_lv_nmos^2 + onoise_n.xpre.xm1b.nsg13_lv_nmos^2
 let preamp = preamp + onoise_n.xpre.xm2a.nsg13_lv_nmos^2 + onoise_n.xpre.xm2b.nsg13_lv_nmos^2
 let preamp = preamp + onoise_n.xpre.xrd1.nr1^2 + onoise_n.xpre.xrd2.nr1^2
-let diodes = onoise_q.xcore.xnpn.xcentre.qnpn13g2^2
-let ring = onoise_q.xcore.xnpn.xring1.qnpn13g2^2 + onoise_q.xcore.xnpn.xring2.qnpn13g2^2 + onoise_q.xcore.xnpn.xring3.qnpn13g2^2
-let ring = ring + onoise_q.xcore.xnpn.xring4.qnpn13g2^2 + onoise_q.xcore.xnpn.xring5.qnpn13g2^2 + onoise_q.xcore.xnpn.xring6.qnpn13g2^2
-let ring = ring + onoise_q.xcore.xnpn.xring7.qnpn13g2^2 + onoise_q.xcore.xnpn.xring8.qnpn13g2^2
-let ptat = onoise_n.xptat.xcopy1a.nsg13_lv_pmos^2 + onoise_n.xptat.xcopy1b.nsg13_lv_pmos^2
-let ptat = ptat + onoise_n.xptat.xcopy8a.nsg13_lv_pmos^2 + onoise_n.xptat.xcopy8b.nsg13_lv_pmos^2
+let group_y = 0
+let group_x = 0
+foreach unit 1 2 3 4 5 6 7 8
+  let group_y = group_y + onoise_q.xcore.xnpn.xy$unit.qnpn13g2^2
+  let group_x = group_x + onoise_q.xcore.xnpn.xx$unit.qnpn13g2^2
+end
+let ptat = 0
+foreach copy x y 1 2 3 4 5 6 7
+  let ptat = ptat + onoise_n.xptat.xcopy$copy.xunita.nsg13_lv_pmos^2 + onoise_n.xptat.xcopy$copy.xunitb.nsg13_lv_pmos^2
+end
 let shift = onoise_n.xcore.xpair.xshift1.xsource.nsg13_lv_pmos^2 + onoise_n.xcore.xpair.xshift2.xsource.nsg13_lv_pmos^2
 let shift = shift + onoise_n.xcore.xpair.xshift1.xshift.nr1^2 + onoise_n.xcore.xpair.xshift2.xshift.nr1^2
 let shift = shift + onoise_n.xcore.xpair.xshift1.xfollow.nsg13_lv_nmos^2 + onoise_n.xcore.xpair.xshift2.xfollow.nsg13_lv_nmos^2
@@ -113,8 +117,8 @@ let cascodes_int = integ(cascodes)
 let tails_int = integ(tails)
 let base_int = integ(base)
 let preamp_int = integ(preamp)
-let diodes_int = integ(diodes)
-let ring_int = integ(ring)
+let group_y_int = integ(group_y)
+let group_x_int = integ(group_x)
 let ptat_int = integ(ptat)
 let shift_int = integ(shift)
 let dacs_int = integ(dacs)
@@ -127,14 +131,14 @@ let cascodes_uv = sqrt(cascodes_int[last])/$gain_value*1e6
 let tails_uv = sqrt(tails_int[last])/$gain_value*1e6
 let base_uv = sqrt(base_int[last])/$gain_value*1e6
 let preamp_uv = sqrt(preamp_int[last])/$gain_value*1e6
-let q1_uv = sqrt(diodes_int[last])/$gain_value*1e6
-let q8_uv = sqrt(ring_int[last])/$gain_value*1e6
+let qy_uv = sqrt(group_y_int[last])/$gain_value*1e6
+let qx_uv = sqrt(group_x_int[last])/$gain_value*1e6
 let ptat_uv = sqrt(ptat_int[last])/$gain_value*1e6
 let shift_uv = sqrt(shift_int[last])/$gain_value*1e6
 let dac_units_uv = sqrt(dacs_int[last])/$gain_value*1e6
 let above_100k_uv = sqrt(whole_int[last] - whole_int[40])/$gain_value*1e6
 let spectrum_uv = sqrt(whole_int[last])/$gain_value*1e6
-print rd_uv rs_uv pair_uv cascodes_uv tails_uv base_uv preamp_uv q1_uv q8_uv ptat_uv shift_uv dac_units_uv spectrum_uv above_100k_uv
+print rd_uv rs_uv pair_uv cascodes_uv tails_uv base_uv preamp_uv qy_uv qx_uv ptat_uv shift_uv dac_units_uv spectrum_uv above_100k_uv
 setplot $totals
 
 * the estimate, input-referred, and in kelvin at 0.19 mV/K of dVBE

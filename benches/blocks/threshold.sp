@@ -18,13 +18,13 @@ vlow low 0 0
 vhigh high 0 {vdd}
 
 * front end and core
-* The switch's q8 side is driven from q1 through vin, so the pair sees
+* The switch's qx side is driven from qy through vin, so the pair sees
 * exactly vin between its inputs and the diodes keep their own bias.
 xbias ib pd vbn vbp ibok vdd 0 bias
-xptat vbp q1 q8 vdd 0 ptat_mirror
-vin q1 q8_switch 0
-xswitch q1 q8_switch cal inp inn vdd 0 inswitch
-xcore q1 q8 inp inn outp outn vbn thr_on code code code code
+xptat vbp qy qx thr_on pd vdd 0 ptat_mirror
+vin qy qx_switch 0
+xswitch qy qx_switch cal inp inn vdd 0 inswitch
+xcore qy qx inp inn outp outn vbn thr_on code code code code
 + low low low low low low high low vdd 0 core
 
 .control
@@ -156,7 +156,7 @@ if balance = 1
   echo "Error: no balance in the sweep"
   quit 1
 end
-let dvbe = v(q1) - v(q8)
+let dvbe = v(qy) - v(qx)
 meas dc dvbe_trip find dvbe when out=0 > /dev/null
 let threshold_code15_mv = 1000*balance - cal_mv[nominal_index]
 let dvbe_mv = 1000*dvbe_trip
