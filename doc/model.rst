@@ -297,6 +297,87 @@ specification check, whose runs all start together.
 Across the codes the model's trips rise about 3.87 °C a code, not 4 °C, so
 the error moves from about +2 °C at code 0 to about −0.2 °C at code 15.
 
+Mismatch samples
+----------------
+
+The kit draws its mismatch per device instance as ngspice expands the
+netlist, from the seed that signoff writes into every deck (``.option
+seed=N``). Two decks with one seed therefore draw the same values only for
+the instances that both expand in the same order, up to the first place
+where they differ. A sample is one die inside one deck, and we make it one
+die across the decks of a bench by expanding the same analog instances
+first, in the same order, in every deck: the SoC's replica (xref), then
+bias, ptat_mirror and core. benches/lib/model_blocks.cir places them so,
+decide.cir instantiates xref ahead of the channel, and the channel netlist
+lists bias, ptat_mirror and core ahead of the input switch, the
+comparator, the buffers, logic_supply and ctrl.
+
+Every deck prints the draws of a few devices (measure/die.py), and the
+benches print them as ``die_`` lines.
+
+.. list-table:: die lines
+   :header-rows: 1
+
+   * - line
+     - device parameter
+   * - die_replica_rsh
+     - sheet-resistance draw of the SoC's replica, in σ
+   * - die_bias_vt_first_mv, die_bias_vt_last_mv
+     - VT shift of the first and last MOS of bias
+   * - die_ptat_vt_first_mv, die_ptat_vt_last_mv
+     - VT shift of the first and last MOS of ptat_mirror
+   * - die_core_vt_first_mv, die_core_vt_last_mv
+     - VT shift of the first and last MOS of the core
+   * - die_npn_area_first, die_npn_area_last
+     - emitter area of the first and last npn unit of the core
+
+The devices are found by walking the netlist as ngspice expands it, so the
+same list serves the schematic and the extraction, whose device names
+differ. A bench fails when two of its runs print different draws. The
+model bench also fails when the channel's runs drew another die than its
+block runs, and it checks that after its first round of transistor runs,
+so a deck in the wrong order costs no bisection.
+
+On sample 1 at tt (schematic, the first cut of the ratio-calibrated front
+end), the block runs and a wake-and-decide printed the same draws, while
+the same wake with the channel's buffers, logic supply and ctrl listed
+ahead of its analog blocks drew another die everywhere after the replica:
+
+.. list-table:: sample 1 at tt
+   :header-rows: 1
+
+   * - line
+     - block runs
+     - channel
+     - channel, buffers first
+   * - die_replica_rsh
+     - −0.139658
+     - −0.139658
+     - −0.139658
+   * - die_bias_vt_first_mv
+     - −2.65571
+     - −2.65571
+     - 19.53086
+   * - die_ptat_vt_first_mv
+     - −2.72669
+     - −2.72669
+     - 24.4952
+   * - die_core_vt_last_mv
+     - −0.412615
+     - −0.412615
+     - 0.4457385
+   * - die_npn_area_first
+     - 0.9362694
+     - 0.9362694
+     - 0.9369036
+   * - die_npn_area_last
+     - 1.027696
+     - 1.027696
+     - 1.143564
+
+In that run the offset code at the pins moved from 54 to 68 with the
+order alone.
+
 Planted fault
 -------------
 
