@@ -157,8 +157,9 @@ def dvbe_lines(vdd):
 
 def deck(title, header, netlist, temperature, vdd, lines):
     body = (ROOT / "benches/lib/model_blocks.cir").read_text()
+    # after the analyses, since an npn unit's area reads 0 before the first one where the kit leaves it unset
     prints = die.control_lines(die.probes(netlist))
-    control = [".control", "set wr_singlescale", "set wr_vecnames", *prints, *lines, ".endc", ".end"]
+    control = [".control", "set wr_singlescale", "set wr_vecnames", *lines, *prints, ".endc", ".end"]
     text = "\n".join([f"* {title}", header, f".temp {temperature:g}", f".param supply={vdd:g}",
                       netlist, body, *control]) + "\n"
     return text.replace("$ROOT", str(ROOT))

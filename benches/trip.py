@@ -76,10 +76,11 @@ class Channel:
         for bit in range(4):
             level = self.vdd if (code >> bit) & 1 else 0.0
             lines.append(f"vcode{bit} code{bit}_src 0 {level}")
-        body = self.body.split(".control\n")
+        # after the analyses, since an npn unit's area reads 0 before the first one where the kit leaves it unset
+        body = self.body.split(".endc\n")
         if len(body) != 2:
-            raise RuntimeError("decide.cir must have exactly one .control line")
-        body = body[0] + ".control\n" + "\n".join(die.control_lines(self.probes)) + "\n" + body[1]
+            raise RuntimeError("decide.cir must have exactly one .endc line")
+        body = body[0] + "\n".join(die.control_lines(self.probes)) + "\n.endc\n" + body[1]
         text = "\n".join(lines) + "\n" + body
         return text.replace("$ROOT", str(ROOT))
 

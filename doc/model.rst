@@ -321,7 +321,7 @@ benches print them as ``die_`` lines.
    * - line
      - device parameter
    * - die_replica_rsh
-     - sheet-resistance draw of the SoC's replica, in σ
+     - the kit's sheet-resistance mismatch parameter (nsmm_rsh) of the SoC's replica
    * - die_bias_vt_first_mv, die_bias_vt_last_mv
      - VT shift of the first and last MOS of bias
    * - die_ptat_vt_first_mv, die_ptat_vt_last_mv
@@ -336,7 +336,10 @@ same list serves the schematic and the extraction, whose device names
 differ. A bench fails when two of its runs print different draws. The
 model bench also fails when the channel's runs drew another die than its
 block runs, and it checks that after its first round of transistor runs,
-so a deck in the wrong order costs no bisection.
+so a deck in the wrong order costs no bisection. The draws are printed
+after each deck's analyses, because before the first analysis ngspice
+reads the area of an npn unit whose area the kit leaves unset (every
+nominal run) as 0.
 
 On sample 1 at tt (schematic, the first cut of the ratio-calibrated front
 end), the block runs and a wake-and-decide printed the same draws, while

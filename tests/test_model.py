@@ -129,6 +129,15 @@ def test_model_lines_missing_repeated_or_garbled_fail():
         model.model_trips(MODEL_OUTPUT, [3])
 
 
+def test_block_deck_prints_the_die_after_its_analyses():
+    netlist = (ROOT / "tests/cases/die_blocks.spice").read_text()
+    text = model.deck("a test", "* header", netlist, 80.0, 1.2, model.dvbe_lines(1.2))
+    control = text.split(".control\n", 1)[1]
+    last_analysis = control.rindex("dc temp")
+    assert control.index("print @n.xref.xreplica.nr1[nsmm_rsh]") > last_analysis
+    assert control.index("print @q.xcore.xnpn.xx1.qnpn13g2[area]") > last_analysis
+
+
 def test_block_runs_must_draw_one_die():
     one = {"npn_area_first": 1.1607, "ptat_vt_first": -3.9e-5}
     other = {"npn_area_first": 1.1607, "ptat_vt_first": 4.8e-4}

@@ -1,6 +1,6 @@
 * one wake-and-decide cycle at a static junction temperature
 * The trip bench writes .temp, the code pins, replica_stretch and the includes
-* above this text, and the die's device prints into the control section.
+* above this text, and the die's device prints at the end of the control section.
 * xref and then xdut expand first, so the kit draws their devices in the order
 * of the model's block runs and both are one die under a mismatch seed.
 
