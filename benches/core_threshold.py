@@ -24,9 +24,9 @@ GMIN_TRIES = ("1e-10", "1e-12")
 # thresholds of the schematic less its calibration offset (mV at codes 0 and 15), from
 # signoff sim signoff/core.toml core_threshold --corner CORNER --schematic
 SCHEMATIC = {
-    "tt": (59.907, 71.222),
-    "ss_cold": (59.745, 71.050),
-    "ff_hot": (60.031, 71.301),
+    "tt": (59.904, 71.209),
+    "ss_cold": (59.738, 71.031),
+    "ff_hot": (60.042, 71.305),
 }
 NAMES = ("offset_mv", "thr0_mv", "thr15_mv")
 

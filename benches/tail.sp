@@ -26,9 +26,8 @@ xcore qy qx inp inn outp outn vbn thr_on code code code code
 + low low low low low low high low vdd 0 core
 
 * both tails and the DAC units, drains held by sources
-* The copies' cascode bias takes inp, as the core's does, so vcas moves with
-* the state as it does in the core.
-xcascode inp vbn vcas vdd 0 pair_cascode
+* The copies' cascode bias takes inn, as the core's does.
+xcascode inn vbn vcas vdd 0 pair_cascode
 xtail1 s1_held vbn vcas 0 pair_tail
 xtail2 s2_held vbn vcas 0 pair_tail
 xthr high code code code code s1_held s2_held sc_held st_held vbn vcas vdd 0 thr_dac
@@ -62,7 +61,8 @@ set sc_trip = $&sc
 let st = v(xcore.st)
 set st_trip = $&st
 
-* side currents with the drains at each set
+* side currents with the drains at each set, the core back in the same state
+alter vstate dc = 0
 alter vs1 dc = $s1_cal
 alter vs2 dc = $s2_cal
 alter vsc dc = $sc_cal
@@ -72,6 +72,7 @@ let i_side1 = -(i(vs1) + i(vsc))
 set i1_cal = $&i_side1
 let i_side2 = -(i(vs2) + i(vst))
 set i2_cal = $&i_side2
+alter vstate dc = 1
 alter vs1 dc = $s1_trip
 alter vs2 dc = $s2_trip
 alter vsc dc = $sc_trip
@@ -94,6 +95,8 @@ let s2_cal_mv = 1000 * $s2_cal
 let s2_mv = 1000 * $s2_trip
 let i1_ua = 1e6 * i1_trip
 let i2_ua = 1e6 * i2_trip
+let xf_mv = 1000 * (v(xcore.xpair.xcascode.xf) - v(vbn))
+echo "feed unit drain less vbn at the trip: $&xf_mv mV"
 echo "s1 from $&s1_cal_mv to $&s1_mv mV, s1 side current $&i1_ua uA"
 echo "s2 from $&s2_cal_mv to $&s2_mv mV, s2 side current $&i2_ua uA"
 echo "change1_pct = $&change1"

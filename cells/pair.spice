@@ -52,7 +52,7 @@ xcp2b outp vss cap_cmim w=23.79u l=23.79u   ; same as xcp1a
 * fixed tails and cascode bias
 xtail1 s1 vbn vcas vss pair_tail
 xtail2 s2 vbn vcas vss pair_tail
-xcascode inp vbn vcas vdd vss pair_cascode
+xcascode inn vbn vcas vdd vss pair_cascode
 
 .ends pair
 
@@ -78,18 +78,20 @@ xsink2 level vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.
 .subckt pair_tail s vbn vcas vss
 xunita t vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit, 2.5 uA
 xunitb t vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit
-xcascode s vcas t vss sg13_lv_nmos w=64u l=4u ng=16 as=21.76p ad=21.76p ps=128.68u pd=128.68u   ; two unit cascodes, holds t at vbn
+xcascode s vcas t vss sg13_lv_nmos w=96u l=8u ng=12 as=32.64p ad=32.64p ps=192.68u pd=192.68u   ; as the trim side cascodes, l=8u for gain at the low calibration level
 .ends pair_tail
 
 * cascode bias
 * vcas is a unit plus a unit cascode, both diode connected, so every cascoded
 * unit sits with its drain near vbn, as the reference diode does. A unit
 * drain 20 mV off vbn moves its copy by 0.8 %, so an uncascoded copy would not do.
-* The feed cascode takes its gate from inp (q1), which keeps the feed unit's
-* drain within about 50 mV of vbn without a bias loop and its start-up.
-.subckt pair_cascode inp vbn vcas vdd vss
+* The feed cascode takes its gate from inn, which keeps the feed unit's
+* drain within about 60 mV of vbn without a bias loop and its start-up.
+* inn stays at the low density level in every phase, whereas inp rises by
+* dVBE at measure and moved every cascoded current by 0.07 % with it.
+.subckt pair_cascode inn vbn vcas vdd vss
 xfeed xf vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit, 2.5 uA
-xfeedcas vp inp xf vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; unit size, VGS near q1 - vbn
+xfeedcas vp inn xf vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; two units wide, so xf sits within about 60 mV of vbn with inn at the low density level
 xfeedp vp vp vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; long l for a close copy
 xcopyp1 vcas vp vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; same as xfeedp
 xcopyp2 vcas vp vdd vdd sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; same, 5 uA in all for a 25 kOhm vcas

@@ -63,11 +63,14 @@ xkeep1 ys1 vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68
 xkeep2 ys2 vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; same, side 2
 
 * side cascodes
-* Two units wide: with the keep-alive current a one-unit cascode ran out of
-* gain at ff_hot (tail_conductance -0.117%); at twice the width it holds the
-* side currents within -0.096% over the 60 mV step of s2.
-xcas1 s1 vcas ys1 vss sg13_lv_nmos w=64u l=4u ng=16 as=21.76p ad=21.76p ps=128.68u pd=128.68u   ; two unit cascodes, carry 2.5 to 4.8 uA with the keep-alive unit
-xcas2 s2 vcas ys2 vss sg13_lv_nmos w=64u l=4u ng=16 as=21.76p ad=21.76p ps=128.68u pd=128.68u   ; same
+* Both calibrations run at the low density level, so at the trip s1 rises
+* by dVBE from there, and at ss, 110 C the side 1 cascode starts from about
+* 150 mV of VDS, where it has little gain. Twice the unit length gives it
+* back. At 110 C the side 1 current moved 0.12 % at ff with unit-length
+* cascodes; at l=8u, W/L 16 gave 0.097 % at ss and W/L 8 gave 0.105 % at ff,
+* while W/L 12 holds both within 0.09 %.
+xcas1 s1 vcas ys1 vss sg13_lv_nmos w=96u l=8u ng=12 as=32.64p ad=32.64p ps=192.68u pd=192.68u   ; 12 fingers of 8/8 um, carry 2.5 to 4.8 uA with the keep-alive unit
+xcas2 s2 vcas ys2 vss sg13_lv_nmos w=96u l=8u ng=12 as=32.64p ad=32.64p ps=192.68u pd=192.68u   ; same
 
 .ends trim_dac
 

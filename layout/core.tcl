@@ -216,9 +216,9 @@ lappend rows [list ptap [list tub {{n 10 2 4 top1 top1 level1} {n 10 1 16 vdd in
 share
 
 # cascodes
-lappend rows [list ptap {n 4 4 16 s1 vcas ta} {n 4 4 16 s2 vcas tb} {n 4 4 16 s2 vcas bf}]
-lappend rows [list ptap {n 4 4 16 ybs vcas bs} {n 4 4 16 vcas vcas xr} {n 4 4 1 vp inp xf} \
-    {n 4 4 16 s1 vcas ys1} {n 4 4 16 s2 vcas ys2}]
+lappend rows [list ptap {n 8 8 12 s1 vcas ta} {n 8 8 12 s2 vcas tb} {n 4 4 16 s2 vcas bf}]
+lappend rows [list ptap {n 4 4 16 ybs vcas bs} {n 4 4 16 vcas vcas xr} {n 4 4 2 vp inn xf} \
+    {n 8 8 12 s1 vcas ys1} {n 8 8 12 s2 vcas ys2}]
 
 # bias units, pairs mirrored about the code unit
 set units {}
