@@ -27,19 +27,25 @@ xdiode1 vbp vbp vdd vdd sg13_lv_pmos w=15u l=7.5u as=5.1p ad=5.1p ps=30.68u pd=3
 xdiode2 vbp vbp vdd vdd sg13_lv_pmos w=15u l=7.5u as=5.1p ad=5.1p ps=30.68u pd=30.68u   ; PTAT unit
 
 * vbp start-up boost
-* vbp carries the gates of nine PTAT copies, and 5 uA alone took about
-* 0.6 us to pull it from vdd into conduction. Four more units sink from vbp
-* until a half-size copy of the diode outruns a half unit, which happens
-* about 50 mV above vbp's final level, and stay off in power-down.
-xboostsense ready vbp vdd vdd sg13_lv_pmos w=15u l=7.5u as=5.1p ad=5.1p ps=30.68u pd=30.68u   ; half the diode, 2.5 uA at the final vbp
+* vbp carries the gates of nine PTAT copies, about 8 pF once they conduct,
+* and 5 uA alone took about 0.6 us to pull it from vdd into conduction.
+* Eight more units sink from vbp until a half-size copy of the diode
+* outruns a half unit, at about half the final current, and stay off in
+* power-down.
+xboostsense sensed vbp vdd vdd sg13_lv_pmos w=15u l=7.5u as=5.1p ad=5.1p ps=30.68u pd=30.68u   ; half the diode, 2.5 uA at the final vbp
+xboostgate ready pd sensed vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; opens the sense path in power-down, where ready is held low
 xboostload ready vbn vss vss sg13_lv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; half a bias unit, so ready rises at half the final current
 xboostclamp ready pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; holds ready low in power-down
 xboostnor boost ready pd vdd vss bias_nor
-xboostswitch vbp boost boostsink vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; a few mV at 10 uA
+xboostswitch vbp boost boostsink vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; switch only, the units set the 20 uA; narrow, since it leaks about 5 nA a micron at ff_hot
 xboost1 boostsink vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit, 2.5 uA
 xboost2 boostsink vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit
 xboost3 boostsink vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit
 xboost4 boostsink vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit
+xboost5 boostsink vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit
+xboost6 boostsink vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit
+xboost7 boostsink vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit
+xboost8 boostsink vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit
 
 * power-down clamps
 xclampn vbn pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; discharges vbn, short l for the higher threshold, since its leakage is taken out of ib
@@ -69,14 +75,15 @@ cwire_detload detload vss 2f
 cwire_sense sense vss 2f
 cwire_ibok ibok vss 2f
 cwire_ready ready vss 2f
+cwire_sensed sensed vss 2f
 cwire_boost boost vss 2f
 cwire_boostsink boostsink vss 2f
 .ends bias
 
-* y = nor(a, b)
+* y = nor(a, b), narrow for leakage
 .subckt bias_nor y a b vdd vss
-xpa mid a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; twice the inverter's, for the series pair
-xpb y b mid vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; same
-xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; logic size
-xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; logic size
+xpa mid a vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u   ; narrow, for leakage
+xpb y b mid vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u   ; same
+xna y a vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u   ; same
+xnb y b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u   ; same
 .ends bias_nor

@@ -6,12 +6,25 @@
 * switches and the steering switches all open in power-down, where the
 * copies' gates sit at vdd and the stack leaks far less than a copy alone.
 
-* control
-xthrn qy_gate thr_on vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; logic size
-xthrp qy_gate thr_on vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; logic size
-xnor dummy_on thr_on pd vdd vss ptat_nor
-xdummyn dummy_gate dummy_on vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; logic size
-xdummyp dummy_gate dummy_on vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; logic size
+* start-up kick
+* At the wake the pair's sources and followers fall with their tails and
+* pull qy below ground through the input gates, and one copy took 0.35 us
+* to charge it back. For about 250 ns after pd falls (an RC of 370 kOhm and
+* 1 pF) the seven steered copies feed qy as well. A PMOS recharges the RC
+* within nanoseconds of pd rising, so even a short power-down gives the next
+* wake its whole kick.
+xdelayr pd delay vss rppd w=0.5u l=705u   ; about 370 kOhm
+xdelayc delay vss cap_cmim w=25.8u l=25.8u   ; about 1 pF
+xpd pdb pd vdd vss ptat_inv
+xrecharge delay pdb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; charges 1 pF in a few ns
+xdelay delay_b delay vdd vss ptat_inv
+xkick kick pd delay_b vdd vss ptat_nor
+
+* steering control
+* The logic is drawn narrow, because each gate leaks about
+* 10 nA at ff_hot at the usual logic size and it only drives switch gates.
+xsteer qy_gate thr_on kick vdd vss ptat_nor
+xdummy_gate dummy_gate qy_gate pdb vdd vss ptat_nand
 
 * fixed copies, one into each group
 xcopyx qx vbp pd vdd vss ptat_fixed
@@ -45,7 +58,9 @@ cwire_qy qy vss 5f
 cwire_qx qx vss 2f
 cwire_dummy dummy vss 5f
 cwire_qy_gate qy_gate vss 5f
-cwire_dummy_on dummy_on vss 2f
+cwire_delay_b delay_b vss 2f
+cwire_pdb pdb vss 2f
+cwire_kick kick vss 2f
 cwire_dummy_gate dummy_gate vss 5f
 .ends ptat_mirror
 
@@ -69,10 +84,22 @@ xoff dummy off_gate source vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.
 cwire_source source vss 1f
 .ends ptat_steered
 
-* y = nor(a, b)
+* narrow gates, for leakage
 .subckt ptat_nor y a b vdd vss
-xpa mid a vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; twice the inverter's, for the series pair
-xpb y b mid vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; same
-xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; logic size
-xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; logic size
+xpa mid a vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u   ; narrow, for leakage
+xpb y b mid vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u   ; same
+xna y a vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u   ; same
+xnb y b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u   ; same
 .ends ptat_nor
+
+.subckt ptat_nand y a b vdd vss
+xpa y a vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u   ; narrow, for leakage
+xpb y b vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u   ; same
+xna y a mid vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u   ; same
+xnb mid b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u   ; same
+.ends ptat_nand
+
+.subckt ptat_inv y a vdd vss
+xn y a vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u   ; narrow, for leakage
+xp y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u   ; same
+.ends ptat_inv

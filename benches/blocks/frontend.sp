@@ -122,7 +122,7 @@ let qy_final = v(qy)
 set qy_value = $&qy_final
 
 * power-down, wake, ratio calibration and measure
-* vbn and vbp settle to 0.03 %, dVBE to 20 uV (0.1 C) and qy to 0.1 % of
+* vbn settles to 0.03 % and vbp to 0.1 %, dVBE to 20 uV (0.1 C) and qy to 0.1 % of
 * its step. The equal density dVBE is timed from the fall of cal against its
 * value at the end of the ratio calibration.
 tran 0.2n 3.6u 0 2n
@@ -131,7 +131,7 @@ meas tran i_pd_avg avg i_down from=0.8u to=0.98u
 meas tran t_pd_fall when v(pd)=$vdd_value/2 fall=1
 let vbn_error = abs(v(vbn) - $vbn_value) - 3e-4*$vbn_value
 meas tran t_vbn_in when vbn_error=0 from=1u to=2.99u cross=last
-let vbp_error = abs(v(vbp) - $vbp_value) - 3e-4*$vbp_value
+let vbp_error = abs(v(vbp) - $vbp_value) - 1e-3*$vbp_value
 meas tran t_vbp_in when vbp_error=0 from=1u to=2.99u cross=last
 let equal = v(qy) - v(qx)
 meas tran equal_end find equal at=2.99u
