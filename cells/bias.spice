@@ -27,8 +27,8 @@ xdiode1 vbp vbp vdd vdd sg13_lv_pmos w=15u l=7.5u as=5.1p ad=5.1p ps=30.68u pd=3
 xdiode2 vbp vbp vdd vdd sg13_lv_pmos w=15u l=7.5u as=5.1p ad=5.1p ps=30.68u pd=30.68u   ; PTAT unit
 
 * vbp start-up boost
-* vbp carries the gates of nine PTAT copies, about 8 pF once they conduct,
-* and 5 uA alone took about 0.6 us to pull it from vdd into conduction.
+* vbp carries the gates of nine PTAT copies, over 2,000 um2 of gate,
+* and 5 uA alone took about 0.7 us to pull it from vdd into conduction.
 * Eight more units sink from vbp until a half-size copy of the diode
 * outruns a half unit, at about half the final current, and stay off in
 * power-down.

@@ -448,3 +448,45 @@ Sign-off ran over 120 minutes
   priority. The trip and model benches start their searches from the last
   run's final brackets on the same grid, 8 runs a corner instead of 14 and 4
   instead of 10. The clean-clone run of 7c3559e took 2,978 s.
+
+PTAT copies held vbp back at the wake
+  With nine PTAT copies of 225 µm² each on vbp, the 5 µA sink alone pulled
+  vbp from vdd into conduction in about 0.7 µs, and the diodes followed only
+  after that (frontend block bench, tt). A boost of eight bias units now
+  sinks from vbp until a half-size copy of the diode outruns half a unit, and
+  in the same bench vbp is within 0.1 % about 0.7 µs after pd falls, with the
+  diodes up well before.
+
+qy pulled below ground at the wake
+  In the channel at tt and 80 °C the pair's sources and the followers fell
+  with their tails when pd fell, and through the input gates they took qy to
+  −112 mV. Its one copy then needed until about 0.8 µs after en to bring it back,
+  because in calibration qy carries both inputs, about 2.6 pF. The seven
+  steered copies now feed qy for about 250 ns after pd falls (an RC one-shot
+  in ptat_mirror), and qy then comes up with vbp.
+
+A one-unit dummy stopped the operating point
+  The seven steered copies first ran into one npn unit outside measure. At
+  tt and 80 °C the wake deck's operating point failed (temperature limiting
+  read NaN, and gmin and source stepping failed), while two or seven units
+  solved it. The dummy is now seven units, one a copy, which also sits where
+  qy sits in measure, so the steered drains do not move at the switch.
+
+Side 1 of the pair missed tail_conductance
+  Both calibrations now run at the low density level, so at the trip s1
+  rises by ΔVBE instead of s2 falling. Tail 1 with the trim DAC's side 1
+  changed by 0.117 % at ff_hot and 110 °C, and by 0.199 % once the tail bench
+  let vcas follow inp from calibration to the trip, as it does in the core,
+  because the feed cascode's gate took inp. The feed cascode now takes inn,
+  which stays at the low density level in every phase, at twice the width,
+  and the tail and trim side cascodes are 96/8 µm. The tail bench reads
+  0.075, 0.089 and 0.088 % at tt, ss_cold and ff_hot. A W/L of 16 at l = 8 µm
+  gave 0.097 % at ss_cold, and a W/L of 8 gave 0.105 % at ff_hot.
+
+Front end leaked twice as much in power-down
+  The steering logic, the kick and the boost first used logic-size gates,
+  each of which leaks about 10 nA at ff_hot, and the boost's sense copy held
+  a path from vdd to its clamp. A DC run of the front end in power-down at
+  ff_hot, 1.32 V and 110 °C read 153 nA against 42.5 nA for the landed
+  bias, copies, array and switch. With narrow gates, a switch in the sense
+  path and a narrow boost switch it reads 77 nA.

@@ -91,16 +91,15 @@ let base = base + onoise_n.xcore.xthr.xbases1.nsg13_lv_nmos^2 + onoise_n.xcore.x
 let preamp = onoise_n.xpre.xm1a.nsg13_lv_nmos^2 + onoise_n.xpre.xm1b.nsg13_lv_nmos^2
 let preamp = preamp + onoise_n.xpre.xm2a.nsg13_lv_nmos^2 + onoise_n.xpre.xm2b.nsg13_lv_nmos^2
 let preamp = preamp + onoise_n.xpre.xrd1.nr1^2 + onoise_n.xpre.xrd2.nr1^2
-let group_y = 0
-let group_x = 0
-foreach unit 1 2 3 4 5 6 7 8
-  let group_y = group_y + onoise_q.xcore.xnpn.xy$unit.qnpn13g2^2
-  let group_x = group_x + onoise_q.xcore.xnpn.xx$unit.qnpn13g2^2
-end
-let ptat = 0
-foreach copy x y 1 2 3 4 5 6 7
-  let ptat = ptat + onoise_n.xptat.xcopy$copy.xunita.nsg13_lv_pmos^2 + onoise_n.xptat.xcopy$copy.xunitb.nsg13_lv_pmos^2
-end
+let group_y = onoise_q.xcore.xnpn.xy1.qnpn13g2^2 + onoise_q.xcore.xnpn.xy2.qnpn13g2^2 + onoise_q.xcore.xnpn.xy3.qnpn13g2^2 + onoise_q.xcore.xnpn.xy4.qnpn13g2^2
+let group_y = group_y + onoise_q.xcore.xnpn.xy5.qnpn13g2^2 + onoise_q.xcore.xnpn.xy6.qnpn13g2^2 + onoise_q.xcore.xnpn.xy7.qnpn13g2^2 + onoise_q.xcore.xnpn.xy8.qnpn13g2^2
+let group_x = onoise_q.xcore.xnpn.xx1.qnpn13g2^2 + onoise_q.xcore.xnpn.xx2.qnpn13g2^2 + onoise_q.xcore.xnpn.xx3.qnpn13g2^2 + onoise_q.xcore.xnpn.xx4.qnpn13g2^2
+let group_x = group_x + onoise_q.xcore.xnpn.xx5.qnpn13g2^2 + onoise_q.xcore.xnpn.xx6.qnpn13g2^2 + onoise_q.xcore.xnpn.xx7.qnpn13g2^2 + onoise_q.xcore.xnpn.xx8.qnpn13g2^2
+let ptat = onoise_n.xptat.xcopyx.xunita.nsg13_lv_pmos^2 + onoise_n.xptat.xcopyx.xunitb.nsg13_lv_pmos^2 + onoise_n.xptat.xcopyy.xunita.nsg13_lv_pmos^2 + onoise_n.xptat.xcopyy.xunitb.nsg13_lv_pmos^2
+let ptat = ptat + onoise_n.xptat.xcopy1.xunita.nsg13_lv_pmos^2 + onoise_n.xptat.xcopy1.xunitb.nsg13_lv_pmos^2 + onoise_n.xptat.xcopy2.xunita.nsg13_lv_pmos^2 + onoise_n.xptat.xcopy2.xunitb.nsg13_lv_pmos^2
+let ptat = ptat + onoise_n.xptat.xcopy3.xunita.nsg13_lv_pmos^2 + onoise_n.xptat.xcopy3.xunitb.nsg13_lv_pmos^2 + onoise_n.xptat.xcopy4.xunita.nsg13_lv_pmos^2 + onoise_n.xptat.xcopy4.xunitb.nsg13_lv_pmos^2
+let ptat = ptat + onoise_n.xptat.xcopy5.xunita.nsg13_lv_pmos^2 + onoise_n.xptat.xcopy5.xunitb.nsg13_lv_pmos^2 + onoise_n.xptat.xcopy6.xunita.nsg13_lv_pmos^2 + onoise_n.xptat.xcopy6.xunitb.nsg13_lv_pmos^2
+let ptat = ptat + onoise_n.xptat.xcopy7.xunita.nsg13_lv_pmos^2 + onoise_n.xptat.xcopy7.xunitb.nsg13_lv_pmos^2
 let shift = onoise_n.xcore.xpair.xshift1.xsource.nsg13_lv_pmos^2 + onoise_n.xcore.xpair.xshift2.xsource.nsg13_lv_pmos^2
 let shift = shift + onoise_n.xcore.xpair.xshift1.xshift.nr1^2 + onoise_n.xcore.xpair.xshift2.xshift.nr1^2
 let shift = shift + onoise_n.xcore.xpair.xshift1.xfollow.nsg13_lv_nmos^2 + onoise_n.xcore.xpair.xshift2.xfollow.nsg13_lv_nmos^2

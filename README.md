@@ -20,9 +20,9 @@ taken.
                           │ PMOS copies  │ NMOS copies   │              │
                           ▼              ▼               ▼              ▼
                     ptat_mirror      thr_dac ◄── code  trim_dac ◄── trim  preamp bias
-                      │1x    │8x         │ ΔI          │ offset
-                    npn_array (3x3)      ▼             ▼
-                      │q1    │q8 ──► inswitch ──► pair (Rs, RD, cascodes, tails, cap_cmim)
+                      │1/8   │1          │ ΔI          │ offset
+                    npn_array (4x4)      ▼             ▼
+                      │qy    │qx ──► inswitch ──► pair (Rs, RD, cascodes, tails, cap_cmim)
                                                     │ outp, outn
                                                     ▼
                                                  preamp ──► strongarm ──► dec
