@@ -37,7 +37,7 @@ xboostgate ready pd sensed vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.
 xboostload ready vbn vss vss sg13_lv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; half a bias unit, so ready rises at half the final current
 xboostclamp ready pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; holds ready low in power-down
 xboostnor boost ready pd vdd vss bias_nor
-xboostswitch vbp boost boostsink vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; switch only, the units set the 20 uA; narrow, since it leaks about 5 nA a micron at ff_hot
+xboostswitch vbp boost boostsink vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; narrow, since it leaks about 5 nA a micron at ff_hot, and the units set the 20 uA
 xboost1 boostsink vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit, 2.5 uA
 xboost2 boostsink vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit
 xboost3 boostsink vbn vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; bias unit

@@ -2,9 +2,12 @@
 .subckt ptat_mirror vbp qy qx thr_on pd vdd vss
 
 * Every copy reaches its diode through one switch of the same size at the
-* same current, so the switch drops leave the 8:1 ratio alone. The fixed
-* switches and the steering switches all open in power-down, where the
-* copies' gates sit at vdd and the stack leaks far less than a copy alone.
+* same current, so the switch drops leave the 8:1 ratio alone. The qx switch
+* drops 3 to 9 mV more than a qy switch in measure, because qx sits dVBE
+* lower and its switch has less gate drive. That narrows the VDS difference
+* between the copies rather than widening it. The fixed switches and the
+* steering switches all open in power-down, where the copies' gates sit at
+* vdd and the stack leaks far less than a copy alone.
 
 * start-up kick
 * At the wake the pair's sources and followers fall with their tails and
@@ -21,8 +24,8 @@ xdelay delay_b delay vdd vss ptat_inv
 xkick kick pd delay_b vdd vss ptat_nor
 
 * steering control
-* The logic is drawn narrow, because each gate leaks about
-* 10 nA at ff_hot at the usual logic size and it only drives switch gates.
+* The gates are narrow, because at the usual logic size each leaks about
+* 10 nA at ff_hot, and they only drive switch gates.
 xsteer qy_gate thr_on kick vdd vss ptat_nor
 xdummy_gate dummy_gate qy_gate pdb vdd vss ptat_nand
 
@@ -65,14 +68,15 @@ cwire_dummy_gate dummy_gate vss 5f
 .ends ptat_mirror
 
 * one copy of about 5 uA and its switch
-* Two units of 225 um2 in all give 2.2 mV*um / 15 um = 0.15 mV of VT sigma,
-* about 0.13 % of current at gm/ID near 9 (0.022 % from the current factor),
-* and the eight-to-one ratio moves by 0.935 times that, 0.12 % or 0.04 mV of
-* dVBE at 110 C.
+* Two units of 225 um2 in all give 2.2 mV*um / 15 um = 0.147 mV of VT sigma.
+* A copy runs at gm/ID of 9.4 at 52 C and 8.5 at 110 C (tt), so its current
+* spreads 0.14 and 0.13 % with 0.022 % from the current factor, and the
+* eight-to-one ratio by 0.935 times that: 0.036 mV of dVBE at a 52 C trip
+* and 0.040 mV at 110 C.
 .subckt ptat_fixed drain vbp pd vdd vss
 xunita source vbp vdd vdd sg13_lv_pmos w=15u l=7.5u as=5.1p ad=5.1p ps=30.68u pd=30.68u   ; PTAT unit, two give W/L 4, VDSAT about 0.16 V at ss, -20 C
 xunitb source vbp vdd vdd sg13_lv_pmos w=15u l=7.5u as=5.1p ad=5.1p ps=30.68u pd=30.68u   ; PTAT unit
-xswitch drain pd source vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; a few mV at 5 uA; short l for the higher threshold, off in power-down
+xswitch drain pd source vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 8 to 23 mV at 5 uA over the corners, short l for the higher threshold
 cwire_source source vss 1f
 .ends ptat_fixed
 

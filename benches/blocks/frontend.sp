@@ -122,9 +122,9 @@ let qy_final = v(qy)
 set qy_value = $&qy_final
 
 * power-down, wake, ratio calibration and measure
-* vbn settles to 0.03 % and vbp to 0.1 %, dVBE to 20 uV (0.1 C) and qy to 0.1 % of
-* its step. The equal density dVBE is timed from the fall of cal against its
-* value at the end of the ratio calibration.
+* vbn settles to 0.03 %, vbp to 0.1 %, dVBE to 20 uV (0.1 C) and qy to 0.1 %
+* of its step. The equal density dVBE is timed from the fall of cal against
+* its value at the end of the ratio calibration.
 tran 0.2n 3.6u 0 2n
 let i_down = -i(vdd) + i(vpin)
 meas tran i_pd_avg avg i_down from=0.8u to=0.98u
