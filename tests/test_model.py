@@ -228,8 +228,8 @@ def test_icarus_trips_match_the_closed_form(program):
 def test_icarus_holds_a_trim(program):
     folder, binary = program
     held = model.run_model(binary, folder, "held", {"vdd": 1.2, "noise": 0, "trim_hold": 70, "first": 15, "last": 15}, [15])
-    assert held[15].ratio == 70
     assert held[15].trip == pytest.approx(model.closed_trip(PARAMETERS, 15, 70), abs=0.05)
+    assert held[15].closed == pytest.approx(model.closed_trip(PARAMETERS, 15, 70), abs=1e-3)
 
 
 def test_icarus_trips_follow_the_reference(program):
