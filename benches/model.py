@@ -486,6 +486,20 @@ def same_die(block_die, channel):
         raise BenchError(f"the channel runs drew another die than the block runs ({', '.join(differ)})")
 
 
+def held_code(ratio, trim, model_trim):
+    """DAC code that the model holds in measure to compare its trip with a transistor trip.
+
+    The block runs give the pair's offset but not the comparator's, which the
+    channel's offset code (trim) holds and the model's (model_trim) does not, so
+    the transistors' ratio code is moved by the difference of the two offset
+    codes. A nominal die has none, and the model holds the ratio code itself.
+    """
+    code = ratio - trim + model_trim
+    if not 0 <= code <= 127:
+        raise BenchError(f"held code {code} (ratio {ratio}, trim {trim}, model trim {model_trim}) is off the DAC")
+    return code
+
+
 def sample_brackets(codes):
     """Starting brackets about the model's own trips at codes 0 and 15, on a 0.01 C grid."""
     centres = {code: round(codes[code].trip, 2) for code in (0, 15)}
@@ -537,15 +551,20 @@ def main():
         transistor = transistor_trips(folder, TRANSISTOR_BRACKETS, TRANSISTOR_STEP, blocks["die"])
     deltas = []
     for code, (trip, trim, ratio) in transistor.items():
-        held = run_model(program, folder, f"held_code{code}",
-                         {"vdd": vdd, "noise": 0, "trim_hold": ratio, "first": code, "last": code}, [code])
-        model_trip = held[code].trip
-        deltas.append(model_trip - trip)
+        hold = held_code(ratio, trim, codes[code].trim)
+        runs = {}
+        for name, value in (("held", hold), ("ratio_held", ratio)):
+            runs[name] = run_model(program, folder, f"{name}_code{code}",
+                                   {"vdd": vdd, "noise": 0, "trim_hold": value, "first": code, "last": code},
+                                   [code])[code].trip
+        deltas.append(runs["held"] - trip)
         print(f"transistor_trip_code{code}_c = {trip:.3f}")
         print(f"transistor_trim_code{code} = {trim}")
         print(f"transistor_ratio_code{code} = {ratio}")
-        print(f"held_trip_code{code}_c = {model_trip:.3f}")
-        print(f"trip_delta_code{code}_c = {model_trip - trip:.3f}")
+        print(f"held_code{code} = {hold}")
+        print(f"held_trip_code{code}_c = {runs['held']:.3f}")
+        print(f"ratio_held_trip_code{code}_c = {runs['ratio_held']:.3f}")
+        print(f"trip_delta_code{code}_c = {runs['held'] - trip:.3f}")
     print(f"trip_delta_c = {worst(deltas):.3f}")
     return 0
 

@@ -230,12 +230,24 @@ model bench runs at tt, for model_agreement, and there also prints
 (benches/trip.py's Channel). The search starts from the final brackets of
 the last sign-off run (0.075 °C wide), whose ends are checked first, and
 widens them where a trip has moved. One trim LSB is about
-1 °C, so the model then runs with the DAC code that the transistor run
-nearest the trip held at its decision (the ratio code, read from the
-buffered DAC bits tr0 to tr6 at the last strobe before valid), held while
-thr_on is high, and not with its own search. The bench prints both codes
-of each transistor trip: the trim pins, which show the offset code, and
-the ratio code.
+1 °C, so the model then holds a DAC code while thr_on is high, and not the
+code of its own search. That code comes from the transistor run nearest
+the trip, which shows two codes: the offset code on the trim pins and the
+ratio code, read from the buffered DAC bits tr0 to tr6 at the last strobe
+before valid. The block runs give the pair's offset but not the
+comparator's, so on a mismatch sample the model's offset code differs
+from the channel's by the comparator's offset. The model therefore holds
+the ratio code moved by the difference of the two offset codes,
+
+    held = ratio − trim + model trim
+
+where model trim is the offset code of the model's own run at that code.
+On a nominal die the two offset codes agree and the model holds the ratio
+code itself. What remains between the two trips is the difference of the
+two offset searches' residuals, within about half an LSB. The bench also
+prints the model's trip at the ratio code itself
+(``ratio_held_trip_code0_c``), which shows how far the comparator's offset
+alone moves it.
 
 The figures below were made by the model bench with the bench and row
 entries of signoff/duithermtrip.toml in a scratch configuration

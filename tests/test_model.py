@@ -170,6 +170,16 @@ def test_channel_runs_must_draw_the_block_runs_die():
         model.same_die(one, FakeChannel(None))
 
 
+def test_held_code_moves_by_the_offset_codes():
+    assert model.held_code(66, 62, 68) == 72
+    assert model.held_code(68, 64, 64) == 68
+    assert model.held_code(60, 64, 62) == 58
+    with pytest.raises(model.BenchError, match="off the DAC"):
+        model.held_code(125, 60, 64)
+    with pytest.raises(model.BenchError, match="off the DAC"):
+        model.held_code(2, 64, 60)
+
+
 def test_sample_search_starts_about_the_model_trips():
     codes = {0: model.ModelTrip(48.2031, 60, 75, 48.2), 15: model.ModelTrip(112.5962, 60, 75, 112.6)}
     brackets = model.sample_brackets(codes)
