@@ -457,6 +457,7 @@ def transistor_trips(folder, brackets, step, block_die):
     ends = [(code, t) for code, bracket in brackets.items() for t in bracket]
     with ThreadPoolExecutor(workers()) as pool:
         list(pool.map(lambda job: decide(*job), ends))
+    print(f"die_differences = {len(same_die(block_die, channel, fail=False))}", flush=True)
     same_die(block_die, channel)
 
     def search(code):
@@ -473,17 +474,21 @@ def transistor_trips(folder, brackets, step, block_die):
     return found
 
 
-def same_die(block_die, channel):
-    """Fails unless every channel run so far drew the block runs' die."""
+def same_die(block_die, channel, fail=True):
+    """Draws that differ between the block runs' die and the channel runs so far.
+
+    With fail set, any difference ends the bench.
+    """
     try:
         channel_die = channel.die()
     except RuntimeError as error:
         raise BenchError(str(error)) from None
     differ = die.differences(block_die, channel_die)
-    for label in differ:
-        print(f"die {label}: block runs {block_die[label]:.7g}, channel runs {channel_die[label]:.7g}", flush=True)
-    if differ:
+    if differ and fail:
+        for label in differ:
+            print(f"die {label}: block runs {block_die[label]:.7g}, channel runs {channel_die[label]:.7g}", flush=True)
         raise BenchError(f"the channel runs drew another die than the block runs ({', '.join(differ)})")
+    return differ
 
 
 def held_code(ratio, trim, model_trim):

@@ -162,7 +162,8 @@ class FakeChannel:
 def test_channel_runs_must_draw_the_block_runs_die():
     one = {"npn_area_first": 1.1607, "core_vt_last": 2.7e-4}
     other = {"npn_area_first": 1.1607, "core_vt_last": -1.1e-4}
-    model.same_die(one, FakeChannel(dict(one)))
+    assert model.same_die(one, FakeChannel(dict(one))) == []
+    assert model.same_die(one, FakeChannel(other), fail=False) == ["core_vt_last"]
     for first, second in ((one, other), (other, one)):
         with pytest.raises(model.BenchError, match="another die than the block runs \\(core_vt_last\\)"):
             model.same_die(first, FakeChannel(second))
