@@ -486,7 +486,9 @@ def same_die(block_die, channel, fail=True):
     differ = die.differences(block_die, channel_die)
     if differ and fail:
         for label in differ:
-            print(f"die {label}: block runs {block_die[label]:.7g}, channel runs {channel_die[label]:.7g}", flush=True)
+            name, block = die.printed(label, block_die[label])
+            print(f"die {name}: block runs {block:.7g}, channel runs {die.printed(label, channel_die[label])[1]:.7g}",
+                  flush=True)
         raise BenchError(f"the channel runs drew another die than the block runs ({', '.join(differ)})")
     return differ
 

@@ -120,10 +120,15 @@ def read(log, chosen):
     return values
 
 
+def printed(label, value):
+    """Name and value as a bench prints them: VT shifts in mV, areas and sheet draws as they are."""
+    if "_vt_" in label:
+        return f"{label}_mv", 1000.0 * value
+    return label, value
+
+
 def scaled(values):
-    """Printable figures: VT shifts in mV, areas and sheet draws as they are."""
-    return {f"{label}_mv" if "_vt_" in label else label: 1000.0 * value if "_vt_" in label else value
-            for label, value in values.items()}
+    return dict(printed(label, value) for label, value in values.items())
 
 
 def differences(reference, other):
