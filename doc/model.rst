@@ -353,48 +353,167 @@ after each deck's analyses, because before the first analysis ngspice
 reads the area of an npn unit whose area the kit leaves unset (every
 nominal run) as 0.
 
-On sample 1 at tt (schematic, the first cut of the ratio-calibrated front
-end), the block runs and a wake-and-decide printed the same draws, while
-the same wake with the channel's buffers, logic supply and ctrl listed
-ahead of its analog blocks drew another die everywhere after the replica:
+On sample 1 at tt (schematic, the ratio-calibrated front end and ctrl of
+2026-12-27), the model bench's block runs and the window bench's four
+wakes printed the same draws. With the channel's buffers, logic supply and
+ctrl listed ahead of its analog blocks (tests/faults/channel_order.patch),
+the channel drew another die everywhere after the replica:
 
 .. list-table:: sample 1 at tt
    :header-rows: 1
 
    * - line
-     - block runs
-     - channel
+     - block runs and channel
      - channel, buffers first
    * - die_replica_rsh
      - −0.139658
      - −0.139658
-     - −0.139658
    * - die_bias_vt_first_mv
-     - −2.65571
      - −2.65571
      - 19.53086
    * - die_ptat_vt_first_mv
-     - −2.72669
-     - −2.72669
-     - 24.4952
+     - −17.6869
+     - −60.9149
    * - die_core_vt_last_mv
-     - −0.412615
-     - −0.412615
-     - 0.4457385
+     - −0.129808
+     - 0.2207762
    * - die_npn_area_first
-     - 0.9362694
-     - 0.9362694
-     - 0.9369036
+     - 1.016186
+     - 0.8494144
    * - die_npn_area_last
-     - 1.027696
-     - 1.027696
-     - 1.143564
+     - 1.090143
+     - 0.9065566
 
-In that run the offset code at the pins moved from 54 to 68 with the
-order alone.
+The offset code at the pins read 62 at 52.7 °C in the correct order and
+60 with the buffers first.
 
-Planted fault
--------------
+Mismatch rows
+~~~~~~~~~~~~~
+
+The project's own rows run the trip under the kit's mismatch models.
+
+.. list-table:: mismatch rows
+   :header-rows: 1
+
+   * - row
+     - bench and samples
+     - figure and limit
+   * - trip_error_mismatch
+     - codes, 10 samples at every corner
+     - code_error_c within ±5 °C
+   * - no_flag_below_50_mismatch
+     - codes, the same runs
+     - trips_below_50 (codes whose model trip is below 50 °C), 0
+   * - trip_sigma_code0, trip_sigma_code15 (stretch)
+     - codes, the same runs
+     - σ of the model's trip over the samples, 1.667 °C, which is the
+       specification's 5 °C taken as 3σ
+   * - trip_window_mismatch
+     - window, 5 samples at tt
+     - wrong_decisions, 0
+   * - model_agreement_mismatch
+     - model, 2 samples at tt
+     - trip_delta_c within ±1 °C
+   * - model_same_die
+     - model, the same runs
+     - die_differences, 0
+
+The codes bench fits the model on each sample's die and runs the model's
+own calibration at every code. The window bench (benches/window.py) wakes
+the whole channel four times on each sample, at code 0 at 49.5 and 55 °C
+and at code 15 at 105 and 115 °C, and counts wrong flags and faults. A
+code-0 trip must lie between 50 and 55 °C, and a code-15 trip between 105
+and 115 °C, 115 °C being only a bracket above the junction range.
+model_agreement_mismatch needs two samples because signoff takes no fewer
+for a sampled row, and a sample's transistor search starts ±0.3 °C about
+the model's own trip on that die, since there is no last run to start
+from. The runs below used the schematic core with the ratio calibration's
+ctrl and model (2026-12-27).
+
+.. list-table:: mismatch runs at tt
+   :header-rows: 1
+
+   * - bench
+     - result
+     - time, 3 cores
+   * - codes, nominal and 10 samples
+     - code_error_c −3.51 to 7.35 °C, 2 of 10 outside ±5 °C;
+       trips_below_50 1 on 2 samples (code 0 at 49.07 and 47.76 °C);
+       σ of the trip 2.89 °C at code 0 and 2.49 °C at code 15
+     - 6.2 min
+   * - window, 5 samples
+     - 0 wrong decisions on samples 1 to 4, 2 on sample 5 (no flag at
+       55 °C at code 0 and at 115 °C at code 15)
+     - 15.6 min
+   * - model, nominal and 2 samples
+     - see below
+     - 45 min
+
+.. list-table:: model against transistors at tt, codes 0 and 15
+   :header-rows: 1
+
+   * - die
+     - transistor trip
+     - trim, ratio
+     - model trim
+     - held code
+     - model trip, held code
+     - delta
+     - model trip, ratio code held
+   * - nominal
+     - 52.163, 109.963 °C
+     - 64, 64 and 64, 64
+     - 64, 64
+     - 64, 64
+     - 51.939, 109.694 °C
+     - −0.223, −0.268 °C
+     - the same
+   * - sample 1
+     - 52.053, 110.167 °C
+     - 62, 66 and 64, 68
+     - 68, 68
+     - 72, 72
+     - 52.990, 109.053 °C
+     - +0.937, −1.114 °C
+     - 46.428, 104.747 °C
+   * - sample 2
+     - 54.162, 111.072 °C
+     - 71, 67 and 67, 65
+     - 68, 68
+     - 64, 66
+     - 54.118, 113.334 °C
+     - −0.044, +2.262 °C
+     - 57.348, 112.283 °C
+
+Holding the ratio code alone misses by up to 5.6 °C, because on sample 1
+the comparator's offset is about −1.1 mV and the model has none. Moving the
+held code by the offset codes brings three of the four trips within
+1.1 °C, but on sample 2 at code 15 the channel's offset search left
+−0.55 mV (offset bench at 110.96 °C, which misses residual_offset there),
+so its offset code is two codes off the channel's real offset and the
+comparison misses by 2.3 °C. The offset code is the channel's only
+measure of its offset in these runs, and within the ±0.4 mV that
+residual_offset allows it is worth ±2 °C here, so model_agreement_mismatch
+cannot be held within ±1 °C this way. The offset bench's staircase gives
+the channel's whole offset to 0.05 mV. With it as the model's offset, the
+ratio code held would differ from the transistor trips by about 0.3, 0.9,
+0.1 and 0.1 °C on these four points (estimated from the offset bench at
+54.2 and 110.96 °C, not run in the model bench).
+Planted faults
+--------------
+
+tests/faults/channel_order.patch lists the channel's pin buffers,
+logic_supply, ctrl and the buffers between them ahead of its analog
+blocks. Nominal runs draw nothing and see the same circuit: a nominal wake
+at 80 °C gave the same flag, offset code, ratio code and wake time
+(2.801 µs) with and without it. Under a mismatch seed the channel then
+draws another die than the model's block runs, and the model bench stops
+after its first four transistor runs with die_differences = 8 on both
+samples, so model_same_die fails (signoff sim of the model bench on a
+patched copy, samples 1 and 2 at tt, 6.7 minutes on 3 cores).
+model_agreement_mismatch, which misses without the fault, is not its
+target.
+
 
 tests/faults/thr_dac_fingers.patch gives bits 2 and 3 of the code DAC each
 other's finger counts in one half of the mirrored finger row, in the
@@ -471,48 +590,50 @@ make model-spread
 The block runs are repeated on mismatch samples at tt (``signoff sim
 model/records.toml model_fit --samples N``, the kit's mismatch libraries
 for MOS, resistors, capacitors and HBT), and the spread of each fitted
-parameter is taken from them. The npn units are also counted: the kit
-draws 10% σ of emitter area for every instance, so ln(8·r) spreads by
-0.1·√(1 + 1/8) and ΔVBE by that times NF·kT/q, and the larger of the
-counted and sampled ΔVBE spread is used. The model then runs 200 fixed
-seeds (doc/model_spread.csv).
+parameter is taken from them. Both ΔVBEs hold the npn groups' area term,
+so we take the covariance of the two, evaluated at 80 °C, as the variance
+of the area term (AREA_SIGMA_MV), and what each ΔVBE spreads beyond it as
+its own part (DVBE_SIGMA_MV in measure, EQUAL_SIGMA_MV at equal density).
+The npn units are also counted: the kit draws 10% σ of emitter area for
+every instance, so with eight units in each group ln(A_Y/A_X) spreads by
+0.1·√(1/8 + 1/8), and the larger of the counted and sampled area term is
+used. The threshold, trim and offset spreads are taken as before. The model
+then runs 200 fixed seeds (doc/model_spread.csv) and prints each code's
+trip spread and the worst code.
 
-On 2026-12-26 (working tree of that date, ``make model-spread`` with 10
-samples) the block parameters spread as below, and the trips with them.
+The steps of ``make model-spread`` were run on the schematic core with the
+ratio calibration's ctrl and model (2026-12-27), because the drawn core
+was being redrawn, so doc/model_spread.csv is still the record of the
+first design. With 10 block samples the parameters spread as below.
 
-.. list-table:: block spread at tt, 10 samples
+.. list-table:: block spread at tt, 10 samples, ratio-calibrated front end
    :header-rows: 1
 
    * - parameter
      - σ
-   * - ΔVBE at 80 °C, sampled
-     - 4.49 mV
-   * - ΔVBE at 80 °C, npn units counted
-     - 3.31 mV
+   * - area term at 80 °C, sampled (counted: 1.56 mV)
+     - 1.72 mV
+   * - measure ΔVBE beyond the area term
+     - 0 (the sampled covariance exceeds the measure ΔVBE's own variance)
+   * - equal-density ΔVBE beyond the area term
+     - 0.10 mV
    * - base threshold B
-     - 0.80 mV
+     - 0.53 mV
    * - code step (sum of W0 to W3)
      - 1.0%
    * - trim LSB
-     - 2.3%
+     - 2.4%
    * - raw offset Vos
-     - 0.40 mV
+     - 0.56 mV
+
+Over 200 seeds the trip's σ was 2.72 to 2.79 °C, largest at code 15, and
+13 to 20 of the 200 seeds lay outside ±5 °C at each code, most at code 0.
+The ratio calibration takes the area term out, as planned, and what is
+left is mostly the base threshold, whose copies are not yet sized for
+matching (0.53 mV, about 2.7 °C σ). In the first design the trip spread
+by 22.7 to 23.1 °C σ with 166 to 169 of 200 seeds outside ±5 °C.
 
 The raw offset in this table is the pair's balance alone, because the
-comparator's own offset is not in the DC fit. The offset testbench reads
-the whole channel's raw offset from the trim code, and on two mismatch
-samples at tt it gave −3.1 and +1.5 mV (``signoff sim
-signoff/duithermtrip.toml offset --corner tt --samples 2``, working tree of
-2026-12-26), so the model understates the spread of the raw offset. That
-does not move the model's trip, since calibration nulls the offset.
-
-Over 200 seeds the trip's σ is 22.7 to 23.1 °C at every code, and 166 to
-169 of the 200 seeds lie outside ±5 °C of the programmed threshold at each
-code (doc/model_spread.csv). Calibration nulls only the pair's and the
-comparator's offset, so the spread of ΔVBE (mainly the kit's 10% draw of
-emitter area on the single 1x unit) and of the base threshold reaches the
-trip in full, at about 0.19 mV/K. The sampled ΔVBE spread also holds the
-PTAT copies' mismatch, and with 10 samples it is known to about ±25%.
-Under the kit's mismatch models the trip error of a single die is
-therefore far outside the specification's ±5 °C, while the rows that
-judge it (trip_error, model_codes) run without mismatch.
+comparator's own offset is not in the DC fit. That does not move the
+model's trip, since both calibrations null the offset, but it does matter
+when the model holds a code of the transistors (see Sign-off figures).
