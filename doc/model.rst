@@ -441,6 +441,10 @@ ctrl and model (2026-12-27).
        trips_below_50 1 on 2 samples (code 0 at 49.07 and 47.76 °C);
        σ of the trip 2.89 °C at code 0 and 2.49 °C at code 15
      - 6.2 min
+   * - codes at ss_cold and ff_hot, nominal and samples 1 and 2
+     - code_error_c 2.09 and 6.55 °C at ss_cold, 3.66 and 8.01 °C at
+       ff_hot, no trip below 50 °C
+     - 1.2 and 1.1 min
    * - window, 5 samples
      - 0 wrong decisions on samples 1 to 4, 2 on sample 5 (no flag at
        55 °C at code 0 and at 115 °C at code 15)
