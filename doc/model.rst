@@ -430,7 +430,7 @@ the model's own trip on that die, since there is no last run to start
 from. The runs below used the schematic core with the ratio calibration's
 ctrl and model (2026-12-27).
 
-.. list-table:: mismatch runs at tt
+.. list-table:: mismatch runs
    :header-rows: 1
 
    * - bench
