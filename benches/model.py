@@ -159,7 +159,10 @@ def deck(title, header, netlist, temperature, vdd, lines):
     body = (ROOT / "benches/lib/model_blocks.cir").read_text()
     # after the analyses, since an npn unit's area reads 0 before the first one where the kit leaves it unset
     prints = die.control_lines(die.probes(netlist))
-    control = [".control", "set wr_singlescale", "set wr_vecnames", *lines, *prints, ".endc", ".end"]
+    # A failed operating point fails every sweep after it too, each taking minutes, so
+    # ngspice stops at the first; run_blocks then runs the deck again with another gmin.
+    control = [".control", "set strict_errorhandling", "set wr_singlescale", "set wr_vecnames",
+               *lines, *prints, ".endc", ".end"]
     text = "\n".join([f"* {title}", header, f".temp {temperature:g}", f".param supply={vdd:g}",
                       netlist, body, *control]) + "\n"
     return text.replace("$ROOT", str(ROOT))
