@@ -497,12 +497,14 @@ def same_die(block_die, channel, fail=True):
 
 
 def held_code(ratio, trim, model_trim):
-    """DAC code that the model holds in measure to compare its trip with a transistor trip.
+    """DAC code that the model holds in measure on a mismatch sample.
 
     The block runs give the pair's offset but not the comparator's, which the
     channel's offset code (trim) holds and the model's (model_trim) does not, so
     the transistors' ratio code is moved by the difference of the two offset
-    codes. A nominal die has none, and the model holds the ratio code itself.
+    codes. The comparator's offset comes from mismatch, so on a nominal die the
+    model holds the ratio code itself, and a code of difference there is only
+    the two offset searches' residuals.
     """
     code = ratio - trim + model_trim
     if not 0 <= code <= 127:
@@ -561,7 +563,7 @@ def main():
         transistor = transistor_trips(folder, TRANSISTOR_BRACKETS, TRANSISTOR_STEP, blocks["die"])
     deltas = []
     for code, (trip, trim, ratio) in transistor.items():
-        hold = held_code(ratio, trim, codes[code].trim)
+        hold = held_code(ratio, trim, codes[code].trim) if sample else ratio
         runs = {}
         for name, value in (("held", hold), ("ratio_held", ratio)):
             runs[name] = run_model(program, folder, f"{name}_code{code}",

@@ -241,18 +241,21 @@ the trip, which shows two codes: the offset code on the trim pins and the
 ratio code, read from the buffered DAC bits tr0 to tr6 at the last strobe
 before valid. The block runs give the pair's offset but not the
 comparator's, so on a mismatch sample the model's offset code differs
-from the channel's by the comparator's offset. The model therefore holds
-the ratio code moved by the difference of the two offset codes,
+from the channel's by the comparator's offset. On a sample the model
+therefore holds the ratio code moved by the difference of the two offset
+codes,
 
     held = ratio − trim + model trim
 
 where model trim is the offset code of the model's own run at that code.
-On a nominal die the two offset codes agree and the model holds the ratio
-code itself. What remains between the two trips is the difference of the
-two offset searches' residuals, within about half an LSB. The bench also
-prints the model's trip at the ratio code itself
-(``ratio_held_trip_code0_c``), which shows how far the comparator's offset
-alone moves it.
+What remains between the two trips is the difference of the two offset
+searches' residuals. The comparator's offset comes from mismatch, so on a
+nominal die the model holds the ratio code itself, and there a code of
+difference between the offset codes is only those residuals (63 against
+64 at tt, which moved would have put model_agreement at 0.954 °C instead
+of −0.194 °C). The bench also prints the model's trip at the ratio code
+itself (``ratio_held_trip_code0_c``), which on a sample shows how far the
+comparator's offset alone moves it.
 
 The figures below were made by the model bench with the bench and row
 entries of signoff/duithermtrip.toml in a scratch configuration
@@ -445,18 +448,21 @@ ctrl and model (2026-12-27).
      - code_error_c −3.51 to 7.35 °C, 2 of 10 outside ±5 °C;
        trips_below_50 1 on 2 samples (code 0 at 49.07 and 47.76 °C);
        σ of the trip 2.89 °C at code 0 and 2.49 °C at code 15
-     - 6.2 min
+     - 4.7 min
    * - codes at ss_cold and ff_hot, nominal and samples 1 and 2
      - code_error_c 2.09 and 6.55 °C at ss_cold, 3.66 and 8.01 °C at
        ff_hot, no trip below 50 °C
      - 1.2 and 1.1 min
    * - window, 5 samples
-     - 0 wrong decisions on samples 1 to 4, 2 on sample 5 (no flag at
-       55 °C at code 0 and at 115 °C at code 15)
-     - 15.6 min
-   * - model, nominal and 2 samples
-     - see below
-     - 45 min
+     - 0 wrong decisions on samples 1, 3 and 4, 1 on samples 2 and 5 (no
+       flag at 55 °C at code 0)
+     - 11.6 min
+   * - model, samples 1 and 2
+     - model_agreement_mismatch 0.863 °C, model_same_die 0
+     - 21.8 min
+   * - model, nominal
+     - model_agreement −0.194 °C
+     - 10.3 min
 
 .. list-table:: model against transistors at tt, codes 0 and 15
    :header-rows: 1
@@ -470,44 +476,40 @@ ctrl and model (2026-12-27).
      - delta
      - model trip, ratio code held
    * - nominal
-     - 52.163, 109.963 °C
-     - 64, 64 and 64, 64
+     - 52.088, 109.888 °C
+     - 63, 64 and 63, 64
      - 64, 64
-     - 64, 64
+     - 64, 64 (the ratio code)
      - 51.939, 109.694 °C
-     - −0.223, −0.268 °C
+     - −0.149, −0.194 °C
      - the same
    * - sample 1
-     - 52.053, 110.167 °C
-     - 62, 66 and 64, 68
+     - 52.128, 108.743 °C
+     - 62, 66 and 63, 67
      - 68, 68
      - 72, 72
      - 52.990, 109.053 °C
-     - +0.937, −1.114 °C
-     - 46.428, 104.747 °C
+     - +0.863, +0.311 °C
+     - 46.428, 103.670 °C
    * - sample 2
-     - 54.162, 111.072 °C
-     - 71, 67 and 67, 65
+     - 57.612, 111.072 °C
+     - 71, 70 and 69, 65
      - 68, 68
-     - 64, 66
-     - 54.118, 113.334 °C
-     - −0.044, +2.262 °C
-     - 57.348, 112.283 °C
+     - 67, 64
+     - 57.348, 111.232 °C
+     - −0.264, +0.160 °C
+     - 60.604, 112.283 °C
 
-Holding the ratio code alone misses by up to 5.6 °C, because on sample 1
-the comparator's offset is about −1.1 mV and the model has none. Moving the
-held code by the offset codes brings three of the four trips within
-1.1 °C, but on sample 2 at code 15 the channel's offset search left
-−0.55 mV (offset bench at 110.96 °C, which misses residual_offset there),
-so its offset code is two codes off the channel's real offset and the
-comparison misses by 2.3 °C. The offset code is the channel's only
-measure of its offset in these runs, and within the ±0.4 mV that
-residual_offset allows it is worth ±2 °C here, so model_agreement_mismatch
-cannot be held within ±1 °C this way. The offset bench's staircase gives
-the channel's whole offset to 0.05 mV. With it as the model's offset, the
-ratio code held would differ from the transistor trips by about 0.3, 0.9,
-0.1 and 0.1 °C on these four points (estimated from the offset bench at
-54.2 and 110.96 °C, not run in the model bench).
+Holding the ratio code alone misses by up to 5.7 °C, because on sample 1
+the comparator's offset is about −1.1 mV and the model has none. Moved by
+the difference of the offset codes, the held code brings all four trips
+within 0.9 °C. The offset code is the channel's only measure of its
+offset in these runs, so the comparison is as good as the offset search.
+With the ctrl before the last two ratio decisions took four clocks, the
+offset search left −0.55 mV at 110.96 °C on sample 2 (offset bench, which
+then missed residual_offset there), and the same comparison missed by
+2.3 °C at code 15.
+
 Planted faults
 --------------
 
@@ -520,8 +522,9 @@ draws another die than the model's block runs, and the model bench stops
 after its first four transistor runs with die_differences = 8 on both
 samples, so model_same_die fails (signoff sim of the model bench on a
 patched copy, samples 1 and 2 at tt, 6.7 minutes on 3 cores).
-model_agreement_mismatch, which misses without the fault, is not its
-target.
+model_agreement_mismatch gets no figure either, but model_same_die is the
+fault's target, because its figure is exact while the trip comparison
+sits within a few tenths of a degree of its limit.
 
 
 tests/faults/thr_dac_fingers.patch gives bits 2 and 3 of the code DAC each
