@@ -1,8 +1,9 @@
 // Real-number model of the analog channel: the bias and its ib detector, the
-// diodes' dVBE, the threshold and trim DACs on the pair, and a comparator with
-// seeded decision noise that only compares at each rising strobe, as the ctrl
-// RTL does the search. The defaults are the tt corner at 1.2 V, and a bench
-// compiled with CHANNEL_FIT takes its own fit from channel_fit.svh instead.
+// diodes' dVBE in measure and at equal density, the threshold and trim DACs on
+// the pair, and a comparator with seeded decision noise that only compares at
+// each rising strobe, as the ctrl RTL runs the searches. The defaults are the
+// tt corner at 1.2 V, and a bench compiled with CHANNEL_FIT takes its own fit
+// from channel_fit.svh instead.
 `timescale 1ns/1ps
 
 `ifdef CHANNEL_FIT
@@ -27,6 +28,12 @@
 `endif
 `ifndef FIT_DVBE_MV
 `define FIT_DVBE_MV 0.0
+`endif
+`ifndef FIT_EQUAL_RATIO
+`define FIT_EQUAL_RATIO 1.0
+`endif
+`ifndef FIT_EQUAL_MV
+`define FIT_EQUAL_MV 0.0
 `endif
 `ifndef FIT_THR_T_REF_C
 `define FIT_THR_T_REF_C 80.0
@@ -78,8 +85,14 @@
 `endif
 
 // mismatch, none unless a spread fit gives it
+`ifndef FIT_AREA_SIGMA_MV
+`define FIT_AREA_SIGMA_MV 0.0
+`endif
 `ifndef FIT_DVBE_SIGMA_MV
 `define FIT_DVBE_SIGMA_MV 0.0
+`endif
+`ifndef FIT_EQUAL_SIGMA_MV
+`define FIT_EQUAL_SIGMA_MV 0.0
 `endif
 `ifndef FIT_THR_BASE_SIGMA_MV
 `define FIT_THR_BASE_SIGMA_MV 0.0
@@ -102,6 +115,8 @@ module channel #(
     parameter real AREA_RATIO    = `FIT_AREA_RATIO,
     parameter real CURRENT_RATIO = `FIT_CURRENT_RATIO,
     parameter real DVBE_FIT_MV   = `FIT_DVBE_MV,
+    parameter real EQUAL_RATIO   = `FIT_EQUAL_RATIO,
+    parameter real EQUAL_FIT_MV  = `FIT_EQUAL_MV,
 
     // threshold DAC, input-referred at THR_T_REF_C and VDD_REF_V
     parameter real THR_T_REF_C   = `FIT_THR_T_REF_C,
@@ -130,7 +145,9 @@ module channel #(
 
     // mismatch, drawn once at time zero when MISMATCH_SEED is not zero
     parameter int  MISMATCH_SEED      = 0,
+    parameter real AREA_SIGMA_MV      = `FIT_AREA_SIGMA_MV,
     parameter real DVBE_SIGMA_MV      = `FIT_DVBE_SIGMA_MV,
+    parameter real EQUAL_SIGMA_MV     = `FIT_EQUAL_SIGMA_MV,
     parameter real THR_BASE_SIGMA_MV  = `FIT_THR_BASE_SIGMA_MV,
     parameter real THR_STEP_SIGMA     = `FIT_THR_STEP_SIGMA,
     parameter real TRIM_LSB_SIGMA     = `FIT_TRIM_LSB_SIGMA,
@@ -156,13 +173,16 @@ module channel #(
     localparam real TRIM_CENTRE = 63.5;
 
     // bench controls
-    // A bench holds the trim (trim_hold >= 0) to compare a trip with another
-    // run's trim, and sets noise_scale to 0 for noiseless decisions.
+    // A bench holds the DAC code of measure (trim_hold >= 0) to compare a trip
+    // with another run's code, and sets noise_scale to 0 for noiseless
+    // decisions. area_mv sets the area term, common to both dVBEs, directly.
     int  trim_hold   = -1;
     real noise_scale = 1.0;
+    real area_mv     = 0.0;
 
     // this instance's draw
-    real dvbe_shift_mv = 0.0;
+    real dvbe_shift_mv  = 0.0;
+    real equal_shift_mv = 0.0;
     real base_shift_mv = 0.0;
     real step_scale    = 1.0;
     real lsb_mv        = TRIM_LSB_MV;
@@ -206,6 +226,10 @@ module channel #(
         lsb_mv = TRIM_LSB_MV * (1.0 + TRIM_LSB_SIGMA * value);
         draw_gaussian(state, value);
         offset_mv = OFFSET_MV + OFFSET_SIGMA_MV * value;
+        draw_gaussian(state, value);
+        area_mv = AREA_SIGMA_MV * value;
+        draw_gaussian(state, value);
+        equal_shift_mv = EQUAL_SIGMA_MV * value;
     endtask
 
     real draw;
@@ -216,12 +240,19 @@ module channel #(
         repeat (8) noise_state = next_state(noise_state);
     end
 
-    // dVBE of the 1x and 8x diodes, VBIC ideality with its temperature term
+    // VBIC ideality with its temperature term, times kT/q
+    function automatic real nf_vt_mv(input real temperature_c);
+        return 1000.0 * NF * (1.0 + TNF * (temperature_c - TNOM_C)) * BOLTZMANN_OVER_Q * (temperature_c + KELVIN);
+    endfunction
+
+    // dVBE in measure, qy dense
     function automatic real dvbe_mv(input real temperature_c);
-        real nf;
-        nf = NF * (1.0 + TNF * (temperature_c - TNOM_C));
-        return 1000.0 * nf * BOLTZMANN_OVER_Q * (temperature_c + KELVIN)
-               * $ln(AREA_RATIO * CURRENT_RATIO) + DVBE_FIT_MV + dvbe_shift_mv;
+        return nf_vt_mv(temperature_c) * $ln(AREA_RATIO * CURRENT_RATIO) + DVBE_FIT_MV + area_mv + dvbe_shift_mv;
+    endfunction
+
+    // dVBE at equal density, where the ratio search nulls it with the offset
+    function automatic real equal_dvbe_mv(input real temperature_c);
+        return nf_vt_mv(temperature_c) * $ln(EQUAL_RATIO) + EQUAL_FIT_MV + area_mv + equal_shift_mv;
     endfunction
 
     // The threshold is a ratio of rppd resistors times the SoC's bandgap, so
@@ -245,9 +276,14 @@ module channel #(
         return (trim - TRIM_CENTRE) * lsb_mv * ib_scale();
     endfunction
 
-    // comparator input in measure at a held trim, positive when hot
+    // comparator input in measure at a held DAC code, positive when hot
     function automatic real measure_mv(input int code, input int trim, input real temperature_c);
         return dvbe_mv(temperature_c) - threshold_mv(code, temperature_c) + offset_mv - trim_mv(trim);
+    endfunction
+
+    // comparator input in the ratio search, positive while the code is low
+    function automatic real ratio_mv(input real trim, input real temperature_c);
+        return equal_dvbe_mv(temperature_c) + offset_mv - trim_mv(trim);
     endfunction
 
     // dVBE rises about 0.19 mV/K and the threshold far less, so the input
@@ -291,11 +327,11 @@ module channel #(
             // no tail current: the latch falls to its own side
             dec <= #2 COMPARATOR_SIDE;
         end else begin
-            trim_code = (trim_hold >= 0 && !cal) ? real'(trim_hold) : real'(dac) + (half ? 0.5 : 0.0);
+            trim_code = (trim_hold >= 0 && thr_on) ? real'(trim_hold) : real'(dac) + (half ? 0.5 : 0.0);
             draw_gaussian(noise_state, draw);
             comparator_mv = offset_mv - trim_mv(trim_code) + NOISE_MV_RMS * noise_scale * draw;
             if (!cal)
-                comparator_mv += dvbe_mv(temperature_c);
+                comparator_mv += thr_on ? dvbe_mv(temperature_c) : equal_dvbe_mv(temperature_c);
             if (thr_on)
                 comparator_mv -= threshold_mv(code_q, temperature_c);
             hot_side = comparator_mv > 0.0;

@@ -4,9 +4,7 @@
 // rises and down 30 ns after it falls.
 `timescale 1ns/1ps
 
-module duithermtrip_model #(
-    parameter int WAKE_CYCLES = 16
-) (
+module duithermtrip_model (
     input  logic       clk,
     input  logic       en,
     input  logic       rst_n,
@@ -28,9 +26,7 @@ module duithermtrip_model #(
 
     assign #(20, 30) logic_ok = en;
 
-    ctrl #(
-        .WAKE_CYCLES(WAKE_CYCLES)
-    ) control (
+    ctrl control (
         .clk     (clk),
         .en      (en),
         .rst_n   (rst_n),

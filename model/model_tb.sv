@@ -18,8 +18,9 @@ module model_tb;
     real sweep_from = -20.0, sweep_to = 110.0, sweep_step = 1.0;
     int polls = 0;
 
+    // trim pins (the offset code) and the DAC code that measure used (the ratio code)
     task automatic poll(input int poll_code, input real temperature, output logic hot,
-                        output logic poll_fault, output int poll_trim);
+                        output logic poll_fault, output int poll_trim, output int poll_ratio);
         code = 4'(poll_code);
         temperature_c = temperature;
         @(negedge clk) en = 1'b1;
@@ -28,6 +29,7 @@ module model_tb;
         hot = flag;
         poll_fault = fault;
         poll_trim = trim;
+        poll_ratio = dut.dac;
         en = 1'b0;
         #300;
         polls++;
@@ -36,27 +38,30 @@ module model_tb;
     task automatic bisect(input int poll_code);
         real cool, hot_c, middle;
         logic hot, poll_fault;
-        int poll_trim, trim_at_trip;
+        int poll_trim, poll_ratio, trim_at_trip, ratio_at_trip;
         cool = low_c;
         hot_c = high_c;
-        poll(poll_code, cool, hot, poll_fault, poll_trim);
+        poll(poll_code, cool, hot, poll_fault, poll_trim, poll_ratio);
         if (poll_fault || hot) begin
-            $fatal(1, "code %0d flags or faults at %.2f C (flag %b, fault %b, trim %0d)",
-                   poll_code, cool, hot, poll_fault, poll_trim);
+            $fatal(1, "code %0d flags or faults at %.2f C (flag %b, fault %b, trim %0d, ratio %0d)",
+                   poll_code, cool, hot, poll_fault, poll_trim, poll_ratio);
         end
-        poll(poll_code, hot_c, hot, poll_fault, poll_trim);
+        poll(poll_code, hot_c, hot, poll_fault, poll_trim, poll_ratio);
         if (poll_fault || !hot) begin
-            $fatal(1, "code %0d does not flag at %.2f C (flag %b, fault %b, trim %0d)",
-                   poll_code, hot_c, hot, poll_fault, poll_trim);
+            $fatal(1, "code %0d does not flag at %.2f C (flag %b, fault %b, trim %0d, ratio %0d)",
+                   poll_code, hot_c, hot, poll_fault, poll_trim, poll_ratio);
         end
         trim_at_trip = poll_trim;
+        ratio_at_trip = poll_ratio;
         while (hot_c - cool > resolution) begin
             middle = 0.5 * (cool + hot_c);
-            poll(poll_code, middle, hot, poll_fault, poll_trim);
+            poll(poll_code, middle, hot, poll_fault, poll_trim, poll_ratio);
             if (poll_fault) begin
-                $fatal(1, "code %0d faults at %.3f C (trim %0d)", poll_code, middle, poll_trim);
+                $fatal(1, "code %0d faults at %.3f C (trim %0d, ratio %0d)", poll_code, middle, poll_trim,
+                       poll_ratio);
             end
             trim_at_trip = poll_trim;
+            ratio_at_trip = poll_ratio;
             if (hot)
                 hot_c = middle;
             else
@@ -64,15 +69,16 @@ module model_tb;
         end
         $display("trip_code%0d_c = %.4f", poll_code, 0.5 * (cool + hot_c));
         $display("trim_code%0d = %0d", poll_code, trim_at_trip);
+        $display("ratio_code%0d = %0d", poll_code, ratio_at_trip);
         $display("closed_code%0d_c = %.4f", poll_code,
-                 dut.analog.trip_c(poll_code, trim_hold >= 0 ? trim_hold : trim_at_trip));
+                 dut.analog.trip_c(poll_code, trim_hold >= 0 ? trim_hold : ratio_at_trip));
     endtask
 
     task automatic scan(input int poll_code);
         logic hot, poll_fault;
-        int poll_trim;
+        int poll_trim, poll_ratio;
         for (real t = sweep_from; t <= sweep_to + 1e-6; t += sweep_step) begin
-            poll(poll_code, t, hot, poll_fault, poll_trim);
+            poll(poll_code, t, hot, poll_fault, poll_trim, poll_ratio);
             $display("sweep code %0d at %.2f C: flag %b fault %b trim %0d", poll_code, t, hot, poll_fault, poll_trim);
         end
     endtask

@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 
 module ctrl #(
-    parameter int WAKE_CYCLES = 16
+    parameter int WAKE_CYCLES = 8
 ) (
     input  logic       clk,
     input  logic       en,
@@ -26,46 +26,48 @@ module ctrl #(
 );
 
     logic run, decided, valid_core, flag_core, fault_core;
+    logic [6:0] offset_code;
 
     ctrl_core #(
         .WAKE_CYCLES(WAKE_CYCLES)
     ) core (
-        .clk     (clk),
-        .en      (en),
-        .rst_n   (rst_n),
-        .logic_ok(logic_ok),
-        .code    (code),
-        .tmode   (tmode),
-        .dec     (dec),
-        .ib_ok   (ib_ok),
-        .run     (run),
-        .cal     (cal),
-        .thr_on  (thr_on),
-        .code_q  (code_q),
-        .dac     (dac),
-        .half    (half),
-        .strobe  (strobe),
-        .flag    (flag_core),
-        .decided (decided),
-        .valid   (valid_core),
-        .fault   (fault_core)
+        .clk        (clk),
+        .en         (en),
+        .rst_n      (rst_n),
+        .logic_ok   (logic_ok),
+        .code       (code),
+        .tmode      (tmode),
+        .dec        (dec),
+        .ib_ok      (ib_ok),
+        .run        (run),
+        .cal        (cal),
+        .thr_on     (thr_on),
+        .code_q     (code_q),
+        .dac        (dac),
+        .half       (half),
+        .strobe     (strobe),
+        .flag       (flag_core),
+        .decided    (decided),
+        .valid      (valid_core),
+        .fault      (fault_core),
+        .offset_code(offset_code)
     );
 
     ctrl_hold hold (
-        .en        (en),
-        .rst_n     (rst_n),
-        .logic_ok  (logic_ok),
-        .run       (run),
-        .decided   (decided),
-        .valid_core(valid_core),
-        .flag_core (flag_core),
-        .fault_core(fault_core),
-        .dac       (dac),
-        .pd        (pd),
-        .valid     (valid),
-        .flag      (flag),
-        .fault     (fault),
-        .trim      (trim)
+        .en         (en),
+        .rst_n      (rst_n),
+        .logic_ok   (logic_ok),
+        .run        (run),
+        .decided    (decided),
+        .valid_core (valid_core),
+        .flag_core  (flag_core),
+        .fault_core (fault_core),
+        .offset_code(offset_code),
+        .pd         (pd),
+        .valid      (valid),
+        .flag       (flag),
+        .fault      (fault),
+        .trim       (trim)
     );
 
 endmodule

@@ -1,15 +1,13 @@
-// Switched part of the channel control: clock gate, enable synchroniser,
-// sequencer and SAR. It runs on the switched logic supply, which is off in
-// power-down, and every register is cleared until logic_ok reports that
-// supply up, so each wake starts from reset. en clears the synchroniser, the
-// sequencer, decided and valid at once, so any low pulse on en restarts the
-// wake count. decided opens the hold latches in ctrl_hold at the decision and
-// valid follows one gated clock later, so flag, fault and trim are settled at
-// the pins before valid rises.
+// Switched part of the channel control (clock gate, enable synchroniser,
+// sequencer and SAR), on the switched logic supply and held in reset until
+// logic_ok reports that supply up. A low pulse on en clears the synchroniser,
+// the sequencer, decided and valid, so it restarts the wake. The trim DAC
+// follows the SAR's trial code, the trim latches in ctrl_hold take the offset
+// code when decided opens them, and valid follows one gated clock later.
 `timescale 1ns/1ps
 
 module ctrl_core #(
-    parameter int WAKE_CYCLES = 16
+    parameter int WAKE_CYCLES = 8
 ) (
     input  logic       clk,
     input  logic       en,
@@ -29,17 +27,17 @@ module ctrl_core #(
     output logic       flag,
     output logic       decided,
     output logic       valid,
-    output logic       fault
+    output logic       fault,
+    output logic [6:0] offset_code
 );
 
     logic pd;
-    logic [6:0] trim;
 
     logic gclk;
     logic busy;
     logic core_rst_n, en_clear_n;
     logic en_meta, awake;
-    logic sar_load, sar_run, sar_strobe;
+    logic sar_load, sar_resume, sar_run, sar_strobe, sar_last;
     logic seq_strobe, decide;
     logic trim_fault, bias_fault;
     logic ib_q;
@@ -51,7 +49,7 @@ module ctrl_core #(
         .GATE(en | busy)
     );
 
-    // The decision, fault and trim registers are not cleared by en, so they
+    // The decision, fault and code registers are not cleared by en, so they
     // hold until ctrl_hold has closed its latches on a falling en.
     assign core_rst_n = rst_n & logic_ok;
 
@@ -74,30 +72,35 @@ module ctrl_core #(
         .clk      (gclk),
         .rst_n    (en_clear_n),
         .awake    (awake),
-        .tmode    (tmode),
-        .code     (code),
-        .busy     (busy),
-        .pd       (pd),
-        .cal      (cal),
-        .thr_on   (thr_on),
-        .code_q   (code_q),
-        .sar_load (sar_load),
-        .sar_run  (sar_run),
-        .strobe_en(seq_strobe),
-        .decide   (decide)
+        .tmode     (tmode),
+        .code      (code),
+        .sar_last  (sar_last),
+        .busy      (busy),
+        .pd        (pd),
+        .cal       (cal),
+        .thr_on    (thr_on),
+        .half      (half),
+        .code_q    (code_q),
+        .sar_load  (sar_load),
+        .sar_resume(sar_resume),
+        .sar_run   (sar_run),
+        .strobe_en (seq_strobe),
+        .decide    (decide)
     );
 
     sar search (
-        .clk      (gclk),
-        .rst_n    (core_rst_n),
-        .load     (sar_load),
-        .run      (sar_run),
-        .dec      (dec),
-        .trim     (trim),
-        .half     (half),
-        .strobe_en(sar_strobe),
-        .done     (),
-        .fault    (trim_fault)
+        .clk        (gclk),
+        .rst_n      (core_rst_n),
+        .load       (sar_load),
+        .resume     (sar_resume),
+        .run        (sar_run),
+        .dec        (dec),
+        .code       (dac),
+        .offset_code(offset_code),
+        .strobe_en  (sar_strobe),
+        .last       (sar_last),
+        .done       (),
+        .fault      (trim_fault)
     );
 
     // Strobe in the low half of the gated clock. The enables change just after
@@ -129,7 +132,6 @@ module ctrl_core #(
 
     assign fault = trim_fault | bias_fault;
     assign run   = ~pd;
-    assign dac   = trim;
 
     // latch open, then valid a clock later
     always_ff @(posedge gclk or negedge en_clear_n) begin

@@ -14,7 +14,7 @@ module ctrl_hold (
     input  logic       valid_core,
     input  logic       flag_core,
     input  logic       fault_core,
-    input  logic [6:0] dac,
+    input  logic [6:0] offset_code,
     output logic       pd,
     output logic       valid,
     output logic       flag,
@@ -32,7 +32,7 @@ module ctrl_hold (
     sg13g2_dlhrq_1 fault_latch (.Q(fault), .D(fault_core), .GATE(open), .RESET_B(rst_n));
 
     for (genvar index = 0; index < 7; index++) begin : trim_latches
-        sg13g2_dlhrq_1 latch (.Q(trim[index]), .D(dac[index]), .GATE(open), .RESET_B(rst_n));
+        sg13g2_dlhrq_1 latch (.Q(trim[index]), .D(offset_code[index]), .GATE(open), .RESET_B(rst_n));
     end
 
 endmodule

@@ -1,15 +1,16 @@
-// Wake, calibrate, measure and decide, counted in clocks of the gated clock.
-// The channel leaves power-down when the synchronised enable is seen, lets the
-// bias settle for WAKE_CYCLES with the input switch in calibrate and the trim
-// DAC on its MSB trial, hands the next CAL_CYCLES to the SAR, then switches to
-// measure with the threshold on tail 2 and takes one decision. With tmode set
-// the threshold stays at zero and a decision is taken on every clock after
-// calibration.
+// Wake, offset calibration, ratio calibration, measure and decide, in clocks of
+// the gated clock. The channel leaves power-down when the synchronised enable
+// is seen and lets the bias settle for WAKE_CYCLES with the pair's inputs
+// shorted and the trim DAC on the first trial. The SAR then runs the offset
+// search, and with the switch on the diodes at equal density the ratio search;
+// each phase ends with the SAR's last decision. Measure turns on the threshold
+// and the dense group's copies, and one decision is taken. With tmode set the
+// ratio search is left out, the threshold stays at zero and a decision is
+// taken on every clock after the offset calibration.
 `timescale 1ns/1ps
 
 module sequencer #(
-    parameter int WAKE_CYCLES = 16,
-    parameter int CAL_CYCLES  = 24,
+    parameter int WAKE_CYCLES = 8,
     parameter int MEAS_CYCLES = 4
 ) (
     input  logic       clk,
@@ -17,12 +18,15 @@ module sequencer #(
     input  logic       awake,
     input  logic       tmode,
     input  logic [3:0] code,
+    input  logic       sar_last,
     output logic       busy,
     output logic       pd,
     output logic       cal,
     output logic       thr_on,
+    output logic       half,
     output logic [3:0] code_q,
     output logic       sar_load,
+    output logic       sar_resume,
     output logic       sar_run,
     output logic       strobe_en,
     output logic       decide
@@ -31,7 +35,8 @@ module sequencer #(
     typedef enum logic [2:0] {
         IDLE,
         WAKE,
-        CALIBRATE,
+        OFFSET,
+        RATIO,
         MEASURE,
         DECIDE,
         DONE
@@ -41,27 +46,33 @@ module sequencer #(
     logic [4:0] count;
     logic       tmode_q;
 
-    assign busy      = phase != IDLE;
-    assign sar_load  = phase == IDLE && awake;
-    assign sar_run   = phase == CALIBRATE;
-    assign decide    = phase == DECIDE || (phase == DONE && tmode_q);
-    assign strobe_en = decide;
-    assign thr_on    = (phase == MEASURE || phase == DECIDE || phase == DONE) && !tmode_q;
+    assign busy       = phase != IDLE;
+    assign sar_load   = phase == IDLE && awake;
+    assign sar_run    = phase == OFFSET || phase == RATIO;
+    assign decide     = phase == DECIDE || (phase == DONE && tmode_q);
+    assign strobe_en  = decide;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase   <= IDLE;
-            count   <= '0;
-            pd      <= 1'b1;
-            cal     <= 1'b1;
-            code_q  <= '0;
-            tmode_q <= 1'b0;
+            phase      <= IDLE;
+            count      <= '0;
+            pd         <= 1'b1;
+            cal        <= 1'b1;
+            thr_on     <= 1'b0;
+            half       <= 1'b0;
+            code_q     <= '0;
+            tmode_q    <= 1'b0;
+            sar_resume <= 1'b0;
         end else if (!awake) begin
-            phase <= IDLE;
-            pd    <= 1'b1;
-            cal   <= 1'b1;
+            phase      <= IDLE;
+            pd         <= 1'b1;
+            cal        <= 1'b1;
+            thr_on     <= 1'b0;
+            half       <= 1'b0;
+            sar_resume <= 1'b0;
         end else begin
-            count <= count + 5'd1;
+            count      <= count + 5'd1;
+            sar_resume <= 1'b0;
 
             case (phase)
                 IDLE: begin
@@ -69,21 +80,35 @@ module sequencer #(
                     count   <= '0;
                     pd      <= 1'b0;
                     cal     <= 1'b1;
+                    half    <= 1'b1;
                     code_q  <= code;
                     tmode_q <= tmode;
                 end
 
                 WAKE:
                     if (count == 5'(WAKE_CYCLES - 1)) begin
-                        phase <= CALIBRATE;
+                        phase <= OFFSET;
                         count <= '0;
                     end
 
-                CALIBRATE:
-                    if (count == 5'(CAL_CYCLES - 1)) begin
-                        phase <= MEASURE;
-                        count <= '0;
-                        cal   <= 1'b0;
+                OFFSET:
+                    if (sar_last) begin
+                        if (tmode_q)
+                            phase <= MEASURE;
+                        else
+                            phase <= RATIO;
+                        count      <= '0;
+                        cal        <= 1'b0;
+                        half       <= !tmode_q;
+                        sar_resume <= !tmode_q;
+                    end
+
+                RATIO:
+                    if (sar_last) begin
+                        phase  <= MEASURE;
+                        count  <= '0;
+                        thr_on <= 1'b1;
+                        half   <= 1'b0;
                     end
 
                 MEASURE:

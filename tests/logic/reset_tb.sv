@@ -103,11 +103,11 @@ module reset_tb;
         if (checking)
             #1 scan();
 
-    // The running instance must decide within 60 clocks, or the scan has
+    // The running instance must decide within 80 clocks, or the scan has
     // checked nothing.
     task automatic expect_valid(input string after);
         int seen = 0;
-        repeat (60) begin
+        repeat (80) begin
             @(posedge clk);
             if (valid === 1'b1)
                 seen++;
@@ -136,10 +136,10 @@ module reset_tb;
         @(negedge clk) en = 1'b0;
         repeat (10) @(posedge clk);
 
-        // rst_n asserted mid-poll, in calibration
+        // rst_n asserted mid-poll, in the offset search
         phase = "rst_n asserted mid-poll";
         #7 en = 1'b1;
-        repeat (30) @(posedge clk);
+        repeat (20) @(posedge clk);
         #10 rst_n = 1'b0;
         repeat (3) @(posedge clk);
         #10 rst_n = 1'b1;

@@ -12,6 +12,7 @@ module valid_tb;
     logic logic_ok;
     int failures = 0;
     real balance = 40.3;
+    real area = 0.0;
     logic hot = 1'b0;
 
     ctrl dut (.*);
@@ -21,9 +22,13 @@ module valid_tb;
     // the switched supply comes up 20 ns after en and collapses 30 ns after it
     assign #(20, 30) logic_ok = en;
 
-    // comparator stand-in: hot in measure, offset near code 40 in calibration
+    // comparator stand-in: offset near code 40 in the offset search, the area
+    // term added at equal density, hot in measure
     always @(posedge strobe)
-        dec <= cal ? (balance - (dac + (half ? 0.5 : 0.0)) > 0.0) : hot;
+        if (thr_on)
+            dec <= hot;
+        else
+            dec <= balance + (cal ? 0.0 : area) - (dac + (half ? 0.5 : 0.0)) > 0.0;
 
     task automatic check(input logic condition, input string what);
         if (condition !== 1'b1) begin
@@ -54,6 +59,7 @@ module valid_tb;
         @(posedge valid);
         #10 check(flag === 1'b0, "poll 1 flag low");
         check(trim == 7'd40, "poll 1 trim at the nearer code");
+        check(dac == 7'd40, "poll 1 ratio code equal to the offset code with no area term");
         #200 en = 1'b0;
         #1 check(valid === 1'b0, "valid clears as en falls");
 
@@ -68,6 +74,7 @@ module valid_tb;
         #1 check(valid === 1'b0, "valid low three clocks after en rises");
 
         // a code change in measure must not reach the threshold DAC
+        area = -9.4;
         @(posedge thr_on);
         code = 4'd9;
         repeat (2) @(posedge clk);
@@ -75,7 +82,9 @@ module valid_tb;
         @(posedge valid);
         #10 check(flag === 1'b1, "poll 2 flag high");
         check(code_q == 4'd0, "code held at the decision");
+        check(trim == 7'd40 && dac == 7'd31, "poll 2 trim at the offset code and the DAC at the ratio code");
         code = 4'd0;
+        area = 0.0;
 
         // a glitch on en shorter than a clock restarts the wake
         @(negedge clk);
