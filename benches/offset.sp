@@ -4,8 +4,8 @@
 .include $ROOT/benches/lib/reference.spice
 
 * Staircase: 17 levels from -0.8 mV to +0.8 mV, 100 ns (two decisions) each,
-* from 2.6 us. benches/offset_post.py reads it with the same numbers.
-.param stair_start=2.6u stair_step=100n stair_first=-0.8m stair_rise=0.1m
+* from 2.2 us. benches/offset_post.py reads it with the same numbers.
+.param stair_start=2.2u stair_step=100n stair_first=-0.8m stair_rise=0.1m
 
 vsupply vdd 0 {vdd}
 vsupply_ref vddref 0 {vdd}
@@ -50,7 +50,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(valid) v(flag) v(fault) v(q1) v(q8_switch) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
-tran 2n 4.4u
+tran 2n 4.0u
 wrdata offset.txt v(valid) v(flag) v(fault) v(q1,q8_switch) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
 .endc
 .end

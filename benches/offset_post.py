@@ -13,10 +13,10 @@ from measure.records import RecordError, crossings, read_wrdata, value_at  # noq
 from measure.staircase import StaircaseError, switching_point  # noqa: E402
 
 # the staircase of benches/offset.sp
-STAIR_START = 2.6e-6
+STAIR_START = 2.2e-6
 STAIR_STEP = 100e-9
 STAIR_LEVELS = 17
-T_STOP = 4.4e-6
+T_STOP = 4.0e-6
 LSB_MV = 0.2
 
 

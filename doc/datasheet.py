@@ -169,20 +169,25 @@ does not.
 Poll timing
 ===========
 
-A poll takes 49 clocks of the 20 MHz clock after ``en`` rises, 2.45 µs in
+A poll takes 54 clocks of the 20 MHz clock after ``en`` rises, 2.70 µs in
 every run. The result stays on ``flag``, ``fault`` and ``trim`` after ``en``
 falls, and ``valid`` clears within a few nanoseconds of the fall.
 
-==============  ======  ====================================================
-phase           clocks  what happens
-==============  ======  ====================================================
-synchronise     2       en passes two flops, the logic supply comes up
-wake            16      bias, tails and ΔVBE settle, trim on its MSB trial
-calibrate       24      SAR, three clocks a bit, then one centring decision
-measure         4       inputs to the diodes, threshold current to tail 2
-decide          1       latch strobed, flag registered, outputs latched
-valid           1       valid rises one clock after the outputs settle
-==============  ======  ====================================================
+==================  ======  ==================================================
+phase               clocks  what happens
+==================  ======  ==================================================
+synchronise         3       en passes two flops, the logic supply comes up,
+                            and pd falls a clock later
+wake                8       bias and tails settle, diodes at equal density,
+                            trim on its first trial
+offset calibration  19      inputs shorted, seven decisions, the last one
+                            rounding to the nearer code (trim pins)
+ratio calibration   18      inputs on the diodes at equal density, six
+                            decisions from the offset code
+measure             4       dense group's copies and threshold current on
+decide              1       latch strobed, flag registered, outputs latched
+valid               1       valid rises one clock after the outputs settle
+==================  ======  ==================================================
 
 .. figure:: datasheet_wake.png
 

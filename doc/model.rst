@@ -14,13 +14,22 @@ channel's sign-off simulates.
 Equations
 ---------
 
-The diodes give
+The diodes give, in measure (thr_on high, qy dense),
 
-    ΔVBE(T) = NF(T) · kT/q · ln(8 · r) + d,   NF(T) = NF · (1 + TNF · (T − TNOM))
+    ΔVBE(T) = NF(T) · kT/q · ln(8 · r) + d + a + m,   NF(T) = NF · (1 + TNF · (T − TNOM))
+
+and at equal density (thr_on low), where the ratio calibration runs,
+
+    ΔVBE0(T) = NF(T) · kT/q · ln(r0) + d0 + a + m0
 
 with the kit's npn13G2 terms NF = 1.018, TNF = 1.5e-4 /K and TNOM = 27 °C
-(VBIC card in sg13g2_hbt_mod.lib), the 1:8 unit ratio of the npn array, and
-two fitted terms: r, the current ratio of the PTAT copies, and the offset d.
+(VBIC card in sg13g2_hbt_mod.lib), the 8:1 density of measure, and fitted
+terms: r and d for qy − qx in measure (AREA_RATIO · CURRENT_RATIO is 8 · r,
+DVBE_MV is d), r0 and d0 at equal density (EQUAL_RATIO, default 1, and
+EQUAL_MV, default 0). The area term a, VT·ln(A_Y/A_X) of the kit's emitter
+area draw, is common to both, so the ratio calibration cancels it. m and m0
+are the mismatch of each configuration alone (the 8:1 copy ratio in
+measure, for instance).
 
 The threshold is a ratio of rppd resistors times the SoC's bandgap, so
 every threshold term is multiplied by vbg_ratio and by the share of ib that
@@ -35,19 +44,27 @@ and 6.0 mV), αB and αW their small temperature terms and S(c) the supply
 sensitivity, interpolated between codes 0 and 15. The bit weights are
 fitted one by one, so a slip between two code bits shows in the model.
 
-In calibration the pair's inputs are shorted and the comparator sees
+In the offset calibration the pair's inputs are shorted and the
+comparator sees
 
-    v = Vos − (trim + half/2 − 63.5) · LSB
+    v = Vos − (dac + half/2 − 63.5) · LSB
+
+in the ratio calibration
+
+    v = ΔVBE0(T) + Vos − (dac + half/2 − 63.5) · LSB
 
 and in measure
 
-    v = ΔVBE(T) − Vth(c, T) + Vos − (trim − 63.5) · LSB + n
+    v = ΔVBE(T) − Vth(c, T) + Vos − (dac − 63.5) · LSB + n
 
-where Vos is the raw offset (systematic from the block runs, plus an
-optional mismatch draw), LSB the trim step and n the decision noise, a
-Gaussian draw from a fixed-seed generator at each strobe. The comparator
-only compares. The SAR in the ctrl RTL does the search and the half-LSB
-centring decision, so the residual after calibration is the RTL's.
+where dac is the trial code or, in measure, the ratio code, Vos is the raw
+offset (systematic from the block runs, plus an optional mismatch draw),
+LSB the trim step and n the decision noise, a Gaussian draw from a
+fixed-seed generator at each strobe (in every configuration). The
+comparator only compares. The SAR in the ctrl RTL does both searches and
+their rounding decisions, so the residual after calibration is the RTL's.
+After ideal calibrations the trip is where ΔVBE − ΔVBE0 meets Vth, which
+holds neither Vos nor a.
 
 The latch samples at each rising strobe and its output follows 2 ns later.
 Three cases override the comparison.
@@ -102,12 +119,37 @@ flag, valid, fault, trim out) and the same four real inputs. Its instances
 are ``control`` (ctrl) and ``analog`` (channel), and logic_ok follows en up
 20 ns after it rises and down 30 ns after it falls.
 
-The channel provides the functions ``dvbe_mv(T)``, ``threshold_mv(code, T)``
-and ``trip_c(code, trim)``, the last being the junction temperature where
-the decision flips at a code with a trim held and no noise. A bench can set
-``analog.trim_hold`` (−1 is off) to hold the trim in measure, set
-``analog.noise_scale`` to 0 for noiseless decisions, and call
-``analog.draw_mismatch(seed)`` for another mismatch sample.
+The channel provides the functions ``dvbe_mv(T)``, ``equal_dvbe_mv(T)``,
+``threshold_mv(code, T)``, ``ratio_mv(dac, T)`` (the comparator input in the
+ratio calibration) and ``trip_c(code, dac)``, the last being the junction
+temperature where the decision flips at a code with the DAC code of measure
+held and no noise. A bench can set ``analog.trim_hold`` (−1 is off) to hold
+the DAC code while thr_on is high, which leaves both searches alone, set
+``analog.noise_scale`` to 0 for noiseless decisions, set ``analog.area_mv``
+for an area term of its own, and call ``analog.draw_mismatch(seed)`` for
+another mismatch sample. A draw sets, in this order, the measure ΔVBE's own
+shift (DVBE_SIGMA_MV), the threshold base (THR_BASE_SIGMA_MV), the code step
+(THR_STEP_SIGMA), the trim LSB (TRIM_LSB_SIGMA), the raw offset
+(OFFSET_SIGMA_MV), the area term (AREA_SIGMA_MV) and the equal-density
+ΔVBE's own shift (EQUAL_SIGMA_MV), so the first five match the draws of a
+seed before the ratio calibration.
+
+model/model_tb.sv bisects the trip of each code on wake-and-decide polls and
+prints, for each code c:
+
+====================  ===================================================
+line                  value
+====================  ===================================================
+``trip_code{c}_c``    trip temperature from the polls
+``trim_code{c}``      trim pins at the trip, the offset code
+``ratio_code{c}``     DAC code that measure used at the trip, the ratio
+                      code from ctrl (``trim_hold`` replaces it in the
+                      channel when set)
+``closed_code{c}_c``  ``trip_c`` at trim_hold, or else at the ratio code
+====================  ===================================================
+
+With ``+sweep=1`` it prints one line a poll instead, ``sweep code N at T C:
+flag F fault F trim N``, trim being the offset code.
 
 Fit
 ---

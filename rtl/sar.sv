@@ -1,11 +1,10 @@
 // Trim searches of the offset and the ratio calibration.
 // Each search moves a trial code up while the comparator reads a positive
-// input and down otherwise, with the half-LSB element on, so the last decision
-// rounds to the nearer code. The steps shrink more slowly than by halves, so a
-// decision taken before the previous step has settled is made good by the
-// steps after it, and the large early steps can take two clocks each. The
-// offset search starts from 63.5 and its result is kept for the trim pins; the
-// ratio search starts from that result. Trial codes saturate at 0 and 127.
+// input and down otherwise, by a table of steps, with the half-LSB element on
+// so that the last decision rounds to the nearer code. The offset search
+// starts from 63.5 and its result is kept for the trim pins; the ratio search
+// starts from that result and reaches 31 codes below it and 32 above. Trial
+// codes saturate at 0 and 127.
 `timescale 1ns/1ps
 
 module sar (
@@ -25,59 +24,33 @@ module sar (
 
     localparam logic [6:0] CODE_START = 7'd63;
     localparam logic [6:0] CODE_MAX   = 7'd127;
-    localparam int OFFSET_DECISIONS = 9;
-    localparam int RATIO_DECISIONS  = 8;
+    localparam int OFFSET_DECISIONS = 7;
+    localparam int RATIO_DECISIONS  = 6;
 
     // schedule
     // Clocks of each decision, counted from the step before it, and the step
-    // that follows it. With two clocks the pair outputs still lag the step by
-    // up to 18% and the latch's kick by about one LSB, with three by 4.5% and
-    // 0.15 LSB, so each step is less than the sum of the steps after it by
-    // more than the lag that its own decision may carry.
+    // that follows it. A step of the trim DAC that toggles many bits kicks the
+    // pair outputs by up to 19 LSB two clocks later and 2.5 LSB three clocks
+    // later, so every decision after a step takes three clocks. The first
+    // offset decision needs one, as its trial has been on the DAC through the
+    // wake, and the first ratio decision two, plus the clock that starts the
+    // search, after the switch.
     function automatic logic [2:0] clocks(input logic ratio, input logic [3:0] index);
-        if (!ratio)
-            case (index)
-                4'd0:    return 3'd1;
-                4'd1,
-                4'd2,
-                4'd3,
-                4'd4,
-                4'd5:    return 3'd2;
-                default: return 3'd3;
-            endcase
+        if (index != 4'd0)
+            return 3'd3;
         else
-            case (index)
-                4'd0:    return 3'd1;
-                4'd1,
-                4'd2,
-                4'd3,
-                4'd4:    return 3'd2;
-                default: return 3'd3;
-            endcase
+            return ratio ? 3'd2 : 3'd1;
     endfunction
 
     function automatic logic [5:0] step(input logic ratio, input logic [3:0] index);
-        if (!ratio)
-            case (index)
-                4'd0:    return 6'd40;
-                4'd1:    return 6'd16;
-                4'd2:    return 6'd12;
-                4'd3:    return 6'd6;
-                4'd4:    return 6'd4;
-                4'd5,
-                4'd6:    return 6'd2;
-                default: return 6'd1;
-            endcase
-        else
-            case (index)
-                4'd0:    return 6'd16;
-                4'd1:    return 6'd12;
-                4'd2:    return 6'd6;
-                4'd3:    return 6'd4;
-                4'd4,
-                4'd5:    return 6'd2;
-                default: return 6'd1;
-            endcase
+        case (index)
+            4'd0:    return ratio ? 6'd16 : 6'd32;
+            4'd1:    return ratio ? 6'd8 : 6'd16;
+            4'd2:    return ratio ? 6'd4 : 6'd8;
+            4'd3:    return ratio ? 6'd2 : 6'd4;
+            4'd4:    return ratio ? 6'd1 : 6'd2;
+            default: return 6'd1;
+        endcase
     endfunction
 
     logic       ratio;
@@ -102,13 +75,13 @@ module sar (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            code   <= '0;
+            code        <= '0;
             offset_code <= '0;
-            ratio  <= 1'b0;
-            index  <= '0;
-            slot   <= '0;
-            done   <= 1'b0;
-            fault  <= 1'b0;
+            ratio       <= 1'b0;
+            index       <= '0;
+            slot        <= '0;
+            done        <= 1'b0;
+            fault       <= 1'b0;
         end else if (load) begin
             code  <= CODE_START;
             ratio <= 1'b0;

@@ -12,8 +12,8 @@ module logic_tb;
     // search with its first clock, measure, decide, valid
     localparam int START_CLOCKS  = 2 + 1;
     localparam int WAKE_CLOCKS   = 8;
-    localparam int OFFSET_CLOCKS = 1 + 5 * 2 + 3 * 3;
-    localparam int RATIO_CLOCKS  = 1 + 1 + 4 * 2 + 3 * 3;
+    localparam int OFFSET_CLOCKS = 1 + 6 * 3;
+    localparam int RATIO_CLOCKS  = 1 + 2 + 5 * 3;
     localparam int OFFSET_END    = START_CLOCKS + WAKE_CLOCKS + OFFSET_CLOCKS;
     localparam int RATIO_END     = OFFSET_END + RATIO_CLOCKS;
     localparam int VALID_CLOCKS  = RATIO_END + 4 + 1 + 1;
