@@ -177,10 +177,11 @@ proc share {} {
     set ::rows [lreplace $::rows end-1 end [concat $below $above]]
 }
 
-# npn array, 1x unit in the centre
-lappend rows [list ptap {q q8} {q q8} {q q8}]
-lappend rows [list ptap {q q8} {q q1} {q q8}]
-lappend rows [list ptap {q q8} {q q8} {q q8}]
+# npn array, groups qy and qx in a checkerboard
+lappend rows [list ptap {q qy} {q qx} {q qy} {q qx}]
+lappend rows [list ptap {q qx} {q qy} {q qx} {q qy}]
+lappend rows [list ptap {q qy} {q qx} {q qy} {q qx}]
+lappend rows [list ptap {q qx} {q qy} {q qx} {q qy}]
 
 # output capacitors
 lappend rows [list ptap {c 23.79 outn vss} {c 23.79 outp vss} {c 23.79 outp vss} {c 23.79 outn vss}]
@@ -215,9 +216,9 @@ lappend rows [list ptap [list tub {{n 10 2 4 top1 top1 level1} {n 10 1 16 vdd in
 share
 
 # cascodes
-lappend rows [list ptap {n 4 4 16 s1 vcas ta} {n 4 4 16 s2 vcas tb} {n 4 4 16 s2 vcas bf}]
-lappend rows [list ptap {n 4 4 16 ybs vcas bs} {n 4 4 16 vcas vcas xr} {n 4 4 1 vp inp xf} \
-    {n 4 4 16 s1 vcas ys1} {n 4 4 16 s2 vcas ys2}]
+lappend rows [list ptap {n 8 8 12 s1 vcas ta} {n 8 8 12 s2 vcas tb} {n 4 4 16 s2 vcas bf}]
+lappend rows [list ptap {n 4 4 16 ybs vcas bs} {n 4 4 16 vcas vcas xr} {n 4 4 2 vp inn xf} \
+    {n 8 8 12 s1 vcas ys1} {n 8 8 12 s2 vcas ys2}]
 
 # bias units, pairs mirrored about the code unit
 set units {}
@@ -272,7 +273,7 @@ lappend plogic {p 4 4 1 vcas vp vdd} {p 4 4 1 vp vp vdd} {p 4 4 1 vcas vp vdd} \
     {p 10 2 8 g1 vps vdd} {p 10 2 8 vps vps vdd} {p 10 2 8 g2 vps vdd}
 lappend rows [list ntap {*}$plogic]
 
-set ports {q1 q8 inp inn outp outn vbn thr_on code0 code1 code2 code3 trim0 trim1 trim2 trim3 trim4 trim5 trim6 half vdd vss}
+set ports {qy qx inp inn outp outn vbn thr_on code0 code1 code2 code3 trim0 trim1 trim2 trim3 trim4 trim5 trim6 half vdd vss}
 
 # Rs chain nets carry the threshold current, so their tracks and spines are wide to keep wire
 # resistance out of the threshold. vss is wider still, because a drop along it between the bias
