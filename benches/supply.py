@@ -25,7 +25,7 @@ sys.path.insert(0, str(ROOT))
 from measure import ngspice  # noqa: E402
 from measure.records import RecordError, crossings, read_wrdata, value_at  # noqa: E402
 
-T_STOP = 4.75e-6
+T_STOP = 4.85e-6
 CODE = 0
 THRESHOLD_C = 50.0 + 4 * CODE
 INCLUDES = ["cells/duithermtrip.spice", "build/ctrl/ctrl.spice", "benches/lib/reference.spice"]

@@ -169,7 +169,7 @@ does not.
 Poll timing
 ===========
 
-A poll takes 54 clocks of the 20 MHz clock after ``en`` rises, 2.70 µs in
+A poll takes 56 clocks of the 20 MHz clock after ``en`` rises, 2.80 µs in
 every run. The result stays on ``flag``, ``fault`` and ``trim`` after ``en``
 falls, and ``valid`` clears within a few nanoseconds of the fall.
 
@@ -182,7 +182,7 @@ wake                8       bias and tails settle, diodes at equal density,
                             trim on its first trial
 offset calibration  19      inputs shorted, seven decisions, the last one
                             rounding to the nearer code (trim pins)
-ratio calibration   18      inputs on the diodes at equal density, six
+ratio calibration   20      inputs on the diodes at equal density, six
                             decisions from the offset code
 measure             4       dense group's copies and threshold current on
 decide              1       latch strobed, flag registered, outputs latched

@@ -493,23 +493,30 @@ Front end leaked twice as much in power-down
 
 Two-clock steps met the trim DAC's kick
   The plan gave the small late steps of each search two clocks, from a lag
-  of about 9% of the previous step seen with the first SAR. A copy of the
-  tree whose SAR stepped through a fixed list of trial codes, six clocks
-  each, read the preamp outputs 25 to 175 ns after every step in the wake
-  testbench (schematic, the new front end before it landed, tt, ss_cold and
-  ff_hot). A step that toggles many bits of the trim DAC kicks the outputs
-  in its own direction, far beyond its size. After 63.5 to 64.5 they were
-  still 9.1 to 19.3 LSB from their final value at 75 ns, 2.0 to 2.6 LSB at
-  125 ns and 0.21 to 0.43 LSB at 175 ns, and after 64.5 to 63.5 3.9 to 8.7,
-  0.85 to 1.13 and 0.11 to 0.18 LSB. A step of eight codes that sets one bit
-  (47.5 to 55.5) was within 0.4 LSB at 125 ns. The landed front end gave
-  6.0 and 8.0 LSB at 75 ns and 1.1 and 1.2 LSB at 125 ns after 63.5 to 64.5
-  at tt and ss_cold. With the trim switches cut from 2/0.5 µm to 1/0.13 µm
-  in a further copy, the kick at tt fell to 2.3, 0.37 and 0.06 LSB at 75,
-  125 and 175 ns, so most of it is the charge of the switch gates. A search
-  with two clocks a step would have to absorb errors of up to 19 LSB, so
-  every decision after a step takes three clocks and the searches are
-  binary, with a wake of 8 clocks (16 before), which brings valid to the
-  54th clock. Over 10 mismatch samples the offset testbench then gave
-  residuals of −0.25 to 0.05 mV at tt and −0.15 to 0.05 mV at ff_hot on the
-  same front end.
+  of about 9% of the previous step seen with the first SAR. Copies of the
+  tree whose SAR stepped through a fixed list of trial codes, six or twenty
+  clocks each, read the preamp outputs after every step in the wake
+  testbench (schematic, front end of c5719aa, tt, ss_cold and ff_hot). A
+  step that toggles bits of the trim DAC kicks the outputs in its own
+  direction, far beyond its size. After 63.5 to 64.5 they were still 9.1 to
+  19.3 LSB from their final value at 75 ns, 2.0 to 2.6 LSB at 125 ns and
+  0.21 to 0.43 LSB at 175 ns, and after 64.5 to 63.5 3.9 to 8.7, 0.85 to
+  1.13 and 0.11 to 0.18 LSB. Clearing bit 0 alone (53.5 to 52.5) left 0.5
+  LSB at 125 ns. With twenty clocks a step nothing slower showed: every step
+  was within 0.08 LSB at 225 ns. The front end before c5719aa gave 6.0 and
+  8.0 LSB at 75 ns and 1.1 and 1.2 LSB at 125 ns after 63.5 to 64.5 at tt
+  and ss_cold. With the trim switches cut from 2/0.5 µm to 1/0.13 µm in a
+  further copy, the kick at tt fell to 2.3, 0.37 and 0.06 LSB at 75, 125
+  and 175 ns, so most of it is the charge of the switch gates.
+
+  A search with two clocks a step would have to absorb errors of up to 19
+  LSB, so every decision after a step now takes three clocks and the
+  searches are binary, with a wake of 8 clocks (16 before). Over 10 mismatch
+  samples the offset testbench gave residuals of −0.25 to 0.05 mV at tt and
+  −0.15 to 0.05 mV at ss_cold and ff_hot. The ratio search was checked with
+  a copy whose tmode decided after it, at the ratio code, on the same
+  staircase. With three clocks for all its decisions it left −0.25 to
+  +0.25 mV at tt over the same 10 samples, and in two of them a decision
+  after a step of one or two codes went the wrong way. With the last two
+  decisions at four clocks it left −0.05 to +0.15 mV, so they take four,
+  and valid rises on the 56th clock.

@@ -27,14 +27,14 @@ leave idle          1       1      0       0     0            code and tmode lat
 wake                8       1      0       1     63           bias and tails settle, the diodes run at
                                                               equal density
 offset search       19      1      0       1     trials       seven decisions from 63.5
-ratio search        18      0      0       1     trials       one clock to start, six decisions from the
+ratio search        20      0      0       1     trials       one clock to start, six decisions from the
                                                               offset code
 measure             4       0      1       0     ratio code   seven copies to qy, threshold on tail 2
 decide              1       0      1       0     ratio code   strobe, flag registered, latches open
 valid               1       0      1       0     ratio code   valid rises
 ==================  ======  =====  ======  ====  ===========  =========================================
 
-valid thus rises on the 54th clock, 2.70 µs after en at 20 MHz. With tmode
+valid thus rises on the 56th clock, 2.80 µs after en at 20 MHz. With tmode
 set at the wake, the ratio search is left out: measure follows the offset
 search with cal low, thr_on low and the offset code on the DAC, and the
 channel decides on every clock from then on, with valid on the 36th clock.
@@ -50,7 +50,7 @@ tests code + 0.5 and keeps the nearer code. Trial codes saturate at 0 and
 search  first trial   steps (codes)             clocks of each decision
 ======  ============  ========================  ======================================
 offset  63.5          32, 16, 8, 4, 2, 1        1, then 3 for each of the other six
-ratio   offset + 0.5  16, 8, 4, 2, 1            2 after the start clock, then 3 each
+ratio   offset + 0.5  16, 8, 4, 2, 1            2 after the start clock, 3, 3, 3, 4, 4
 ======  ============  ========================  ======================================
 
 The ratio search reaches 31 codes below the offset code and 32 above it, a
@@ -63,7 +63,9 @@ the schematic of the new front end the preamp outputs still read 9 to 19 LSB
 away from their final value 75 ns after such a step, 2.0 to 2.6 LSB after
 125 ns and 0.2 to 0.4 LSB after 175 ns, over the three corners. Steps of two
 clocks, even with a redundant search, would therefore lose more than they
-save, and every decision after a step takes three. The design failures list
+save, and every decision after a step takes three. The last two decisions
+of the ratio search take four, because they set the code that the trip
+uses. The design failures list
 gives the runs under "Two-clock steps met the trim DAC's kick".
 
 fault is set when either search ends at 0 or 127 and stays set for the
@@ -119,7 +121,7 @@ by the testbench, and it is common to ΔVBE in measure and at equal density,
 as the kit's draw is. Monitors run through the whole testbench:
 
 - valid may rise only with en high, once a wake, within the specification's
-  3 µs of en, and on the 54th rising clock edge after the enable synchroniser
+  3 µs of en, and on the 56th rising clock edge after the enable synchroniser
   is released (36th in tmode). A wrong count is reported once for each count
   at the end of the run.
 - flag, fault and trim may move only when rst_n clears them or from the

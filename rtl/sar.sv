@@ -30,13 +30,16 @@ module sar (
     // schedule
     // Clocks of each decision, counted from the step before it, and the step
     // that follows it. A step of the trim DAC that toggles many bits kicks the
-    // pair outputs by up to 19 LSB two clocks later and 2.5 LSB three clocks
-    // later, so every decision after a step takes three clocks. The first
-    // offset decision needs one, as its trial has been on the DAC through the
-    // wake, and the first ratio decision two, plus the clock that starts the
-    // search, after the switch.
+    // pair outputs by up to 19 LSB two clocks later, 2.5 LSB three clocks
+    // later and 0.4 LSB four clocks later, so every decision after a step
+    // takes three clocks, and the last two of the ratio search, which set the
+    // trip, take four. The first offset decision needs one, as its trial has
+    // been on the DAC through the wake, and the first ratio decision two, plus
+    // the clock that starts the search, after the switch.
     function automatic logic [2:0] clocks(input logic ratio, input logic [3:0] index);
-        if (index != 4'd0)
+        if (ratio && index >= 4'(RATIO_DECISIONS - 2))
+            return 3'd4;
+        else if (index != 4'd0)
             return 3'd3;
         else
             return ratio ? 3'd2 : 3'd1;

@@ -10,7 +10,7 @@
 * still 8 uA at tt and halving every 20 ns.
 * en falls about 50 ns after valid, and power-down current is read from 0.8
 * to 1.6 us after that.
-.param t_en=0.4u t_off=3.15u
+.param t_en=0.4u t_off=3.25u
 
 vsupply vdd 0 pwl(0 0 20n {vdd})
 vsupply_ref vddref 0 pwl(0 0 20n {vdd})
@@ -59,7 +59,7 @@ set wr_singlescale
 set wr_vecnames
 save v(en) v(valid) v(flag) v(fault) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
 + v(vdd) v(xdut.xchannel.vdd_logic) i(vsupply) i(vsense_ib)
-tran 2n 4.75u uic
+tran 2n 4.85u uic
 
 meas tran ten when v(en)=0.6 rise=1
 meas tran tvalid when v(valid)=0.6 rise=1
@@ -73,12 +73,12 @@ meas tran logic_min min v(xdut.xchannel.vdd_logic) from=1.3u to=tvalid
 
 * power-down from 0.8 us after en falls, which leaves the bias lines time to
 * clamp, and each half of that window on its own to show how far it has settled
-meas tran i_vdd_pd avg i(vsupply) from=3.95u to=4.75u
-meas tran i_ib_pd avg i(vsense_ib) from=3.95u to=4.75u
-meas tran i_vdd_pd1 avg i(vsupply) from=3.95u to=4.35u
-meas tran i_ib_pd1 avg i(vsense_ib) from=3.95u to=4.35u
-meas tran i_vdd_pd2 avg i(vsupply) from=4.35u to=4.75u
-meas tran i_ib_pd2 avg i(vsense_ib) from=4.35u to=4.75u
+meas tran i_vdd_pd avg i(vsupply) from=4.05u to=4.85u
+meas tran i_ib_pd avg i(vsense_ib) from=4.05u to=4.85u
+meas tran i_vdd_pd1 avg i(vsupply) from=4.05u to=4.45u
+meas tran i_ib_pd1 avg i(vsense_ib) from=4.05u to=4.45u
+meas tran i_vdd_pd2 avg i(vsupply) from=4.45u to=4.85u
+meas tran i_ib_pd2 avg i(vsense_ib) from=4.45u to=4.85u
 
 * vdd delivers negative current in ngspice's convention; ib flows into the pin
 let active = (-i_vdd_active + i_ib_active) * 1e6

@@ -12,8 +12,10 @@ of two rppd resistors times the bandgap. The pair's drains are cascoded, and
 each cascode gate follows its own input through a level shift, so the two
 input devices see the same drain-source voltage at the trip whatever vdd is.
 At every wake a SAR sets a 7-bit trim DAC that nulls the pair's and the
-comparator's offset with the pair's inputs shorted, and then one decision is
-taken.
+comparator's offset with the pair's inputs shorted. A second search, from
+that offset code, runs with the pair on the two npn groups at equal density
+and nulls the kit's emitter area draw as well, and then one decision is
+taken with that ratio code on the DAC.
 
 ```
  ib ──►[switch]──► bias ──┬──────────────┬───────────────┬──────────────┐
@@ -44,11 +46,11 @@ holds flag, fault and trim in kit latches and keeps the bias clamped.
 | rst_n | in | asynchronous logic reset |
 | clk | in | 20 MHz, gated inside while en is low |
 | code[3:0] | in | threshold 50 + 4·code °C, latched at wake |
-| tmode | in | test mode, decides every clock with the threshold at zero after calibration |
+| tmode | in | test mode, decides every clock after the offset calibration, with the diodes at equal density, the threshold at zero and the offset code on the DAC |
 | flag | out | junction above the threshold, held through power-down |
 | valid | out | rises one clock after the decision, once flag, fault and trim are settled, and is cleared while en is low |
-| fault | out | calibration ended at trim 0 or 127, or ib was below about half its nominal at the decision, and flag is held low |
-| trim[6:0] | out | calibration code of the last wake, raw offset = (trim − 63.5) × 0.2 mV |
+| fault | out | either search ended at trim 0 or 127, or ib was below about half its nominal at the decision, and flag is held low |
+| trim[6:0] | out | offset calibration code of the last wake, raw offset = (trim − 63.5) × 0.2 mV |
 
 ## Results
 
