@@ -31,10 +31,11 @@ THRESHOLD_C = 50.0 + 4 * CODE
 INCLUDES = ["cells/duithermtrip.spice", "build/ctrl/ctrl.spice", "benches/lib/reference.spice"]
 
 # Expected trims, from the RTL channel (d_cosim) at the same corner and
-# temperature: signoff sim benches/main.toml decide --corner CORNER, with
-# DECIDE_CODE=0, on the schematic of the commit that set these numbers. A refit
-# of the pair or the thresholds can move them by a code, so rerun and update.
-EXPECTED_TRIM = {"tt": 64, "ss_cold": 64, "ff_hot": 64}
+# temperature: trim_code0 of signoff sim signoff/duithermtrip.toml wake --corner
+# CORNER --schematic, first cycle at code 0, on the schematic of the commit that
+# set these numbers. A refit of the pair or the thresholds can move them by a
+# code, so rerun and update.
+EXPECTED_TRIM = {"tt": 63, "ss_cold": 63, "ff_hot": 63}
 
 # figures that the deck prints with echo, as "name = value"
 DECK_FIGURES = ["i_active_ua", "i_pd_ua", "i_pd_first_ua", "i_pd_second_ua", "logic_droop_mv", "t_valid_us"]

@@ -8,7 +8,8 @@ the first supply runs called for, changes the plan; its cases were worked
 through in the same way before it was simulated (L1 to L3). The landed
 design with the split logic, the ib detector and the three-clock SAR was read
 again, and its supply crossings and a DC bench of the front end were run
-(V1 to V5). The table keeps each finding with the test or run that covers it
+(V1 to V5). The ratio calibration was read against the specification and
+the landed cells before it was built (M1 to M6). The table keeps each finding with the test or run that covers it
 today. "Not yet covered" means the part that would cover it is on the
 pending list.
 
@@ -252,6 +253,31 @@ pending list.
        second half is 3 to 30% below the first, so the window was kept.
      - supply bench (figures i_pd_first_ua and i_pd_second_ua beside the
        powerdown_current row)
+   * - M1
+     - With the ratio calibration the sequence does not fit 3 µs: at three
+       clocks a step the second search adds 21 clocks to the landed 49.
+     - fatal
+     - Binary searches with the half-LSB element on and a rounding last
+       decision, seven for the offset and six for the ratio, the first
+       ratio decision two clocks after the search starts, every other
+       decision three clocks, the last two of the ratio search four; wake
+       8 clocks instead of 16. valid rises on the 56th clock, 2.80 µs after
+       en. Two-clock steps were dropped because a step that toggles many
+       trim bits kicks the preamp outputs by up to 19 LSB two clocks later
+       (design failures list).
+     - wake bench at tt, ss_cold and ff_hot (row wake_time, 2.80 µs at each);
+       logic bench clock count (row logic_bench); offset bench over 10
+       samples a corner (row residual_offset)
+   * - M6
+     - The second search's window can pass a trim end, and a code that
+       wraps ends mid-range with about 20 mV of error and no fault.
+     - moderate
+     - Trial codes saturate at 0 and 127, and fault is set once either
+       search ends at an end and stays set for the wake, with flag low.
+     - logic bench cases at the trim ends: offset searches at 0 and 127,
+       ratio searches past 0 and 127 from mid-range offset codes with no
+       trial on the far side of the offset code, and an offset search at
+       127 whose ratio search ends inside (row logic_bench)
 
 The first review also reported, not as a fault of the plan, that the kit's
 npn13G2 mismatch model draws 10% σ of emitter area for every instance, so
