@@ -520,3 +520,12 @@ Two-clock steps met the trim DAC's kick
   after a step of one or two codes went the wrong way. With the last two
   decisions at four clocks it left −0.05 to +0.15 mV, so they take four,
   and valid rises on the 56th clock.
+Supply bench stalled on the PTAT dummy units
+  With the front end of c5719aa and the deck's 100 pA of absolute current
+  tolerance, the kit-cell supply transient at tt stopped at 0.62 µs (time
+  step too small) on one of the seven dummy npn units, as the steered copies
+  move onto them at the end of their kick. A copy of the deck cut at 1.2 µs
+  ran through with 1 nA, and the deck now uses 1 nA. The whole bench at tt
+  then gave 172.0 µA active, 0.28 µA in power-down, 81.8 mV of droop on the
+  switched logic supply, valid 2.80 µs after en, flag low and trim 63, the
+  RTL channel's code (signoff sim of the supply bench, schematic).

@@ -130,41 +130,42 @@ Liberty's slew, capacitance and fanout limits at both corners
 router's DRC count (its last log line, which must agree with its report)
 plus the nets that break an antenna rule on the final database.
 
-The figures below come from ``signoff sim`` of the flow bench with the
-project's limits, on the working tree of 2026-12-26 (after commit 04cd3a5).
-The flow and its DRC took 140 s with three threads, and the whole bench
-2.3 minutes.
+The figures below come from ``signoff sim signoff/duithermtrip.toml flow``
+on the RTL of commit a239474, with both trim searches of the ratio
+calibration. The flow and its DRC took 125 s with three threads, and the
+whole bench 2.1 minutes.
 
 ===========================  ========  ========  =============
 figure                       slow      fast      limit
 ===========================  ========  ========  =============
-setup slack                  7.858 ns  8.832 ns  at least 0 ns
-hold slack                   0.375 ns  0.098 ns  at least 0 ns
+setup slack                  7.686 ns  8.761 ns  at least 0 ns
+hold slack                   0.377 ns  0.100 ns  at least 0 ns
 routing DRC violations       0                   0 (with antennas)
 antenna nets                 0
 electrical violations        0         0
 KLayout DRC, local rules     0
-KLayout DRC, density rules   13
+KLayout DRC, density rules   12
 ===========================  ========  ========  =============
 
-The worst setup path is dec. Its 25 ns half period less the 15 ns budget
-leaves 10 ns, of which the strobe's insertion delay, the input buffer and
-five gates take 2.1 ns at slow, and the clock uncertainty and the register's
-setup time another 0.7 ns. The capture clock's insertion delay gives 0.7 ns
-back. The worst hold path is a register fed back on itself through a mux
-(code_q[3]) at fast, with 0.1 ns of hold uncertainty already taken off.
-Both Liberty corners put the block's supply at the pin voltage, while
-vdd_logic sits below vdd by the header's drop and dips further at each clock
-edge (the logic_supply_droop row). With 7.9 ns of slack on a 50 ns clock we
-don't expect that to matter, but it is not timed.
+The worst setup path runs from dec to bit 5 of the SAR's trial code. Its
+25 ns half period less the 15 ns budget leaves 10 ns, of which the strobe's
+insertion delay, the input buffer and seven gates of the step adder and its
+saturation take 2.3 ns at slow, and the clock uncertainty and the
+register's setup time another 0.7 ns. The capture clock's insertion delay
+gives 0.7 ns back. The worst hold path is a register fed back on itself
+through a mux (code_q[0]) at fast, with 0.1 ns of hold uncertainty already
+taken off. Both Liberty corners put the block's supply at the pin voltage,
+while vdd_logic sits below vdd by the header's drop and dips further at
+each clock edge (the logic_supply_droop row). With 7.7 ns of slack on a
+50 ns clock we don't expect that to matter, but it is not timed.
 
 The platform's minimal KLayout deck (sg13g2_minimal, ORFS's ``make drc``)
-finds no width, space or enclosure error on the final GDS. Its 13 items are the global density and coverage rules of Activ,
+finds no width, space or enclosure error on the final GDS. Its 12 items are the global density and coverage rules of Activ,
 GatPoly and Metal1 to Metal5, which are judged on the whole chip, not on a
-block of 140 µm. The bench prints them apart from the local ones.
+block of 166 µm. The bench prints them apart from the local ones.
 
-The block is 139.86 µm square with a core of 104.16 by 102.06 µm, and its
-cells take 4398 µm² (41% of the core). The SPEF comes from the flow's own
+The block's die is 27,619 µm² and its core 16,780 µm², and its 485 cells
+(no fill) take 6,635 µm², 40% of the core. The SPEF comes from the flow's own
 extraction with the platform's rules, one RC corner for both Liberty
 corners. ``make lvs`` of the flow fails as installed, so there is no LVS of
 the block yet.

@@ -217,7 +217,7 @@ Planted faults
 decided, so valid rises as the hold latches open. The testbench reports the
 held pins moving while valid is high and within 1 ns of its rise in every wake
 where they change. On a patched copy of the tree (``make rtl``) the RTL run
-gave 763 failures. The patched core no longer synthesises into the kit-cell
+gave 766 failures. The patched core no longer synthesises into the kit-cell
 netlist, because Yosys merges the two identical registers and the SPICE
 writer refuses to join two ports, so the copy took its gate-level netlist
 from the unpatched tree, which gave 0 gate failures.
@@ -232,9 +232,8 @@ none.
 Results
 -------
 
-The figures are from ``python3 benches/logic.py`` on the working tree of
-the commit that brought the ratio calibration, with ctrl as RTL and as kit
-cells.
+The figures are from ``signoff sim signoff/duithermtrip.toml logic`` on the
+RTL of commit a239474, with ctrl as RTL and as kit cells.
 
 ==============  ======  =====  ======
 row             limit   tt     status

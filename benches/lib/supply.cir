@@ -46,13 +46,15 @@ ctrim4 trim4 0 10f
 ctrim5 trim5 0 10f
 ctrim6 trim6 0 10f
 
-* gmin of 1e-9 S, 1e10 ohm from every node to ground (rshunt), 100 pA of
+* gmin of 1e-9 S, 1e10 ohm from every node to ground (rshunt), 1 nA of
 * absolute current tolerance and up to 40 iterations a time point: at ss_cold,
 * with gmin of 1e-10 S or the default 1e-12 S, an npn unit stalled the
 * transient at a clock edge (time step too small), and with gmin 1e-9 S and
-* rshunt alone at 2.50 us, with or without the 40 iterations; the 100 pA
-* took it to the end. rshunt adds about 0.05 uA to the power-down figure.
-.option method=gear reltol=1e-4 gmin=1e-9 rshunt=1e10 abstol=1e-10 itl4=40
+* rshunt alone at 2.50 us, with or without the 40 iterations; 100 pA took it
+* to the end. With 100 pA tt then stalled at 0.62 us on the dummy units of the
+* PTAT copies, as the steered copies move onto them at the end of their kick,
+* and 1 nA took it past. rshunt adds about 0.05 uA to the power-down figure.
+.option method=gear reltol=1e-4 gmin=1e-9 rshunt=1e10 abstol=1e-9 itl4=40
 .control
 set num_threads=1
 set wr_singlescale
