@@ -1,12 +1,11 @@
-// Wake, offset calibration, ratio calibration, measure and decide, in clocks of
-// the gated clock. The channel leaves power-down when the synchronised enable
-// is seen and lets the bias settle for WAKE_CYCLES with the pair's inputs
-// shorted and the trim DAC on the first trial. The SAR then runs the offset
-// search, and with the switch on the diodes at equal density the ratio search;
-// each phase ends with the SAR's last decision. Measure turns on the threshold
-// and the dense group's copies, and one decision is taken. With tmode set the
-// ratio search is left out, the threshold stays at zero and a decision is
-// taken on every clock after the offset calibration.
+// Wake, offset calibration, ratio calibration, measure and decide, in clocks
+// of the gated clock. Once the synchronised enable is seen, the bias settles
+// for WAKE_CYCLES with the pair's inputs shorted and the first trial on the
+// trim DAC, and the SAR runs the offset search and then, with the switch on
+// the diodes at equal density, the ratio search, each ending with its last
+// decision. Measure turns on the threshold and the dense group's copies for
+// one decision. With tmode set the ratio search is left out, the threshold
+// stays at zero and every clock after the offset calibration decides.
 `timescale 1ns/1ps
 
 module sequencer #(
