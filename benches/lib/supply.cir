@@ -10,7 +10,7 @@
 * still 8 uA at tt and halving every 20 ns.
 * en falls about 50 ns after valid, and power-down current is read from 0.8
 * to 1.6 us after that.
-.param t_en=0.4u t_off=2.9u
+.param t_en=0.4u t_off=3.25u
 
 vsupply vdd 0 pwl(0 0 20n {vdd})
 vsupply_ref vddref 0 pwl(0 0 20n {vdd})
@@ -46,20 +46,22 @@ ctrim4 trim4 0 10f
 ctrim5 trim5 0 10f
 ctrim6 trim6 0 10f
 
-* gmin of 1e-9 S, 1e10 ohm from every node to ground (rshunt), 100 pA of
+* gmin of 1e-9 S, 1e10 ohm from every node to ground (rshunt), 1 nA of
 * absolute current tolerance and up to 40 iterations a time point: at ss_cold,
 * with gmin of 1e-10 S or the default 1e-12 S, an npn unit stalled the
 * transient at a clock edge (time step too small), and with gmin 1e-9 S and
-* rshunt alone at 2.50 us, with or without the 40 iterations; the 100 pA
-* took it to the end. rshunt adds about 0.05 uA to the power-down figure.
-.option method=gear reltol=1e-4 gmin=1e-9 rshunt=1e10 abstol=1e-10 itl4=40
+* rshunt alone at 2.50 us, with or without the 40 iterations; 100 pA took it
+* to the end. With 100 pA tt then stalled at 0.62 us on the dummy units of the
+* PTAT copies, as the steered copies move onto them at the end of their kick,
+* and 1 nA took it past. rshunt adds about 0.05 uA to the power-down figure.
+.option method=gear reltol=1e-4 gmin=1e-9 rshunt=1e10 abstol=1e-9 itl4=40
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(en) v(valid) v(flag) v(fault) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
 + v(vdd) v(xdut.xchannel.vdd_logic) i(vsupply) i(vsense_ib)
-tran 2n 4.5u uic
+tran 2n 4.85u uic
 
 meas tran ten when v(en)=0.6 rise=1
 meas tran tvalid when v(valid)=0.6 rise=1
@@ -73,12 +75,12 @@ meas tran logic_min min v(xdut.xchannel.vdd_logic) from=1.3u to=tvalid
 
 * power-down from 0.8 us after en falls, which leaves the bias lines time to
 * clamp, and each half of that window on its own to show how far it has settled
-meas tran i_vdd_pd avg i(vsupply) from=3.7u to=4.5u
-meas tran i_ib_pd avg i(vsense_ib) from=3.7u to=4.5u
-meas tran i_vdd_pd1 avg i(vsupply) from=3.7u to=4.1u
-meas tran i_ib_pd1 avg i(vsense_ib) from=3.7u to=4.1u
-meas tran i_vdd_pd2 avg i(vsupply) from=4.1u to=4.5u
-meas tran i_ib_pd2 avg i(vsense_ib) from=4.1u to=4.5u
+meas tran i_vdd_pd avg i(vsupply) from=4.05u to=4.85u
+meas tran i_ib_pd avg i(vsense_ib) from=4.05u to=4.85u
+meas tran i_vdd_pd1 avg i(vsupply) from=4.05u to=4.45u
+meas tran i_ib_pd1 avg i(vsense_ib) from=4.05u to=4.45u
+meas tran i_vdd_pd2 avg i(vsupply) from=4.45u to=4.85u
+meas tran i_ib_pd2 avg i(vsense_ib) from=4.45u to=4.85u
 
 * vdd delivers negative current in ngspice's convention; ib flows into the pin
 let active = (-i_vdd_active + i_ib_active) * 1e6
