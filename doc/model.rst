@@ -295,7 +295,7 @@ searches' residuals. The comparator's offset comes from mismatch, so on a
 nominal die the model holds the ratio code itself, and there a code of
 difference between the offset codes is only those residuals (63 against
 64 at tt, which moved would have put model_agreement at 0.954 °C instead
-of −0.194 °C). The bench also prints the model's trip at the ratio code
+of −0.193 °C). The bench also prints the model's trip at the ratio code
 itself (``ratio_held_trip_code0_c``), which on a sample shows how far the
 comparator's offset alone moves it.
 
@@ -503,7 +503,7 @@ ctrl and model (2026-12-27).
      - model_agreement_mismatch 0.863 °C, model_same_die 0
      - 21.8 min
    * - model, nominal
-     - model_agreement −0.194 °C
+     - model_agreement −0.193 °C
      - 10.3 min
 
 .. list-table:: model against transistors at tt, codes 0 and 15
@@ -523,7 +523,7 @@ ctrl and model (2026-12-27).
      - 64, 64
      - 64, 64 (the ratio code)
      - 51.939, 109.694 °C
-     - −0.149, −0.194 °C
+     - −0.148, −0.193 °C
      - the same
    * - sample 1
      - 52.128, 108.743 °C
