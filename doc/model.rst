@@ -563,7 +563,7 @@ at 80 °C gave the same flag, offset code, ratio code and wake time
 draws another die than the model's block runs, and the model bench stops
 after its first four transistor runs with die_differences = 8 on both
 samples, so model_same_die fails (signoff sim of the model bench on a
-patched copy, samples 1 and 2 at tt, 6.7 minutes on 3 cores).
+patched copy, samples 1 and 2 at tt, 5.5 minutes on 3 cores).
 model_agreement_mismatch gets no figure either, but model_same_die is the
 fault's target, because its figure is exact while the trip comparison
 sits within a few tenths of a degree of its limit.
