@@ -50,12 +50,22 @@ NPN_LINE = re.compile(r"^(x\S*\s.*\bnpn13g2\b.*)$", re.IGNORECASE | re.MULTILINE
 
 
 def without_self_heating(netlist):
-    """netlist with selft=0 on every npn13G2 instance; it must hold at least one."""
-    edited, count = NPN_LINE.subn(r"\1 selft=0", netlist)
+    """netlist with selft=0 on every npn13G2 instance; it must hold at least one.
+
+    A unit that already has selft=0 (the PTAT mirror's dummy units) is left as it is.
+    """
+    def edit(match):
+        line = match.group(1)
+        setting = re.search(r"\bselft\s*=\s*(\S+)", line, re.IGNORECASE)
+        if setting is None:
+            return f"{line} selft=0"
+        if setting.group(1) != "0":
+            raise RecordError(f"an npn13g2 line sets selft={setting.group(1)}: {line}")
+        return line
+
+    edited, count = NPN_LINE.subn(edit, netlist)
     if count == 0:
         raise RecordError("the netlist holds no npn13g2 instance")
-    if re.search(r"\bselft\s*=.*\bselft\s*=", edited, re.IGNORECASE):
-        raise RecordError("an npn13g2 line already sets selft")
     return edited, count
 
 

@@ -529,3 +529,15 @@ Supply bench stalled on the PTAT dummy units
   then gave 172.0 µA active, 0.28 µA in power-down, 81.8 mV of droop on the
   switched logic supply, valid 2.80 µs after en, flag low and trim 63, the
   RTL channel's code (signoff sim of the supply bench, schematic).
+
+Threshold bench stopped on the floating PTAT dummy
+  On the clean-clone run of b2fd231, core_threshold at ss_cold found no
+  operating point at either gmin (time step too small on the first dummy npn
+  unit). In its sweep thr_on is high, the seven steered copies feed qy, and
+  the dummy units carry no current at −20 °C, so their node floated. A
+  narrow copy of vbp now keeps about 25 nA in them. With the keeper alone
+  the point still failed on the same unit's self-heating network; with the
+  keeper and the dummy units' self-heating off the bench gave −0.103 mV
+  (signoff sim of core_threshold at ss_cold on the working tree after
+  02eb135). The supply bench, which turns self-heating off on every npn
+  unit for its kit-cell transient, keeps a unit that already has it off.

@@ -35,6 +35,13 @@ def test_a_unit_that_already_sets_selft_is_refused():
         supply.without_self_heating("X1 q q vss vss npn13g2 nx=1 selft=1\n")
 
 
+def test_a_unit_without_self_heating_is_kept_once():
+    edited, count = supply.without_self_heating("X1 q q vss vss npn13G2 Nx=1 selft=0   ; dummy\n" + NETLIST)
+    assert count == 3
+    assert edited.count("selft=0") == 3
+    assert "X1 q q vss vss npn13G2 Nx=1 selft=0   ; dummy\n" in edited
+
+
 def test_deck_figures_are_read_from_the_echo_lines():
     log = "\n".join(f"{name} = {index}.5" for index, name in enumerate(supply.DECK_FIGURES))
     figures = supply.deck_figures("Circuit: supply\n" + log + "\n")
