@@ -446,13 +446,13 @@ def spread_text(spread):
     source, lines = record(spread)
     sigmas = [float(line["sigma_c"]) for line in lines]
     outside = [int(line["outside_5c_of_200"]) for line in lines]
-    return (f"Mismatch of the diodes is another matter. Under the kit's mismatch models the "
-            f"model's trip spreads {min(sigmas):.1f} to {max(sigmas):.1f} °C σ at every code, and "
-            f"{min(outside)} to {max(outside)} of 200 seeds lie outside ±5 °C of the programmed "
-            f"threshold ({source}). Calibration nulls only the pair's and the comparator's offset, "
-            f"so the spread of ΔVBE, mainly the kit's 10% σ draw of emitter area on each npn "
-            f"instance, reaches the trip in full. No row of the specification runs the trip with "
-            f"mismatch, and this figure comes from the model only.")
+    return (f"Under the kit's mismatch models the model's trip spreads {min(sigmas):.2f} to "
+            f"{max(sigmas):.2f} °C σ at every code, and {min(outside)} to {max(outside)} of 200 seeds "
+            f"lie outside ±5 °C of the programmed threshold ({source}). The record is the model of "
+            f"the design of its date. Before the ratio calibration the kit's draw of npn emitter area "
+            f"reached the trip in full; the ratio calibration takes it out, and doc/model.rst gives "
+            f"the block spreads of both designs. The rows over mismatch samples of the transistor "
+            f"channel are in the table of characteristics with their status.")
 
 
 def core_text(core_run):

@@ -9,8 +9,8 @@ through in the same way before it was simulated (L1 to L3). The landed
 design with the split logic, the ib detector and the three-clock SAR was read
 again, and its supply crossings and a DC bench of the front end were run
 (V1 to V5). The ratio calibration was read against the specification and
-the landed cells before it was built (M1 to M6). The table keeps each finding with the test or run that covers it
-today. "Not yet covered" means the part that would cover it is on the
+the landed cells before it was built (M1 to M6). The table keeps each
+finding with the test or run that covers it today. "Not yet covered" means the part that would cover it is on the
 pending list.
 
 .. list-table::
@@ -261,13 +261,64 @@ pending list.
        decision, seven for the offset and six for the ratio, the first
        ratio decision two clocks after the search starts, every other
        decision three clocks, the last two of the ratio search four; wake
-       8 clocks instead of 16. valid rises on the 56th clock, 2.80 µs after
-       en. Two-clock steps were dropped because a step that toggles many
+       8 clocks instead of 16. valid rises on the 56th clock, 2.8013 µs after
+       en, within the specification's 3 µs and 1.3 ns over the plan's 2.8 µs,
+       which is the output buffers' delay. Two-clock steps were dropped because a step that toggles many
        trim bits kicks the preamp outputs by up to 19 LSB two clocks later
        (design failures list).
      - wake bench at tt, ss_cold and ff_hot (row wake_time, 2.80 µs at each);
        logic bench clock count (row logic_bench); offset bench over 10
        samples a corner (row residual_offset)
+   * - M2
+     - The threshold's magnitude cannot meet its budget at the base copy's
+       inversion level: two 4/4 µm units at gm/ID of about 12 against the
+       four-unit ib diode spread about 0.8 mV σ.
+     - serious
+     - Not yet built. The copies that carry the threshold go to strong
+       inversion where the drain has room, with a wider Rs; the tails keep
+       their bias, since calibration nulls them.
+     - not yet covered; rows trip_error_mismatch and
+       no_flag_below_50_mismatch are on the pending list with their figures
+   * - M3
+     - The random budget broke its own rule: 0.5 °C systematic plus 3 × 0.8
+       °C exceeds the 2.5 °C that code 0 has above 50 °C.
+     - serious
+     - Random total budgeted at 0.11 mV σ and the residual taken from the
+       offset bench; rows over mismatch samples at every corner with the
+       specification's limits: trip error and no flag below 50 °C from the
+       codes bench (10 samples at tt, 2 at ss_cold and ff_hot), and the
+       window bench (5 samples at tt). The budget's threshold line is the
+       part of M2 not yet built.
+     - rows trip_error_mismatch, no_flag_below_50_mismatch and
+       trip_window_mismatch (pending with their figures); trip rows at
+       every corner and both supply crossings (met); row residual_offset
+       over 10 samples a corner (met)
+   * - M4
+     - One mismatch seed is two dies: the kit draws per instance in netlist
+       order, and the model's block deck and the channel deck expanded
+       their instances in different orders.
+     - serious
+     - Every deck of a sample expands the SoC's replica, bias, ptat_mirror
+       and the core first, in that order, ahead of the input switch, the
+       comparator, the buffers, logic_supply and ctrl, and prints the draws
+       of a few devices of each block (die lines).
+     - rows model_agreement_mismatch and model_same_die (the model bench on
+       2 samples at tt); the planted fault that lists the channel's buffers
+       and logic first is caught by model_same_die; a bench fails when two
+       of its runs print different draws
+   * - M5
+     - With one copy of 1.25 µA into eight units the inputs and sources fall
+       41 to 55 mV at 110 °C and tail_conductance fails at ff_hot; with inp
+       on the sparse group the pair never trips.
+     - serious
+     - Nine PMOS copies of about 5 µA each: one fixed into each group and
+       seven steered into qy in measure, so qy carries 5 µA a unit and qx
+       0.6 µA; inp sits on qy, the group that is dense in measure; the tail
+       and trim cascodes are 96/8 µm; the frontend bench judges the margin of
+       the fixed copies and a steered copy above VDSAT.
+     - row tail_conductance at every corner, at 110 °C; the tail bench at
+       both supply crossings (crossing runs); function rows at every corner;
+       the frontend bench (copy margin, at least 100 mV)
    * - M6
      - The second search's window can pass a trim end, and a code that
        wraps ends mid-range with about 20 mV of error and no fault.
@@ -287,5 +338,8 @@ samples of the block runs at tt, with the npn units counted, it puts the
 trip's spread at 22.7 to 23.1 °C σ at every code over 200 seeds, with 166
 to 169 of them outside ±5 °C of the threshold (``make model-spread`` on the
 working tree of 2026-12-26, doc/model.rst). Calibration nulls only the
-offset of the pair and the comparator, so this spread reaches the trip in
-full. The datasheet states it as a figure of the model.
+offset of the pair and the comparator, so this spread reached the trip in
+full. That was the design before the ratio calibration. With it, the steps
+of ``make model-spread`` on the schematic core put the trip at 2.72 to 2.79
+°C σ over 200 seeds (2026-12-27, doc/model.rst), and what is left is mainly
+the base threshold's copy ratio (M2).

@@ -533,11 +533,48 @@ Supply bench stalled on the PTAT dummy units
 Threshold bench stopped on the floating PTAT dummy
   On the clean-clone run of b2fd231, core_threshold at ss_cold found no
   operating point at either gmin (time step too small on the first dummy npn
-  unit). In its sweep thr_on is high, the seven steered copies feed qy, and
-  the dummy units carry no current at −20 °C, so their node floated. A
-  narrow copy of vbp now keeps about 25 nA in them. With the keeper alone
-  the point still failed on the same unit's self-heating network; with the
-  keeper and the dummy units' self-heating off the bench gave −0.103 mV
-  (signoff sim of core_threshold at ss_cold on the working tree after
-  02eb135). The supply bench, which turns self-heating off on every npn
-  unit for its kit-cell transient, keeps a unit that already has it off.
+  unit of ptat_mirror). With the threshold on, the seven steered copies feed
+  qy and the dummy units carry no current, so their node floats. A narrow
+  copy of vbp now keeps about 25 nA in them and they run without
+  self-heating; with both, core_threshold gave −0.103 mV at ss_cold, and
+  neither alone solved it (signoff sim of core_threshold on copies of the
+  working tree after 02eb135). The supply bench, which turns self-heating
+  off on every npn unit for its kit-cell transient, keeps a unit that
+  already has it off.
+
+PTAT dummy units stall the supply transient
+  Not fixed. In the clean-clone run of f398f61 the kit-cell supply
+  transient stopped on the first dummy unit at tt (2.0 µs) and at ss_cold
+  (0.57 µs), with time steps of 2.5e-21 s; ff_hot ran through. Copies of
+  the deck that signoff wrote, run outside CI at ss_cold, stopped on a dummy
+  unit in every form tried: the circuit of 02eb135 with no keeper (0.95 µs
+  in the whole deck, 0.57 µs at tt), the same with the dummy units'
+  self-heating left on (0.57 µs), a keeper of 2.5 µA (0.65 µs, the end of
+  the start-up kick), an NMOS that held the unused dummy at vss (0.65 µs),
+  one unit of seven emitters in place of seven units (0.57 µs) and 1 pF on
+  the dummy node (0.57 µs). In the same clean-clone run one of the model's
+  DC block runs (tt, sample 4, 110 °C, threshold on) found no operating
+  point, with singular inner nodes of the dummy units. The dummy units'
+  VBIC instances are the one part of the channel that stalls these runs;
+  a dummy that does not use the kit's npn model is the next step. The rows
+  of the supply bench at tt and ss_cold stay on the pending list.
+
+Residual offset regressed with the ratio-calibrated front end
+  In the clean-clone run of f398f61, with the new front end (trim and tail
+  side cascodes at l = 8 µm) and the searches at three clocks a decision,
+  residual_offset read −0.55 to 0.15 mV at tt, −0.55 to −0.05 mV at
+  ss_cold and −0.85 to 0.05 mV at ff_hot, 10 of 30 samples outside ±0.4 mV
+  and most of them negative. The trims that missed again ended with their
+  low bits set (31, 47, 71, 79), a search left short at a carry. The worst
+  sample at ff_hot (trim 31, −0.85 mV on the circuit of 02eb135) ended at
+  trim 39 with +0.05 mV with a 10 MHz clock, every slot twice as long, so
+  a trial step has not settled at the strobe. With the 30 fF that the core
+  extraction puts between trim6 and vcas taken out, it ended as before
+  (trim 31, −0.85 mV). A copy with the trim switches cut to 1/0.13 µm had
+  shown the switch gates' charge to be most of the kick, so they are now
+  1/0.13 µm, in the schematic and the drawn core. Over the same 30 samples
+  (signoff sim of the offset bench outside CI on the working tree after
+  f398f61) the residual is −0.55 to 0.05 mV at tt, −0.35 to 0.05 mV at
+  ss_cold and −0.45 to 0.05 mV at ff_hot, 3 samples outside, and ss_cold
+  sample 9 stopped at 2.83 µs on an npn unit of the array (time step too
+  small). Not yet met; what is left of the kick is the next thing to find.

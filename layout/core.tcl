@@ -249,9 +249,9 @@ for {set k 0} {$k < 4} {incr k} {
     lappend switches [list n 4 0.5 1 st on$k cy$k] [list n 4 0.5 1 sc off$k cy$k]
 }
 for {set k 0} {$k < 7} {incr k} {
-    lappend switches [list n 2 0.5 1 ys2 trim$k ty$k] [list n 2 0.5 1 ys1 tb$k ty$k]
+    lappend switches [list n 1 0.13 1 ys2 trim$k ty$k] [list n 1 0.13 1 ys1 tb$k ty$k]
 }
-lappend switches {n 2 0.5 1 ys2 half yh} {n 2 0.5 1 ys1 halfb yh}
+lappend switches {n 1 0.13 1 ys2 half yh} {n 1 0.13 1 ys1 halfb yh}
 lappend rows [list ptap {*}$switches]
 
 # logic, NMOS then PMOS
