@@ -52,7 +52,7 @@ NPN_LINE = re.compile(r"^(x\S*\s.*\bnpn13g2\b.*)$", re.IGNORECASE | re.MULTILINE
 def without_self_heating(netlist):
     """netlist with selft=0 on every npn13G2 instance; it must hold at least one.
 
-    A unit that already has selft=0 (the PTAT mirror's dummy units) is left as it is.
+    A unit that already has selft=0 is left as it is; any other selft value is refused.
     """
     def edit(match):
         line = match.group(1)

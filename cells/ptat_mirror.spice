@@ -43,24 +43,14 @@ xcopy6 qy dummy vbp qy_gate dummy_gate vdd vss ptat_steered
 xcopy7 qy dummy vbp qy_gate dummy_gate vdd vss ptat_steered
 
 * dummy diode
-* Seven units at one copy each sit where qy sits in measure, so the steered
-* drains do not move at the switch and vbp sees no kick. A single unit at
-* 35 uA sat 50 mV higher and stopped the channel's operating point at 80 C
-* (temperature limiting read NaN).
-* In measure the steered copies leave the units, and with no current at all
-* their node floated and stopped the core_threshold sweep's operating point at
-* ss_cold. A narrow copy of vbp keeps about 25 nA in them, so they hold a VBE;
-* it shuts with vbp in power-down. The keeper alone still failed that point on
-* the kit's self-heating network of the first unit, so the units run without
-* self-heating; a dummy's own temperature does not matter.
-xkeeper dummy vbp vdd vdd sg13_lv_pmos w=0.3u l=15u as=0.1p ad=0.1p ps=1.28u pd=1.28u   ; W/L 0.02 against a copy's 4: about 25 nA
-xdummy1 dummy dummy vss vss npn13G2 Nx=1 selft=0   ; dummy unit, 5 uA
-xdummy2 dummy dummy vss vss npn13G2 Nx=1 selft=0   ; dummy unit
-xdummy3 dummy dummy vss vss npn13G2 Nx=1 selft=0   ; dummy unit
-xdummy4 dummy dummy vss vss npn13G2 Nx=1 selft=0   ; dummy unit
-xdummy5 dummy dummy vss vss npn13G2 Nx=1 selft=0   ; dummy unit
-xdummy6 dummy dummy vss vss npn13G2 Nx=1 selft=0   ; dummy unit
-xdummy7 dummy dummy vss vss npn13G2 Nx=1 selft=0   ; dummy unit
+* Two NMOS diodes in series, in moderate inversion at one copy each, sit
+* within about 70 mV of where qy sits in measure from -20 to 110 C (tt), so
+* the steered drains barely move at the switch and vbp sees little kick. The
+* kit's npn units used here before carried no current wherever the threshold
+* is on, and their model stalled DC and transient runs at ss_cold.
+xdummya dummy dummy dummym vss sg13_lv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u   ; upper diode, 35 uA, body at vss
+xdummyb dummym dummym vss vss sg13_lv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u   ; lower diode
+cwire_dummym dummym vss 2f
 
 * wire load estimates
 cwire_vbp vbp vss 10f

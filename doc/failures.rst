@@ -534,30 +534,36 @@ Threshold bench stopped on the floating PTAT dummy
   On the clean-clone run of b2fd231, core_threshold at ss_cold found no
   operating point at either gmin (time step too small on the first dummy npn
   unit of ptat_mirror). With the threshold on, the seven steered copies feed
-  qy and the dummy units carry no current, so their node floats. A narrow
-  copy of vbp now keeps about 25 nA in them and they run without
-  self-heating; with both, core_threshold gave −0.103 mV at ss_cold, and
-  neither alone solved it (signoff sim of core_threshold on copies of the
-  working tree after 02eb135). The supply bench, which turns self-heating
-  off on every npn unit for its kit-cell transient, keeps a unit that
-  already has it off.
+  qy and the seven dummy npn units carry no current, so their node floats.
+  A narrow copy of vbp keeping about 25 nA in them, with their self-heating
+  off, solved that run (−0.103 mV), but in the clean-clone run of 3b9b9b2
+  the same bench failed again at code 15 on the same unit, and in that of
+  f398f61 one of the model's DC block runs (tt, sample 4, 110 °C,
+  threshold on) stopped with singular inner nodes of the dummy units. The
+  dummy is now two NMOS diodes in series, which sit within about 70 mV of
+  qy's measure level at tt from −20 to 110 °C and need no npn model:
+  core_threshold gave −0.053, −0.103 and +0.041 mV at tt, ss_cold and
+  ff_hot (signoff sim of core_threshold on a copy of the working tree after
+  3b9b9b2). The clean-clone runs named in the README are of the design
+  before this change.
 
-PTAT dummy units stall the supply transient
+Supply transient stops at the wake's start
   Not fixed. In the clean-clone run of f398f61 the kit-cell supply
-  transient stopped on the first dummy unit at tt (2.0 µs) and at ss_cold
-  (0.57 µs), with time steps of 2.5e-21 s; ff_hot ran through. Copies of
-  the deck that signoff wrote, run outside CI at ss_cold, stopped on a dummy
-  unit in every form tried: the circuit of 02eb135 with no keeper (0.95 µs
-  in the whole deck, 0.57 µs at tt), the same with the dummy units'
-  self-heating left on (0.57 µs), a keeper of 2.5 µA (0.65 µs, the end of
-  the start-up kick), an NMOS that held the unused dummy at vss (0.65 µs),
-  one unit of seven emitters in place of seven units (0.57 µs) and 1 pF on
-  the dummy node (0.57 µs). In the same clean-clone run one of the model's
-  DC block runs (tt, sample 4, 110 °C, threshold on) found no operating
-  point, with singular inner nodes of the dummy units. The dummy units'
-  VBIC instances are the one part of the channel that stalls these runs;
-  a dummy that does not use the kit's npn model is the next step. The rows
-  of the supply bench at tt and ss_cold stay on the pending list.
+  transient stopped at tt (2.0 µs) and at ss_cold (0.57 µs) on the first
+  dummy npn unit, with time steps of 2.5e-21 s; ff_hot ran through. Copies
+  of the deck that signoff wrote, run outside CI at ss_cold, stopped on a
+  dummy unit in every form of the npn dummy tried: with no keeper (0.95 µs,
+  and 0.57 µs at tt), with its self-heating left on (0.57 µs), a keeper of
+  2.5 µA (0.65 µs), an NMOS holding the unused dummy at vss (0.65 µs), one
+  unit of seven emitters (0.57 µs) and 1 pF on the dummy node (0.57 µs).
+  With the NMOS dummy the tt deck stopped at 0.566 µs on a unit of the npn
+  array instead (x628 of the extracted core). Six of these ten stops fall
+  within 1.5 ns of 0.566 µs, 166 ns after en rises, early in the wake,
+  whichever unit ngspice names. The likely cause is the kit's npn model,
+  with the self-heating that this bench turns off, in the new front end's
+  start-up; the other transient benches keep self-heating and run through
+  the same start. This was not traced further. The rows of the supply bench
+  at tt and ss_cold stay on the pending list.
 
 Residual offset regressed with the ratio-calibrated front end
   In the clean-clone run of f398f61, with the new front end (trim and tail

@@ -206,7 +206,8 @@ at its first failed operating point (``set strict_errorhandling``), and
 the bench runs it again with gmin at 1e-10 S. On sample 2 at tt, with the
 extracted core, a dummy npn unit of ptat_mirror failed the operating point
 of a threshold sweep at 110 °C, and without the stop the sweeps after it
-failed one by one for ten minutes before the retry. The fit is written
+failed one by one for ten minutes before the retry. That dummy is now two NMOS
+diodes (design failures list). The fit is written
 into the run folder as channel_fit.svh, a list of ``define`` lines that
 channel.sv reads when it is compiled with CHANNEL_FIT. Without it every
 parameter has its tt default.
