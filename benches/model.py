@@ -45,11 +45,11 @@ NOISE_MV_RMS = {"tt": 0.0997, "ss_cold": 0.088, "ff_hot": 0.120}
 SETTLE_NS = 400.0
 IB_OK_FRACTION = 0.55
 
-# Final brackets of the transistor trips at tt in the clean-clone run of 7c3559e,
-# on the 0.075 C grid of a bisection to 0.1 C from +-0.3 C about 51.75 and
-# 109.25 C, before the ratio calibration. The search starts from them and, where a
-# trip has moved, widens in steps of one grid cell that double.
-TRANSISTOR_BRACKETS = {0: (51.9, 51.975), 15: (109.25, 109.325)}
+# Final brackets of the transistor trips at tt in the clean-clone run of 3b9b9b2,
+# with the ratio calibration, on the 0.075 C grid that a bisection to 0.1 C from
+# +-0.3 C about 51.75 and 109.25 C lays down. The search starts from them and, where
+# a trip has moved, widens in steps of one grid cell that double.
+TRANSISTOR_BRACKETS = {0: (51.825, 51.9), 15: (108.425, 108.5)}
 TRANSISTOR_RESOLUTION = 0.1
 TRANSISTOR_STEP = 0.075
 # A mismatch sample has no last run, so its search starts +-0.3 C about the
@@ -434,11 +434,12 @@ def model_trips(output, codes):
 
 # transistor trips at tt
 def transistor_trips(folder, brackets, step, block_die):
-    """{code: (trip, trim, ratio code)} bisected on the channel.
+    """{code: (trip, trim, ratio code)} bisected on the channel, or None.
 
     The channel's runs must draw the die of the block runs (block_die), because a
-    comparison of two dies means nothing. That is checked after the first runs, so
-    that a deck drawing another die fails before the bisection.
+    comparison of two dies means nothing. That is checked after the first runs: a
+    deck drawing another die prints how many draws differ and returns None before
+    the bisection, and model_agreement_mismatch then gets no figure.
     """
     sys.path.insert(0, str(ROOT / "benches"))
     from trip import Channel  # noqa: E402
@@ -460,8 +461,13 @@ def transistor_trips(folder, brackets, step, block_die):
     ends = [(code, t) for code, bracket in brackets.items() for t in bracket]
     with ThreadPoolExecutor(workers()) as pool:
         list(pool.map(lambda job: decide(*job), ends))
-    print(f"die_differences = {len(same_die(block_die, channel, fail=False))}", flush=True)
-    same_die(block_die, channel)
+    differ = same_die(block_die, channel, fail=False)
+    print(f"die_differences = {len(differ)}", flush=True)
+    if differ:
+        # model_same_die judges the count; the trip comparison of two dies is left out
+        same_die(block_die, channel, fail=False, show=True)
+        print("note: the channel runs drew another die than the block runs, so no trip is compared", flush=True)
+        return None
 
     def search(code):
         return bisect_trip(lambda t: decide(code, t), brackets[code], resolution=TRANSISTOR_RESOLUTION, step=step)
@@ -477,21 +483,22 @@ def transistor_trips(folder, brackets, step, block_die):
     return found
 
 
-def same_die(block_die, channel, fail=True):
+def same_die(block_die, channel, fail=True, show=False):
     """Draws that differ between the block runs' die and the channel runs so far.
 
-    With fail set, any difference ends the bench.
+    With fail set, any difference ends the bench; with show set, each one is printed.
     """
     try:
         channel_die = channel.die()
     except RuntimeError as error:
         raise BenchError(str(error)) from None
     differ = die.differences(block_die, channel_die)
-    if differ and fail:
+    if differ and (fail or show):
         for label in differ:
             name, block = die.printed(label, block_die[label])
             print(f"die {name}: block runs {block:.7g}, channel runs {die.printed(label, channel_die[label])[1]:.7g}",
                   flush=True)
+    if differ and fail:
         raise BenchError(f"the channel runs drew another die than the block runs ({', '.join(differ)})")
     return differ
 
@@ -561,6 +568,8 @@ def main():
         transistor = transistor_trips(folder, sample_brackets(codes), 2 * SAMPLE_HALF_WIDTH, blocks["die"])
     else:
         transistor = transistor_trips(folder, TRANSISTOR_BRACKETS, TRANSISTOR_STEP, blocks["die"])
+    if transistor is None:
+        return 0
     deltas = []
     for code, (trip, trim, ratio) in transistor.items():
         hold = held_code(ratio, trim, codes[code].trim) if sample else ratio

@@ -117,6 +117,54 @@ to 200 fF. A second pass on a shift network with filtered cascode gates
 passed as well and was superseded when the filter was taken out. The table
 above is the third pass, on the design as it stands.
 
+Ratio-calibrated front end
+--------------------------
+
+The front end of the ratio calibration changed ptat_mirror, npn_array,
+inswitch, bias, the pair's feed cascode and the tail and trim side
+cascodes, so the frontend, dvbe, threshold and tail testbenches were run
+again at the crossings on the working tree after 5271c33 (2026-12-28), with
+the same commands as above; the resistor crossings ran from a throwaway
+configuration with the two corners that the specification's corners leave
+out, ss_res_bcs and ff_res_wcs. preamp and strongarm have not changed since
+fea0b0f, so the noise and comparator rows above stand. The frontend margin
+is now the least margin above VDSAT of the two fixed copies and a steered
+copy.
+
+=======================  ==========  ==================  =================  ========
+block                    bench       crossing            figure             result
+=======================  ==========  ==================  =================  ========
+pair, thr_dac, trim_dac  threshold   ss, −20 °C, 1.32 V  −0.11 mV/V         pass
+pair, thr_dac, trim_dac  threshold   ff, 110 °C, 1.08 V  −0.62 mV/V         fail
+pair, thr_dac, trim_dac  threshold   tt, 27 °C, 1.08 V   −0.16 mV/V         pass
+pair, thr_dac, trim_dac  threshold   ss, rppd bcs        −0.12 mV/V         pass
+pair, thr_dac, trim_dac  threshold   ff, rppd wcs        −0.66 mV/V         fail
+pair tails, DAC units    tail        ss, −20 °C, 1.32 V  0.087 %            pass
+pair tails, DAC units    tail        ff, 110 °C, 1.08 V  0.088 %            pass
+pair tails, DAC units    tail        tt, 27 °C, 1.08 V   0.075 %            pass
+pair tails, DAC units    tail        ss, rppd bcs        0.110 %            fail
+pair tails, DAC units    tail        ff, rppd wcs        0.095 %            pass
+ptat_mirror, npn_array   dvbe        ss, −20 °C, 1.32 V  60.12 mV           pass
+ptat_mirror, npn_array   dvbe        ff, 110 °C, 1.08 V  60.04 mV           pass
+ptat_mirror, npn_array   dvbe        tt, 27 °C, 1.08 V   60.06 mV           pass
+ptat_mirror, npn_array   dvbe        ss, rppd bcs        60.11 mV           pass
+ptat_mirror, npn_array   dvbe        ff, rppd wcs        60.04 mV           pass
+bias, inswitch           frontend    ss, −20 °C, 1.32 V  372 mV             pass
+bias, inswitch           frontend    ff, 110 °C, 1.08 V  246 mV             pass
+bias, inswitch           frontend    tt, 27 °C, 1.08 V   176 mV             pass
+bias, inswitch           frontend    ss, rppd bcs        124 mV             pass
+bias, inswitch           frontend    ff, rppd wcs        498 mV             pass
+=======================  ==========  ==================  =================  ========
+
+Three runs fail and are listed here, not yet mended. The threshold's supply
+sensitivity at ff and 110 °C is −0.62 mV/V at 1.08 V and −0.66 mV/V with
+rppd wcs, against ±0.47 mV/V (−0.35 mV/V before the new front end); at 1.08
+V it moves the threshold by about 0.15 mV, 0.8 °C, over the supply range,
+against the budget's 0.3 °C, and the trip rows at ff_hot and 1.08 V stay
+met. tail_conductance at ss and 110 °C with
+rppd bcs is 0.110 % against 0.1 %, on side 1 of the pair, whose source
+rises by ΔVBE at the trip; no row holds that crossing.
+
 Channel model at the supply crossings
 -------------------------------------
 

@@ -304,8 +304,10 @@ pending list.
        of a few devices of each block (die lines).
      - rows model_agreement_mismatch and model_same_die (the model bench on
        2 samples at tt); the planted fault that lists the channel's buffers
-       and logic first is caught by model_same_die; a bench fails when two
-       of its runs print different draws
+       and logic first, aimed at model_same_die (not counted in the
+       clean-clone run of 3b9b9b2, where the bench ended in an error; the
+       bench now prints the count and ends); a bench fails when two of its
+       runs print different draws
    * - M5
      - With one copy of 1.25 µA into eight units the inputs and sources fall
        41 to 55 mV at 110 °C and tail_conductance fails at ff_hot; with inp

@@ -563,8 +563,16 @@ at 80 °C gave the same flag, offset code, ratio code and wake time
 (2.801 µs) with and without it. Under a mismatch seed the channel then
 draws another die than the model's block runs, and the model bench stops
 after its first four transistor runs with die_differences = 8 on both
-samples, so model_same_die fails (signoff sim of the model bench on a
-patched copy, samples 1 and 2 at tt, 5.5 minutes on 3 cores).
+samples (signoff sim of the model bench on a patched copy, samples 1 and 2
+at tt, 5.5 minutes on 3 cores). In the clean-clone run of 3b9b9b2 the
+fault was not counted as caught: the bench raised an error after printing
+that count, and signoff counts a fault as caught only where a row fails,
+not where it gets no value. The bench now prints the count and the draws
+that differ and ends without the trip comparison, so model_same_die reads
+8 against 0. A patched copy of the working tree after 5271c33 did not get
+that far: on sample 1 its first transistor run went to 3.0 µs with ctrl's
+outputs held low and no valid, which was not traced; the fault's run in CI
+is the check.
 model_agreement_mismatch gets no figure either, but model_same_die is the
 fault's target, because its figure is exact while the trip comparison
 sits within a few tenths of a degree of its limit.

@@ -171,6 +171,13 @@ def test_channel_runs_must_draw_the_block_runs_die():
         model.same_die(one, FakeChannel(None))
 
 
+def test_a_die_difference_is_shown_without_ending_the_bench(capsys):
+    one = {"npn_area_first": 1.1607, "core_vt_last": 2.7e-4}
+    other = {"npn_area_first": 1.1607, "core_vt_last": -1.1e-4}
+    assert model.same_die(one, FakeChannel(other), fail=False, show=True) == ["core_vt_last"]
+    assert "die core_vt_last_mv: block runs 0.27, channel runs -0.11" in capsys.readouterr().out
+
+
 def test_held_code_moves_by_the_offset_codes():
     assert model.held_code(66, 62, 68) == 72
     assert model.held_code(68, 64, 64) == 68

@@ -54,130 +54,101 @@ holds flag, fault and trim in kit latches and keeps the bias clamped.
 
 ## Results
 
-The figures are from `.ci/run` on a clean clone of commit 7c3559e beside a
-copy of the locked limits, 2026-12-27, which ended SIGNOFF OPEN. Its design
-and benches are those of the last commit. The worst value of every row at
-every corner, as the datasheet's table gives it, equals that of the
-clean-clone run of 1f57d5d except ib_copy, which the trip bench now reads
-over 8 runs a corner instead of 14. Every row of the channel simulates the
-drawn core as extracted by Magic with capacitance, its parallel fingers
-merged into one device each by layout/merge.py, with the other blocks as
-schematics, except tail_conductance, whose tail and DAC units are schematic
-copies held at fixed source voltages. Each corner is the specification's: tt
-at 1.2 V and 27 °C, ss_cold at 1.08 V and −20 °C, ff_hot at 1.32 V and 110
-°C. The supply bench, which gives active_current, powerdown_current and the
-kit-cell rows below, now starts from power-up, with en 0.4 µs in, and runs
-at every corner (doc/failures.rst).
+The figures are from `.ci/run` on a clean clone of commit 3b9b9b2 beside a
+copy of the locked limits, 2026-12-28, which ended SIGNOFF FAIL after
+4,544 s. The channel's rows simulate the drawn core as extracted by Magic
+with capacitance, its parallel fingers merged, with the other blocks as
+schematics; tail_conductance holds schematic copies of the tail and DAC
+units at fixed source voltages. Each corner is the specification's: tt at
+1.2 V and 27 °C, ss_cold at 1.08 V and −20 °C, ff_hot at 1.32 V and
+110 °C. The PTAT dummy changed after that run (commit 5271c33) and the
+model bench's die check after that; their own runs are named in
+doc/failures.rst. Every row not met is in signoff/pending with its figure
+and what was tried, and doc/failures.rst keeps the history.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | function_typical, wrong flags at −20 and 80 °C | 0 | 0 | | | met |
 | function, wrong flags at −20 and 80 °C | 0 | 0 | 0 | 0 | met |
-| trip_error, codes 0 and 15 | ±5 °C | 1.75 °C | −2.25 °C | 2.75 °C | met |
+| trip_error, codes 0 and 15 | ±5 °C | 1.75 °C | 1.75 °C | 2.75 °C | met |
 | no_flag_below_50 | 0 | 0 | 0 | 0 | met |
-| residual_offset, 10 mismatch samples, worst | ±0.4 mV | 0.25 mV | ±0.25 mV | ±0.15 mV | met |
-| wake_time | 3 µs | 2.45 µs | 2.45 µs | 2.45 µs | met |
-| active_current | 200 µA | 129.3 µA | | | met |
-| powerdown_current | 2 µA | | | 1.69 µA | met |
-| model_agreement, model less transistor trip, codes 0 and 15 | ±1 °C | 0.484 °C | | | met |
+| residual_offset, 10 mismatch samples, worst | ±0.4 mV | −0.55 mV | no value (sample 9) | −0.45 mV | pending |
+| wake_time | 3 µs | 2.801 µs | 2.801 µs | 2.801 µs | met |
+| active_current | 200 µA | no value | | | pending |
+| powerdown_current | 2 µA | | | 1.769 µA | met |
+| model_agreement, model less transistor trip, codes 0 and 15 | ±1 °C | 0.181 °C | | | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | met |
-| flow_violations, flow_setup_slack, flow_hold_slack, worst of slow and fast | 0, 0 ns, 0 ns | 0, 7.86 ns, 0.098 ns | | | met |
-| trip_error_stretch | ±2 °C | 1.75 °C | −2.25 °C | 2.75 °C | missed, a stretch row |
-| wake_time_stretch | 1 µs | 2.45 µs | 2.45 µs | 2.45 µs | missed, a stretch row |
+| flow_violations, flow_setup_slack, flow_hold_slack, worst of slow and fast | 0, 0 ns, 0 ns | 0, 7.686 ns, 0.0998 ns | | | met |
+| trip_error_stretch | ±2 °C | 1.75 °C | 1.75 °C | 2.75 °C | missed, a stretch row |
+| wake_time_stretch | 1 µs | 2.801 µs | 2.801 µs | 2.801 µs | missed, a stretch row |
 
 Trip points in that run, in °C, bisected to 0.5 °C:
 
 | point | code 0 | code 15 |
 |---|---|---|
-| tt, 1.2 V | 51.75 | 109.25 |
-| ss_cold, 1.08 V | 50.75 | 107.75 |
+| tt, 1.2 V | 51.75 | 108.25 |
+| ss_cold, 1.08 V | 51.75 | 110.25 |
 | ff_hot, 1.32 V | 52.75 | 110.25 |
-| ss_cold at 1.32 V | 50.75 | 107.25 |
-| ff_hot at 1.08 V | 53.25 | 110.75 |
-
-The input-referred threshold moves −0.19 to −0.27 mV/V with vdd at 80 °C
-(−0.09 to −0.35 mV/V at each corner's own temperature), from the DC
-threshold bench on the schematic of commit fea0b0f. Before the pair's drains
-were cascoded it moved about −2.3 mV/V.
-
-The codes bench fits the channel's real-number model (doc/model.rst) at each
-corner from DC runs of the blocks on the same netlists, and runs it in
-Icarus with the ctrl RTL. The model bench does the same at tt and compares
-it with the transistors. There the transistor trips, bisected to 0.1 °C,
-were 51.94 and 109.29 °C, both at trim 64, and the model with trim 64 held
-tripped at 52.02 and 109.77 °C, so model_agreement reads 0.48 °C. The logic
-testbench ran 440 polls and its special cases around the model with no
-failure, and the reset test found no unknown among 72 output bits, both with
-ctrl as RTL and as the kit-cell netlist of the supply bench, translated to
-gate-level Verilog (doc/logic.rst). ctrl_core went through the kit's stock
-OpenROAD flow in 26.5 minutes of that run, beside every other run of the
-check, with no routing or antenna violation and 7.86 ns of setup and 0.098
-ns of hold slack, worst over slow and fast Liberty with a 5% derate
-(doc/flow.rst). The supply bench still simulates ctrl from a plain Yosys
-synthesis, not the routed netlist, and doc/flow.rst lists how the two
-differ. doc/datasheet.rst is written from that run by `make datasheet`.
-
-Under the kit's mismatch models the model's trip spreads about 23 °C σ at
-every code over 200 seeds (`make model-spread`, doc/model.rst), because
-calibration nulls the offset but not the spread of ΔVBE that the kit draws
-for each npn instance. No row of the specification runs the trip with
-mismatch.
+| ss_cold at 1.32 V | 49.25 | 106.75 |
+| ff_hot at 1.08 V | 53.25 | 111.25 |
 
 The project's own rows, from the design review:
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| trip crossings (trip_error, no_flag_below_50 at ss_cold 1.32 V and ff_hot 1.08 V) | ±5 °C, 0 | | −2.75 °C, 0 | 3.25 °C, 0 | met |
-| model_codes, the model's trip error at all sixteen codes | ±5 °C | 2.02 °C | 1.35 °C | 2.61 °C | met |
-| tail_conductance, at 110 °C | 0.1 % | −0.084 % | −0.088 % | −0.096 % | met |
-| ib_copy | ±0.1 % | 0.0021 % | 0.0011 % | 0.0024 % | met |
+| trip crossings (trip_error, no_flag_below_50 at ss_cold 1.32 V and ff_hot 1.08 V) | ±5 °C, 0 | | −3.25 °C, 2 flags | 3.25 °C, 0 | pending at ss_cold 1.32 V |
+| model_codes, the model's trip error at all sixteen codes | ±5 °C | 1.965 °C | 1.298 °C | 2.708 °C | met |
+| tail_conductance, at 110 °C | 0.1 % | 0.0748 % | 0.0888 % | 0.0871 % | met |
+| ib_copy | ±0.1 % | 0.0021 % | 0.0016 % | 0.0025 % | met |
 | stale_valid | 0 | 0 | 0 | 0 | met |
 | open_pin_fault, open_pin_flag, at 80 °C | fault 1, flag 0 | 1, 0 | 1, 0 | 1, 0 | met |
 | partial_pin_fault, partial_pin_flag, ib at 40 %, code 15, −20 °C | fault 1, flag 0 | 1, 0 | 1, 0 | 1, 0 | met |
-| decision_noise, an estimate from .noise | 0.1 mV rms | 0.0997 mV | 0.088 mV | 0.120 mV | pending at ff_hot, three attempts recorded |
+| decision_noise, an estimate from .noise | 0.1 mV rms | 0.0965 mV | 0.0853 mV | 0.116 mV | pending at ff_hot |
 | gate_logic, gate_reset, the logic bench with ctrl as kit cells | 0, 0 | 0, 0 | | | met |
-| supply_flag, supply_trim (kit-cell logic) | 0, ±1 code | 0, 0 | 0, 0 | 0, 0 | met |
-| supply_flag_lead | 1 ns | 49.7 ns | 49.6 ns | 49.8 ns | met |
-| kit_logic_wake | 2.3 to 3 µs | 2.45 µs | 2.45 µs | 2.45 µs | met |
-| logic_supply_droop | 100 mV | 100.5 mV | 56.1 mV | 136.4 mV | pending, four attempts recorded |
+| supply_flag, supply_trim, supply_flag_lead, kit_logic_wake, logic_supply_droop | 0, ±1 code, 1 ns, 2.5 to 3 µs, 100 mV | no value | no value | 0, 0, 49.8 ns, 2.80 µs, 122 mV | pending |
+| trip_error_mismatch, codes bench, 10 samples a corner | ±5 °C | −3.31 to 3.96 °C, 2 samples no value | −6.41 to 4.30 °C | −5.02 to 5.04 °C | pending |
+| no_flag_below_50_mismatch, samples with a code below 50 °C | 0 | 1 | 5 | 2 | pending |
+| trip_window_mismatch, 5 samples, wrong decisions | 0 | 1 (sample 3) | | | pending |
+| model_agreement_mismatch, 2 samples | ±1 °C | 1.233, 2.42 °C | | | pending |
+| model_same_die, draws that differ | 0 | 0, 0 | | | met |
 
-In decision_noise, 0.0997 mV at tt is 0.52 °C rms and 0.120 mV at ff_hot is
-0.63 °C rms. The power-down current is 1.75 and 1.62 µA in the two halves of
-its window at ff_hot, and 0.40 and 0.28 µA at tt; the supply bench's rshunt
-of 1e10 ohm on every node adds about 0.05 µA to it. Started from a DC
-solution of the powered-down channel, the bench before read
-125.5 µA active and 67.1 mV of droop at tt, and 1.64 µA in power-down at
-ff_hot (clean-clone run of 174818a); from power-up it reads 129.3 µA and
-100.5 mV; in a record of both starts at tt the droop of only one clock edge
-differs by more than 6 mV (doc/failures.rst).
+The ratio calibration takes the kit's draw of npn emitter area out of the
+trip. Over 10 mismatch samples a corner, the codes bench, which fits the
+real-number model to each sample's DC block runs and runs it with the ctrl
+RTL, gave trip errors of −6.41 to 5.04 °C on the 28 samples that solved;
+before the ratio calibration the model's trip spread about 23 °C σ. Two
+samples at tt found no operating point in a block run, on the PTAT dummy's
+npn units, which 5271c33 replaced. What is left is mainly the base
+threshold's copy ratio (design review M2), whose copies are not yet sized
+for matching, and the offset search that ends short on the extracted core
+(residual_offset). doc/model.rst gives the model's spread over 200 seeds
+from block samples of the schematic core, 2.72 to 2.79 °C σ;
+doc/model_spread.csv is still the record of the first design.
 
-The residual offset was missed at ff_hot (−0.55 mV) before each side of the
-trim DAC got a 2.5 µA keep-alive unit and a cascode twice as wide; the
-starved side node settled too slowly for the search (doc/failures.rst).
+The drawn core has its own configuration, signoff/core.toml. In that run
+DRC in the kit's deck, LVS by Magic and netgen, extraction and the planted
+layout fault passed, and core_threshold gave no value at ss_cold on the
+PTAT dummy's npn units (SIGNOFF FAIL core). With the NMOS dummy of 5271c33
+it reads −0.053, −0.103 and +0.041 mV against the schematic at tt, ss_cold
+and ff_hot (signoff sim outside CI). The core measures 469.7 × 557.3 µm
+(doc/core_layout.png).
 
-The drawn core has its own configuration, signoff/core.toml. There DRC in
-the kit's deck, LVS by Magic and netgen, extraction with wire resistance,
-the planted layout fault and core_threshold passed (SIGNOFF PASS), with
-core_threshold between −0.081 and +0.048 mV of the schematic over the three
-corners. The core measures 404.4 × 527.5 µm (doc/core_layout.png).
-
-That run took 2,978 s on 8 cores: build, pytest and rules 15 s, the core
-configuration 155 s, the channel's specification check 2,628 s and its
-planted faults 176 s. All four planted faults of the channel were caught:
-the npn-ratio fault by function_typical, the swap of thr_dac's bit 2 and 3
-fingers by model_codes at every corner (8.6 to 9.8 °C), the early valid by
-logic_bench (607 failures), and the swap of trim bits 5 and 6 in the
-kit-cell top by gate_logic (40 failures). The kit-cell supply transient,
-about half an hour a corner on one thread, is the longest run. `make test`
-starts every run of the check at once, the supply bench raises its
-scheduling priority so that the transient takes close to a core from the
-start, and the logic bench, not a second round of supply transients, judges
-the trim-bit swap on the gate-level translation of the same netlist. The run
-is over the 30-minute aim; the design review (V5) gives the history. A
-second clean-clone run, of 833ba2f, read the same values.csv line for line
-and took 3,062 s. What is
-not met is listed in signoff/pending, each row with its figure and what was
-tried.
+`.ci/run` took 75 min 46 s and 505 CPU-minutes on 8 cores, over the 60
+minutes it must fit: build, pytest and rules 19 s, the core configuration
+219 s, the channel's specification check 4,070 s and its planted faults
+235 s; runs outside CI shared the machine for part of that time. A record
+of each simulator process's CPU time, sampled outside the repository, puts
+the offset bench first (126 CPU-minutes for 30 transients), then the trip
+bench (98), the model bench (73), the codes bench (50), the window bench
+(40), the wake bench (34) and the supply bench (33, two of its three
+transients stopped early). Four of the channel's five planted faults were
+caught: the npn-ratio fault by function_typical, the swap of thr_dac's bit
+2 and 3 fingers by model_codes (8.5 to 9.9 °C), the early valid by
+logic_bench (766 failures) and the swap of trim bits 5 and 6 in the
+kit-cell top by gate_logic (185 failures). The channel-order fault was not
+counted: its model bench ended with an error after printing
+die_differences = 8, and signoff counts only a row that fails; the bench
+now prints the count and ends without the trip comparison.
 
 ## Use
 
