@@ -306,8 +306,9 @@ pending list.
        2 samples at tt); the planted fault that lists the channel's buffers
        and logic first, aimed at model_same_die (not counted in the
        clean-clone run of 3b9b9b2, where the bench ended in an error; the
-       bench now prints the count and ends); a bench fails when two of its
-       runs print different draws
+       bench now prints the count and ends, and on a patched copy
+       model_same_die reads 8); a bench fails when two of its runs print
+       different draws
    * - M5
      - With one copy of 1.25 µA into eight units the inputs and sources fall
        41 to 55 mV at 110 °C and tail_conductance fails at ff_hot; with inp

@@ -569,10 +569,11 @@ fault was not counted as caught: the bench raised an error after printing
 that count, and signoff counts a fault as caught only where a row fails,
 not where it gets no value. The bench now prints the count and the draws
 that differ and ends without the trip comparison, so model_same_die reads
-8 against 0. A patched copy of the working tree after 5271c33 did not get
-that far: on sample 1 its first transistor run went to 3.0 µs with ctrl's
-outputs held low and no valid, which was not traced; the fault's run in CI
-is the check.
+8 against 0: on a patched copy of the working tree after 386f5d3,
+signoff sim of the model bench at tt with 2 samples printed
+die_differences = 8 on both, and model_same_die was missed there with 8
+draws while model_agreement stayed met at 0.181 °C. The fault's own run
+in CI has not been made since.
 model_agreement_mismatch gets no figure either, but model_same_die is the
 fault's target, because its figure is exact while the trip comparison
 sits within a few tenths of a degree of its limit.

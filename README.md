@@ -63,7 +63,7 @@ units at fixed source voltages. Each corner is the specification's: tt at
 1.2 V and 27 °C, ss_cold at 1.08 V and −20 °C, ff_hot at 1.32 V and
 110 °C. The PTAT dummy changed after that run (commit 5271c33) and the
 model bench's die check after that; their own runs are named in
-doc/failures.rst. Every row not met is in signoff/pending with its figure
+doc/failures.rst and doc/model.rst. Every row not met is in signoff/pending with its figure
 and what was tried, and doc/failures.rst keeps the history.
 
 | row | limit | tt | ss_cold | ff_hot | status |
