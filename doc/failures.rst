@@ -584,3 +584,15 @@ Residual offset regressed with the ratio-calibrated front end
   ss_cold and −0.45 to 0.05 mV at ff_hot, 3 samples outside, and ss_cold
   sample 9 stopped at 2.83 µs on an npn unit of the array (time step too
   small). Not yet met; what is left of the kick is the next thing to find.
+
+Code 0 below 50 °C at ss_cold and 1.32 V
+  Not fixed. In the clean-clone run of 3b9b9b2, with the trim switches at
+  1/0.13 µm, the nominal die's ratio search ended at 63 where it had ended
+  at 64 (f398f61), and the trips moved by about −1.5 °C at some points: code
+  0 at ss_cold and 1.32 V tripped at 49.25 °C (50.75 °C before), so
+  no_flag_below_50_ss_high_supply saw 2 flags, and code 15 at tt at
+  108.25 °C (109.75 °C). On the nominal die the search sits near a code
+  boundary, and code 0's aim was set against the search before. The
+  threshold is centred again with the threshold copies sized for matching,
+  whose systematic spread over corners and crossings must tighten as well
+  (design review M3).
