@@ -562,8 +562,11 @@ Supply transient stops at the wake's start
   whichever unit ngspice names. The likely cause is the kit's npn model,
   with the self-heating that this bench turns off, in the new front end's
   start-up; the other transient benches keep self-heating and run through
-  the same start. This was not traced further. The rows of the supply bench
-  at tt and ss_cold stay on the pending list.
+  the same start. With the NMOS dummy and the core as a schematic, the
+  ss_cold deck stopped at 0.566 µs as well, on a unit of the array's qy
+  group (signoff sim of the supply bench with --schematic after a9140e0).
+  This was not traced further. The rows of the supply bench at tt and
+  ss_cold stay on the pending list.
 
 Residual offset regressed with the ratio-calibrated front end
   In the clean-clone run of f398f61, with the new front end (trim and tail
