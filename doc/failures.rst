@@ -564,8 +564,10 @@ Supply transient stops at the wake's start
   start-up; the other transient benches keep self-heating and run through
   the same start. With the NMOS dummy and the core as a schematic, the
   ss_cold deck stopped at 0.566 µs as well, on a unit of the array's qy
-  group (signoff sim of the supply bench with --schematic after a9140e0).
-  This was not traced further. The rows of the supply bench at tt and
+  group (signoff sim of the supply bench with --schematic after a9140e0),
+  while the tt deck on the schematic core ran through: 171.9 µA active,
+  0.28 µA in power-down, 81.5 mV of droop, valid 2.80 µs after en, flag low
+  and trim 63. This was not traced further. The rows of the supply bench at tt and
   ss_cold stay on the pending list.
 
 Residual offset regressed with the ratio-calibrated front end
