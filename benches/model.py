@@ -461,11 +461,10 @@ def transistor_trips(folder, brackets, step, block_die):
     ends = [(code, t) for code, bracket in brackets.items() for t in bracket]
     with ThreadPoolExecutor(workers()) as pool:
         list(pool.map(lambda job: decide(*job), ends))
-    differ = same_die(block_die, channel, fail=False)
+    # model_same_die judges the count; the trip comparison of two dies is left out
+    differ = same_die(block_die, channel, fail=False, show=True)
     print(f"die_differences = {len(differ)}", flush=True)
     if differ:
-        # model_same_die judges the count; the trip comparison of two dies is left out
-        same_die(block_die, channel, fail=False, show=True)
         print("note: the channel runs drew another die than the block runs, so no trip is compared", flush=True)
         return None
 

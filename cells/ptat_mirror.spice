@@ -50,13 +50,13 @@ xcopy7 qy dummy vbp qy_gate dummy_gate vdd vss ptat_steered
 * is on, and their model stalled DC and transient runs at ss_cold.
 xdummya dummy dummy dummym vss sg13_lv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u   ; upper diode, 35 uA, body at vss
 xdummyb dummym dummym vss vss sg13_lv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u   ; lower diode
-cwire_dummym dummym vss 2f
 
 * wire load estimates
 cwire_vbp vbp vss 10f
 cwire_qy qy vss 5f
 cwire_qx qx vss 2f
 cwire_dummy dummy vss 5f
+cwire_dummym dummym vss 2f
 cwire_qy_gate qy_gate vss 5f
 cwire_delay_b delay_b vss 2f
 cwire_pdb pdb vss 2f

@@ -601,3 +601,12 @@ Code 0 below 50 °C at ss_cold and 1.32 V
   threshold is centred again with the threshold copies sized for matching,
   whose systematic spread over corners and crossings must tighten as well
   (design review M3).
+
+Channel-order fault not counted as caught
+  In the clean-clone run of 3b9b9b2 the planted channel-order fault's model
+  bench printed die_differences = 8 on both samples and then raised an
+  error, so model_same_die got no value rather than a failing one, and
+  signoff counts a fault as caught only where a row fails. The bench now
+  prints the draws that differ and the count, and ends without the trip
+  comparison; on a patched copy model_same_die read 8 against 0 (signoff
+  sim of the model bench after 386f5d3). Not yet run in CI.
