@@ -43,12 +43,14 @@ INCLUDES = ["cells/duithermtrip.spice", "benches/lib/ctrl_rtl.spice",
 
 # ib pin modes and the SoC replica's stretch in each; a partly open pin passes 40% of ib
 IB_MODES = {"reference": 1.0, "open": 1.0, "partial": 2.5}
+# what the SoC's source may hang on the ib pin, in F, from TRIP_IB_CAP; the codes from TRIP_CODES
+IB_CAP = os.environ.get("TRIP_IB_CAP")
 
 
 class Channel:
     """Writes and runs one wake-and-decide deck for a code and a temperature."""
 
-    def __init__(self, ib="reference"):
+    def __init__(self, ib="reference", ib_cap=None):
         self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -63,6 +65,12 @@ class Channel:
             wired = "vsense_ib ib_pin ib 0\n"
             assert wired in self.body, "decide.cir no longer wires the pin as expected"
             self.body = self.body.replace(wired, "rload ib_pin 0 10k\nvsense_ib ib_float ib 0\nropen ib_float 0 1g\n")
+        if ib_cap is not None:
+            wired = "vsense_ib ib_pin ib 0\n"
+            assert wired in self.body, "decide.cir no longer wires the pin as expected"
+            if not re.fullmatch(r"\d+(\.\d+)?[fp]", ib_cap):
+                raise ValueError(f"ib pin capacitance {ib_cap} is not a number of fF or pF, such as 1p")
+            self.body = self.body.replace(wired, f"{wired}cpin_source ib 0 {ib_cap}\n")
         self.ib_errors = []
         self.probes = die.probes(self.netlist, DIE_PREFIX)
         self.dies = {}
@@ -170,8 +178,21 @@ def starting_brackets(corner, vdd):
             {code: RESOLUTION for code in CODES})
 
 
+def chosen_codes():
+    """The codes of CODES named in TRIP_CODES (comma-separated), or all of them."""
+    names = os.environ.get("TRIP_CODES")
+    if not names:
+        return dict(CODES)
+    codes = [int(name) for name in names.split(",")]
+    unknown = [code for code in codes if code not in CODES]
+    if unknown:
+        raise ValueError(f"TRIP_CODES names {unknown}, not among {sorted(CODES)}")
+    return {code: CODES[code] for code in codes}
+
+
 def main():
-    channel = Channel()
+    channel = Channel(ib_cap=IB_CAP)
+    codes = chosen_codes()
     # Four runs at a time, so the cool checks and the bracket ends take two rounds.
     # signoff starts every run of the check at once, and all share the cores.
     workers = max(1, min(WORKERS, len(os.sched_getaffinity(0))))
@@ -179,8 +200,8 @@ def main():
     brackets, steps = starting_brackets(os.environ["SIGNOFF_CORNER"], channel.vdd)
 
     # cool checks and bracket ends together
-    first = [(code, t) for code in CODES for t in COOL_CHECKS]
-    first += [(code, t) for code in CODES for t in brackets[code]]
+    first = [(code, t) for code in codes for t in COOL_CHECKS]
+    first += [(code, t) for code in codes for t in brackets[code]]
     with ThreadPoolExecutor(workers) as pool:
         results = dict(zip(first, pool.map(lambda job: channel.decide(*job), first)))
 
@@ -188,18 +209,19 @@ def main():
         return bisect_trip(lambda t: results[(code, t)] if (code, t) in results else channel.decide(code, t),
                            brackets[code], resolution=RESOLUTION, step=steps[code])
 
-    with ThreadPoolExecutor(len(CODES)) as pool:
-        trips = dict(zip(CODES, pool.map(search, CODES)))
+    with ThreadPoolExecutor(len(codes)) as pool:
+        trips = dict(zip(codes, pool.map(search, codes)))
 
     errors = []
     for code, trip in trips.items():
-        error = trip.temperature - CODES[code][0]
+        error = trip.temperature - codes[code][0]
         errors.append(error)
         print(f"trip_code{code}_c = {trip.temperature:.3f}")
         print(f"error_code{code}_c = {error:.3f}")
 
-    false_flags = sum(results[(code, t)] for code in CODES for t in COOL_CHECKS)
-    false_flags += int(trips[0].temperature < 50.0)
+    false_flags = sum(results[(code, t)] for code in codes for t in COOL_CHECKS)
+    if 0 in trips:
+        false_flags += int(trips[0].temperature < 50.0)
 
     print(f"error_c = {worst(errors):.3f}")
     print(f"false_flags = {false_flags}")

@@ -140,3 +140,26 @@ def test_die_probe_prefix_matches_the_channel_netlist():
     instances = [name for name, _ in die.subcircuits(netlist)["channel"]]
     assert instances[:3] == list(die.BLOCKS)
     assert trip.DIE_PREFIX == "xdut.xchannel."
+
+
+def test_pin_capacitance_goes_on_the_pin_side(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text((CASES / "die_blocks.spice").read_text())
+    for name, value in (("DIR", tmp_path), ("VDD", "1.08"), ("HEADER", tmp_path / "header.spice"),
+                        ("NETLIST", tmp_path / "cells.spice")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    deck = trip.Channel(ib_cap="1p").deck(0, 49.5)
+    assert "vsense_ib ib_pin ib 0\ncpin_source ib 0 1p\n" in deck
+    assert "cpin_source" not in trip.Channel().deck(0, 49.5)
+    with pytest.raises(ValueError, match="not a number"):
+        trip.Channel(ib_cap="1 pF")
+
+
+def test_codes_chosen_by_name(monkeypatch):
+    monkeypatch.delenv("TRIP_CODES", raising=False)
+    assert sorted(trip.chosen_codes()) == [0, 15]
+    monkeypatch.setenv("TRIP_CODES", "15")
+    assert list(trip.chosen_codes()) == [15]
+    monkeypatch.setenv("TRIP_CODES", "0,7")
+    with pytest.raises(ValueError, match="7"):
+        trip.chosen_codes()
