@@ -33,7 +33,7 @@ LAST_TRIPS = {
 WORKERS = 4
 # gmin of a run's tries: ngspice's default (1e-12 S), then 1e-10 S where that fails
 GMIN_TRIES = (None, "1e-10")
-T_STOP = 3.0e-6
+T_STOP = 3.2e-6
 # inner nodes read at the decision: the strobe and the buffered DAC bits
 STROBE = "v(xdut.xchannel.strobe)"
 RATIO_BITS = [f"v(xdut.xchannel.tr{bit})" for bit in range(7)]

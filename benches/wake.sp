@@ -3,7 +3,7 @@
 .include $ROOT/benches/lib/ctrl_rtl.spice
 .include $ROOT/benches/lib/reference.spice
 
-.param t_en1=0.1u t_off1=3.0u t_en2=3.3u t_off2=6.2u
+.param t_en1=0.1u t_off1=3.1u t_en2=3.4u t_off2=6.4u
 
 * supplies and reference
 vsupply vdd 0 {vdd}
@@ -18,7 +18,7 @@ ven en_src 0 pwl(0 0 {t_en1} 0 {t_en1+1n} {vdd} {t_off1} {vdd} {t_off1+1n} 0 {t_
 ren en_src en 1k
 vrst rst_src 0 pwl(0 0 100n 0 101n {vdd})
 rrst rst_src rst_n 1k
-vcode code_src 0 pwl(0 0 3.1u 0 3.101u {vdd})
+vcode code_src 0 pwl(0 0 3.2u 0 3.201u {vdd})
 rcode0 code_src code0 1k
 rcode1 code_src code1 1k
 rcode2 code_src code2 1k
@@ -48,7 +48,7 @@ btemp tsense 0 v=temper
 set num_threads=1
 save v(en) v(valid) v(flag) v(fault) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
 + v(xdut.xchannel.vbn) v(xdut.qy) v(xdut.qx) v(xdut.xchannel.prep) v(xdut.xchannel.pren) v(xdut.xchannel.outp) v(xdut.xchannel.outn) v(tsense)
-tran 2n 6.2u
+tran 2n 6.4u
 
 meas tran tj find v(tsense) at=10n
 meas tran ten1 when v(en)=0.6 rise=1

@@ -1,9 +1,9 @@
 * pair: degenerated NMOS pair, its fixed tails and the tail cascode bias
 .subckt pair inp inn outp outn s1 s2 sc st vbn vcas vdd vss
 
-* Rs chain lengths at w=2u, fitted at tt (see thr_dac)
+* Rs chain lengths at w=2u, rs_half centred so that code 0 trips above 50.55 C at ss_cold
 * rs_half sets Rs/2 (base weight), step_len the centre-to-step segment (code weight)
-.param rs_half=45.83u step_len=35.25u shift_len=170u
+.param rs_half=45.94u step_len=35.25u shift_len=170u
 
 * M1 and M2 are isolated NMOS (nBuLay with an NWell ring on vdd) with each
 * body on its own source, so the 60 mV between s1 and s2 at the trip puts no

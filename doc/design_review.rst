@@ -9,7 +9,8 @@ through in the same way before it was simulated (L1 to L3). The landed
 design with the split logic, the ib detector and the three-clock SAR was read
 again, and its supply crossings and a DC bench of the front end were run
 (V1 to V5). The ratio calibration was read against the specification and
-the landed cells before it was built (M1 to M6). The table keeps each
+the landed cells before it was built (M1 to M6). A case found
+later in wake-and-decide runs, the ib pin's capacitance, is W1. The table keeps each
 finding with the test or run that covers it today. "Not yet covered" means the part that would cover it is on the
 pending list.
 
@@ -259,14 +260,14 @@ pending list.
      - fatal
      - Binary searches with the half-LSB element on and a rounding last
        decision, seven for the offset and six for the ratio, the first
-       ratio decision two clocks after the search starts, every other
+       ratio decision four clocks after the search starts, every other
        decision three clocks, the last two of the ratio search four; wake
-       8 clocks instead of 16. valid rises on the 56th clock, 2.8013 µs after
-       en, within the specification's 3 µs and 1.3 ns over the plan's 2.8 µs,
-       which is the output buffers' delay. Two-clock steps were dropped because a step that toggles many
-       trim bits kicks the preamp outputs by up to 19 LSB two clocks later
-       (design failures list).
-     - wake bench at tt, ss_cold and ff_hot (row wake_time, 2.80 µs at each);
+       8 clocks instead of 16, with the bias started by en itself. valid
+       rises on the 58th clock, 2.90 µs after en, within the
+       specification's 3 µs. Two-clock steps were dropped because a step
+       that toggles many trim bits kicks the preamp outputs by up to 19 LSB
+       two clocks later (design failures list).
+     - wake bench at tt, ss_cold and ff_hot (row wake_time);
        logic bench clock count (row logic_bench); offset bench over 10
        samples a corner (row residual_offset)
    * - M2
@@ -332,6 +333,14 @@ pending list.
        ratio searches past 0 and 127 from mid-range offset codes with no
        trial on the far side of the offset code, and an offset search at
        127 whose ratio search ends inside (row logic_bench)
+   * - W1
+     - 1 pF on the ib pin moves both searches' first decisions, and code 0
+       trips at 49.75 °C at ss_cold.
+     - serious
+     - The bias starts with en in the wake's state; the first ratio
+       decision waits four clocks.
+     - rows no_flag_below_50_ib_cap, residual_offset_ib_small and
+       residual_offset_ib_large
 
 The first review also reported, not as a fault of the plan, that the kit's
 npn13G2 mismatch model draws 10% σ of emitter area for every instance, so

@@ -610,3 +610,38 @@ Channel-order fault not counted as caught
   prints the draws that differ and the count, and ends without the trip
   comparison; on a patched copy model_same_die read 8 against 0 (signoff
   sim of the model bench after 386f5d3). Not yet run in CI.
+
+Code 0 below 50 °C with capacitance on the ib pin
+  With 1 pF from the ib pin to ground, code 0 at ss_cold tripped at
+  49.75 °C (trip_ib_cap, signoff sim after 0eae848), where the testbench's
+  own source, with only its drain capacitance, gave 51.75 °C. On the
+  nominal die both searches sit near a code boundary, and their first
+  decisions came before the front end had settled. pd fell three clocks
+  after en, the offset search's first decision came 0.32 µs after that,
+  while vbp and the diodes were still coming up, and it read −0.99 mV at
+  the pair outputs with 1 pF and +0.76 mV without (wake-and-decide decks of
+  the trip testbench at ss, 1.08 V and 49.5 °C, outside CI). The pin rises
+  to the SoC's rail in power-down and its charge enters vbn when its switch
+  closes, so the course of the wake follows the capacitance. The ratio
+  search's first decision, two clocks after its start, read 0.19 mV low at
+  the pair outputs and kept 63 where the settled input calls for 64. Now
+  pd falls with en itself, the core's registers reset into the wake's
+  state (cal and half high, trial 63), so the bias starts in the state it
+  settles in, and the first ratio decision waits four clocks after the
+  start. valid rises on the 58th clock, 2.90 µs after en. In the same decks
+  on the new sequence, with nothing or 1 pF on the pin at ss and with
+  10 fF or 1 pF at tt, every decision after the first reads the same to
+  0.02 mV at the preamp, and both searches keep the same codes (63 and 64
+  at ss, 63 and 64 at tt). A redundant offset search (steps 32, 16, 12, 8,
+  4, 2, 1, one decision more, with a wake of six clocks) was tried first
+  and withdrawn: at ss its decision at 67.5, three clocks after the step
+  from 59.5 across the carry from 63 to 64, read the wrong side by about 4
+  codes, and the search kept 68.
+  With the settled searches code 0 tripped at 50.75 °C at ss_cold, both at
+  1.08 V with 1 pF on the pin and at 1.32 V (code 15 at 108.25 °C), and at
+  53.25 °C at ff_hot and 1.08 V (code 15 at 110.75 °C), which leaves less
+  than the last decision's half code (0.55 °C) above 50 °C. rs_half went
+  from 45.83 to 45.94 µm (+0.24%, about +0.8 °C), in the schematic and the
+  drawn core, and the 1 pF case at ss_cold then tripped at 51.75 °C
+  (signoff sim of the trip testbenches on the working tree after 0eae848,
+  outside CI).

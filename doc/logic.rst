@@ -17,24 +17,27 @@ Sequence
 --------
 
 Clocks are rising edges of the gated 20 MHz clock, counted from the release
-of the enable synchroniser.
+of the enable synchroniser. The bias starts with en itself: pd is the
+NAND of en, rst_n and logic_ok in the always-on part, and the core's registers
+reset into the state of the wake (cal high, half high, trial 63), so the
+front end settles through the synchroniser's clocks as well.
 
 ==================  ======  =====  ======  ====  ===========  =========================================
 phase               clocks  cal    thr_on  half  trim DAC     what happens
 ==================  ======  =====  ======  ====  ===========  =========================================
-synchronise         2       1      0       0     0            en passes two flops
-leave idle          1       1      0       0     0            code and tmode latched, pd falls
+synchronise         2       1      0       1     63           en passes two flops, the bias starts
+leave idle          1       1      0       1     63           code and tmode latched
 wake                8       1      0       1     63           bias and tails settle, the diodes run at
                                                               equal density
 offset search       19      1      0       1     trials       seven decisions from 63.5
-ratio search        20      0      0       1     trials       one clock to start, six decisions from the
+ratio search        22      0      0       1     trials       one clock to start, six decisions from the
                                                               offset code
 measure             4       0      1       0     ratio code   seven copies to qy, threshold on tail 2
 decide              1       0      1       0     ratio code   strobe, flag registered, latches open
 valid               1       0      1       0     ratio code   valid rises
 ==================  ======  =====  ======  ====  ===========  =========================================
 
-valid thus rises on the 56th clock, 2.80 µs after en at 20 MHz. With tmode
+valid thus rises on the 58th clock, 2.90 µs after en at 20 MHz. With tmode
 set at the wake, the ratio search is left out: measure follows the offset
 search with cal low, thr_on low and the offset code on the DAC, and the
 channel decides on every clock from then on, with valid on the 36th clock.
@@ -50,23 +53,33 @@ tests code + 0.5 and keeps the nearer code. Trial codes saturate at 0 and
 search  first trial   steps (codes)             clocks of each decision
 ======  ============  ========================  ======================================
 offset  63.5          32, 16, 8, 4, 2, 1        1, then 3 for each of the other six
-ratio   offset + 0.5  16, 8, 4, 2, 1            2 after the start clock, 3, 3, 3, 4, 4
+ratio   offset + 0.5  16, 8, 4, 2, 1            4 after the start clock, 3, 3, 3, 4, 4
 ======  ============  ========================  ======================================
+
+The offset search's first decision comes 0.48 µs after en or later,
+depending on en's phase, when the bias has settled from the wake: in
+wake-and-decide runs of the nominal die at ss and tt it read the same sign
+with nothing, 10 fF or 1 pF on the ib pin, and every later decision the
+same to 0.02 mV at the preamp. Were it taken while vbp and the diodes
+still come up, its sign would follow what hangs on the pin, since the
+pin's charge enters vbn when its switch closes, and a binary search cannot
+undo a wrong first decision.
 
 The ratio search reaches 31 codes below the offset code and 32 above it, a
 window of ±6.3 mV, which covers the area term of 8 + 8 units (σ of about
-1.7 mV at 110 °C) to 3.7σ. The latch strobes in the low half of the clock
-whose end registers the decision, so a decision of three clocks leaves 125 ns
-from the step to the strobe. A step of the trim DAC that toggles many bits
-(63 to 64, for instance) kicks the pair outputs far more than its size: on
-the schematic of the new front end the preamp outputs still read 9 to 19 LSB
-away from their final value 75 ns after such a step, 2.0 to 2.6 LSB after
-125 ns and 0.2 to 0.4 LSB after 175 ns, over the three corners. Steps of two
-clocks, even with a redundant search, would therefore lose more than they
-save, and every decision after a step takes three. The last two decisions
-of the ratio search take four, because they set the code that the trip
-uses. The design failures list
-gives the runs under "Two-clock steps met the trim DAC's kick".
+1.7 mV at 110 °C) to 3.7σ. Its first decision comes four clocks after the
+switch moves to the diodes. The latch strobes in the low half of the clock
+whose end registers the decision, so a decision of three clocks leaves
+125 ns from the step to the strobe. A step of the trim DAC that toggles many
+bits (63 to 64, for instance) kicks the pair outputs far more than its size:
+on the schematic of the new front end the preamp outputs still read 9 to 19
+LSB away from their final value 75 ns after such a step, 2.0 to 2.6 LSB
+after 125 ns and 0.2 to 0.4 LSB after 175 ns, over the three corners. Steps
+of two clocks, even with a redundant search, would therefore lose more than
+they save, and every decision after a step takes three. The last two
+decisions of the ratio search take four, because they set the code that the
+trip uses. The design failures list gives the runs under "Two-clock steps
+met the trim DAC's kick".
 
 fault is set when either search ends at 0 or 127 and stays set for the
 rest of the wake, and the ib detector, registered once, sets it as well.
@@ -121,7 +134,7 @@ by the testbench, and it is common to ΔVBE in measure and at equal density,
 as the kit's draw is. Monitors run through the whole testbench:
 
 - valid may rise only with en high, once a wake, within the specification's
-  3 µs of en, and on the 56th rising clock edge after the enable synchroniser
+  3 µs of en, and on the 58th rising clock edge after the enable synchroniser
   is released (36th in tmode). A wrong count is reported once for each count
   at the end of the run.
 - flag, fault and trim may move only when rst_n clears them or from the

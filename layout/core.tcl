@@ -187,7 +187,7 @@ lappend rows [list ptap {q qx} {q qy} {q qx} {q qy}]
 lappend rows [list ptap {c 23.79 outn vss} {c 23.79 outp vss} {c 23.79 outp vss} {c 23.79 outn vss}]
 
 # loads, degeneration chain and the cascode gate shifts, each shift in three series pieces
-lappend rows [list ptap {r 1 58.3 vdd outn} {r 2 45.83 s1 sc} {r 2 35.25 sc st} {r 2 10.58 st s2} \
+lappend rows [list ptap {r 1 58.3 vdd outn} {r 2 45.94 s1 sc} {r 2 35.25 sc st} {r 2 10.69 st s2} \
     {r 1 58.3 vdd outp} {r 1 56.67 g1 fold1a} {r 1 56.67 fold1a fold1b} {r 1 56.67 fold1b top1} \
     {r 1 56.67 g2 fold2a} {r 1 56.67 fold2a fold2b} {r 1 56.67 fold2b top2}]
 share

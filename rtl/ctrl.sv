@@ -25,7 +25,7 @@ module ctrl #(
     output logic [6:0] trim
 );
 
-    logic run, decided, valid_core, flag_core, fault_core;
+    logic decided, valid_core, flag_core, fault_core;
     logic [6:0] offset_code;
 
     ctrl_core #(
@@ -39,7 +39,6 @@ module ctrl #(
         .tmode      (tmode),
         .dec        (dec),
         .ib_ok      (ib_ok),
-        .run        (run),
         .cal        (cal),
         .thr_on     (thr_on),
         .code_q     (code_q),
@@ -57,7 +56,6 @@ module ctrl #(
         .en         (en),
         .rst_n      (rst_n),
         .logic_ok   (logic_ok),
-        .run        (run),
         .decided    (decided),
         .valid_core (valid_core),
         .flag_core  (flag_core),

@@ -17,7 +17,6 @@ module ctrl_core #(
     input  logic       tmode,
     input  logic       dec,
     input  logic       ib_ok,
-    output logic       run,
     output logic       cal,
     output logic       thr_on,
     output logic [3:0] code_q,
@@ -30,8 +29,6 @@ module ctrl_core #(
     output logic       fault,
     output logic [6:0] offset_code
 );
-
-    logic pd;
 
     logic gclk;
     logic busy;
@@ -76,7 +73,6 @@ module ctrl_core #(
         .code      (code),
         .sar_last  (sar_last),
         .busy      (busy),
-        .pd        (pd),
         .cal       (cal),
         .thr_on    (thr_on),
         .half      (half),
@@ -131,7 +127,6 @@ module ctrl_core #(
     end
 
     assign fault = trim_fault | bias_fault;
-    assign run   = ~pd;
 
     // latch open, then valid a clock later
     always_ff @(posedge gclk or negedge en_clear_n) begin

@@ -9,7 +9,6 @@ module ctrl_hold (
     input  logic       en,
     input  logic       rst_n,
     input  logic       logic_ok,
-    input  logic       run,
     input  logic       decided,
     input  logic       valid_core,
     input  logic       flag_core,
@@ -26,7 +25,7 @@ module ctrl_hold (
 
     assign open  = decided & en & logic_ok;
     assign valid = valid_core & open;
-    assign pd    = ~(run & logic_ok);
+    assign pd    = ~(en & rst_n & logic_ok);
 
     sg13g2_dlhrq_1 flag_latch  (.Q(flag),  .D(flag_core),  .GATE(open), .RESET_B(rst_n));
     sg13g2_dlhrq_1 fault_latch (.Q(fault), .D(fault_core), .GATE(open), .RESET_B(rst_n));

@@ -34,15 +34,16 @@ module sar (
     // later and 0.4 LSB four clocks later, so every decision after a step
     // takes three clocks, and the last two of the ratio search, which set the
     // trip, take four. The first offset decision needs one, as its trial has
-    // been on the DAC through the wake, and the first ratio decision two, plus
-    // the clock that starts the search, after the switch.
+    // been on the DAC through the wake. The first ratio decision takes four
+    // after the clock that starts the search, since the switch to the diodes
+    // moves the pair's inputs far more than a DAC step.
     function automatic logic [2:0] clocks(input logic ratio, input logic [3:0] index);
-        if (ratio && index >= 4'(RATIO_DECISIONS - 2))
+        if (ratio && (index == 4'd0 || index >= 4'(RATIO_DECISIONS - 2)))
             return 3'd4;
         else if (index != 4'd0)
             return 3'd3;
         else
-            return ratio ? 3'd2 : 3'd1;
+            return 3'd1;
     endfunction
 
     function automatic logic [5:0] step(input logic ratio, input logic [3:0] index);
@@ -78,7 +79,7 @@ module sar (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            code        <= '0;
+            code        <= CODE_START;
             offset_code <= '0;
             ratio       <= 1'b0;
             index       <= '0;

@@ -1,11 +1,12 @@
 // Wake, offset calibration, ratio calibration, measure and decide, in clocks
-// of the gated clock. Once the synchronised enable is seen, the bias settles
-// for WAKE_CYCLES with the pair's inputs shorted and the first trial on the
-// trim DAC, and the SAR runs the offset search and then, with the switch on
-// the diodes at equal density, the ratio search, each ending with its last
-// decision. Measure turns on the threshold and the dense group's copies for
-// one decision. With tmode set the ratio search is left out, the threshold
-// stays at zero and every clock after the offset calibration decides.
+// of the gated clock. The bias starts with en, in the trial state of the
+// wake (inputs shorted, diodes at equal density, the first trial on the trim
+// DAC), and once the synchronised enable is seen it settles for WAKE_CYCLES
+// more. The SAR then runs the offset search and, with the switch on the
+// diodes, the ratio search, each ending with its last decision. Measure turns
+// on the threshold and the dense group's copies for one decision. With tmode
+// set the ratio search is left out, the threshold stays at zero and every
+// clock after the offset calibration decides.
 `timescale 1ns/1ps
 
 module sequencer #(
@@ -19,7 +20,6 @@ module sequencer #(
     input  logic [3:0] code,
     input  logic       sar_last,
     output logic       busy,
-    output logic       pd,
     output logic       cal,
     output logic       thr_on,
     output logic       half,
@@ -55,19 +55,17 @@ module sequencer #(
         if (!rst_n) begin
             phase      <= IDLE;
             count      <= '0;
-            pd         <= 1'b1;
             cal        <= 1'b1;
             thr_on     <= 1'b0;
-            half       <= 1'b0;
+            half       <= 1'b1;
             code_q     <= '0;
             tmode_q    <= 1'b0;
             sar_resume <= 1'b0;
         end else if (!awake) begin
             phase      <= IDLE;
-            pd         <= 1'b1;
             cal        <= 1'b1;
             thr_on     <= 1'b0;
-            half       <= 1'b0;
+            half       <= 1'b1;
             sar_resume <= 1'b0;
         end else begin
             count      <= count + 5'd1;
@@ -77,7 +75,6 @@ module sequencer #(
                 IDLE: begin
                     phase   <= WAKE;
                     count   <= '0;
-                    pd      <= 1'b0;
                     cal     <= 1'b1;
                     half    <= 1'b1;
                     code_q  <= code;

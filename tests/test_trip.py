@@ -90,7 +90,7 @@ def channel(tmp_path, monkeypatch):
 def test_deck_prints_the_die_inside_its_control_section(channel):
     deck = channel.deck(0, 80.0)
     control = deck.split(".control\n", 1)[1]
-    analysis = control.index("tran 2n 3u")
+    analysis = control.index("tran 2n 3.2u")
     assert control.index("print @n.xref.xreplica.nr1[nsmm_rsh]\n") > analysis
     assert control.index("print @q.xdut.xchannel.xcore.xnpn.xy1.qnpn13g2[area]") > analysis
     assert control.index(".endc") > control.index("print @q.xdut.xchannel.xcore.xnpn.xy1.qnpn13g2[area]")

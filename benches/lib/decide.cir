@@ -45,7 +45,7 @@ save v(en) v(valid) v(flag) v(fault) i(vsense_ib) i(v.xref.vsense)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
 + v(xdut.xchannel.strobe) v(xdut.xchannel.tr0) v(xdut.xchannel.tr1) v(xdut.xchannel.tr2)
 + v(xdut.xchannel.tr3) v(xdut.xchannel.tr4) v(xdut.xchannel.tr5) v(xdut.xchannel.tr6)
-tran 2n 3u
+tran 2n 3.2u
 wrdata decide.txt v(en) v(valid) v(flag) v(fault) i(vsense_ib) i(v.xref.vsense)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
 + v(xdut.xchannel.strobe) v(xdut.xchannel.tr0) v(xdut.xchannel.tr1) v(xdut.xchannel.tr2)

@@ -10,7 +10,7 @@
 * still 8 uA at tt and halving every 20 ns.
 * en falls about 50 ns after valid, and power-down current is read from 0.8
 * to 1.6 us after that.
-.param t_en=0.4u t_off=3.25u
+.param t_en=0.4u t_off=3.4u
 
 vsupply vdd 0 pwl(0 0 20n {vdd})
 vsupply_ref vddref 0 pwl(0 0 20n {vdd})

@@ -16,7 +16,7 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # outputs to the channel and to ctrl_hold, given a fifth of the period
-set outputs [get_ports {run cal thr_on code_q[*] dac[*] half flag decided valid fault offset_code[*]}]
+set outputs [get_ports {cal thr_on code_q[*] dac[*] half flag decided valid fault offset_code[*]}]
 set_output_delay -clock clk -max [expr {0.2 * $period}] $outputs
 set_output_delay -clock clk -min 0 $outputs
 

@@ -54,14 +54,14 @@ def levels(time, changes, bit):
 
 
 def decide_record():
-    # One wake on a 10 ns grid to 3 us. en and valid cross 0.6 V at 0.1 and 2.4 us,
+    # One wake on a 10 ns grid to 3.2 us. en and valid cross 0.6 V at 0.1 and 2.4 us,
     # so the wake takes 2.3 us. The strobe rises through 0.6 V at 0.5, 1.0, 1.5, 2.0
     # and 2.3 us and once more after valid at 2.7 us. The DAC steps to 100 at 1.9 us,
     # to the ratio code 89 at 2.15 us and to 5 at 2.5 us, so the decision at 2.3 us
     # reads 89, an earlier strobe 100 and a later one 5. The trim pins show 70 from
     # 1.2 us, flag rises at 2.35 us, fault stays low, and the pin's current is 0.05%
     # above the replica's.
-    time = np.round(np.arange(0.0, 3.0e-6 + 1e-12, 10e-9), 12)
+    time = np.round(np.arange(0.0, 3.2e-6 + 1e-12, 10e-9), 12)
     columns = {"time": time}
     columns["v(en)"] = ramp(time, 0.09e-6, 20e-9)
     columns["v(valid)"] = ramp(time, 2.39e-6, 20e-9)

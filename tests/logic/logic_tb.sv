@@ -13,7 +13,7 @@ module logic_tb;
     localparam int START_CLOCKS  = 2 + 1;
     localparam int WAKE_CLOCKS   = 8;
     localparam int OFFSET_CLOCKS = 1 + 6 * 3;
-    localparam int RATIO_CLOCKS  = 1 + 2 + 3 * 3 + 2 * 4;
+    localparam int RATIO_CLOCKS  = 1 + 4 + 3 * 3 + 2 * 4;
     localparam int OFFSET_END    = START_CLOCKS + WAKE_CLOCKS + OFFSET_CLOCKS;
     localparam int RATIO_END     = OFFSET_END + RATIO_CLOCKS;
     localparam int VALID_CLOCKS  = RATIO_END + 4 + 1 + 1;
