@@ -1,4 +1,4 @@
-* noise: decision noise estimate from .noise of the front end, core and preamp at the code 0 trip
+* noise: decision noise estimate from .noise of the front end, core and preamp, the pair balanced at the run's temperature
 .include $ROOT/benches/lib/reference.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option reltol=1e-5 vntol=1e-8

@@ -18,17 +18,18 @@ CODES = {0: (50.0, (50.5, 54.5)), 15: (110.0, (108.0, 112.0))}
 COOL_CHECKS = (-20.0, 49.5)
 RESOLUTION = 0.5
 
-# Trips of the clean-clone run of 3b9b9b2, with the ratio calibration, at each corner
-# and supply, each the middle of a final bracket on the 0.5 C grid of the aim
-# brackets. The search starts from that bracket and, where the trip has moved,
-# widens it in steps of 0.5 C that double, so it ends in the grid cell that the aim
-# bracket would give, in fewer runs.
+# Starting points near each trip, on the 0.5 C grid of the aim brackets: the trips
+# of the clean-clone run of 3b9b9b2 moved by the settled searches and the rs_half
+# change of 5785b8d, where the CI run of 5785b8d, stopped before its end, had
+# reached each bracket. The search starts from that bracket and, where the trip
+# has moved, widens it in steps of 0.5 C that double, so it ends in the grid cell
+# that the aim bracket would give, in fewer runs.
 LAST_TRIPS = {
-    ("tt", 1.2): {0: 51.75, 15: 108.25},
-    ("ss_cold", 1.08): {0: 51.75, 15: 110.25},
-    ("ss_cold", 1.32): {0: 49.25, 15: 106.75},
-    ("ff_hot", 1.32): {0: 52.75, 15: 110.25},
-    ("ff_hot", 1.08): {0: 53.25, 15: 111.25},
+    ("tt", 1.2): {0: 52.25, 15: 108.75},
+    ("ss_cold", 1.08): {0: 51.75, 15: 110.75},
+    ("ss_cold", 1.32): {0: 51.25, 15: 108.75},
+    ("ff_hot", 1.32): {0: 53.25, 15: 110.75},
+    ("ff_hot", 1.08): {0: 53.75, 15: 111.75},
 }
 WORKERS = 4
 # gmin of a run's tries: ngspice's default (1e-12 S), then 1e-10 S where that fails

@@ -31,7 +31,7 @@ NETLIST_WORDS = {
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 PLOT_SIZE = (6.0, 3.4)
 # the wake testbench's first poll, code 0, until en falls
-WAKE_WINDOW_S = 2.9e-6
+WAKE_WINDOW_S = 3.1e-6
 
 
 class Run:
@@ -166,24 +166,33 @@ does not.
 
 {vbg_text}
 
+The figures hold for a source that copies the replica's current into the
+pin within the ib_copy row's ±0.1% and presents no more than 1 pF at the
+pin. The testbenches cover the testbench's own cascode copy, with only its
+drain capacitance on the pin, and that copy with 10 fF and with 1 pF from
+the pin to ground (rows residual_offset_ib_small, residual_offset_ib_large
+and no_flag_below_50_ib_cap). An error in the SoC's copy moves every trip
+exactly as the same error in the bandgap voltage does.
+
 Poll timing
 ===========
 
-A poll takes 56 clocks of the 20 MHz clock after ``en`` rises, 2.80 µs in
-every run. The result stays on ``flag``, ``fault`` and ``trim`` after ``en``
+A poll takes 58 clocks of the 20 MHz clock, counted from the first clock
+edge after ``en`` rises. {wake_text} The bias starts with ``en`` itself. The result stays on ``flag``, ``fault`` and ``trim`` after ``en``
 falls, and ``valid`` clears within a few nanoseconds of the fall.
 
 ==================  ======  ==================================================
 phase               clocks  what happens
 ==================  ======  ==================================================
-synchronise         3       en passes two flops, the logic supply comes up,
-                            and pd falls a clock later
+synchronise         3       en passes two flops and the logic supply comes
+                            up, with the bias already starting
 wake                8       bias and tails settle, diodes at equal density,
                             trim on its first trial
 offset calibration  19      inputs shorted, seven decisions, the last one
                             rounding to the nearer code (trim pins)
-ratio calibration   20      inputs on the diodes at equal density, six
-                            decisions from the offset code
+ratio calibration   22      inputs on the diodes at equal density, six
+                            decisions from the offset code, the first four
+                            clocks after the switch
 measure             4       dense group's copies and threshold current on
 decide              1       latch strobed, flag registered, outputs latched
 valid               1       valid rises one clock after the outputs settle
@@ -221,27 +230,33 @@ Offset and calibration
    Raw offset (from the trim code) and residual offset after calibration
    over {raw_count} fixed-seed mismatch samples at {raw_corners}, extracted core, {run}.
 
+Each poll runs two searches on the trim DAC. The first nulls the pair's and
+the comparator's offset with the pair's inputs shorted, and its result is
+the offset code on the trim pins. The second starts from the offset code
+with the pair on the two npn groups at equal density, where it nulls what
+is left: the area term of the kit's emitter area draw and any change of
+offset between the two configurations. The decision then takes the second
+search's code, so the trip sees neither the offset nor the area term.
+
 The raw offset has a standard deviation of {raw_sigma:.2f} mV over these
 samples, well inside the trim range of ±12.7 mV. The worst residual is
-{residual_worst:+.2f} mV against the specification's ±0.4 mV.
+{residual_worst:+.2f} mV against the specification's ±0.4 mV, {residual_status}
 
-{spread_text}
+{mismatch_text}
 
 Supply current and energy
 =========================
 
-The channel draws {active:.1f} µA from vdd between ``en`` and ``valid`` at
-tt, 1.2 V and 27 °C, and {powerdown:.2f} µA from vdd and ib together in power
-down at ff, 1.32 V and 110 °C with clk running. Both are from the supply
-testbench of {run}, extracted core with the logic as kit cells. One poll of
-{t_valid:.2f} µs therefore costs about {energy:.0f} pJ at tt.
+{supply_text}
 
 Decision noise
 ==============
 
 The input-referred noise of one decision is an estimate from a .noise
-analysis of the front end, pair, preamp and latch input at the code-0 trip,
-because ngspice has no periodic noise analysis. On the extracted core it is
+analysis of the front end, pair, preamp and latch input, because ngspice has
+no periodic noise analysis. The noise testbench balances the pair outputs
+with a source in series with qx and runs at each corner's own temperature
+(27, −20 and 110 °C), not at a trip. On the extracted core it is
 {noise}. At 0.19 mV/°C,
 0.1 mV rms is about 0.5 °C rms.
 
@@ -442,17 +457,81 @@ def model_text(run, sweep):
             f"and {faults} polls ended in fault ({source}).")
 
 
-def spread_text(spread):
-    source, lines = record(spread)
-    sigmas = [float(line["sigma_c"]) for line in lines]
-    outside = [int(line["outside_5c_of_200"]) for line in lines]
-    return (f"Under the kit's mismatch models the model's trip spreads {min(sigmas):.2f} to "
-            f"{max(sigmas):.2f} °C σ at every code, and {min(outside)} to {max(outside)} of 200 seeds "
-            f"lie outside ±5 °C of the programmed threshold ({source}). The record is the model of "
-            f"the design of its date. Before the ratio calibration the kit's draw of npn emitter area "
-            f"reached the trip in full; the ratio calibration takes it out, and doc/model.rst gives "
-            f"the block spreads of both designs. The rows over mismatch samples of the transistor "
-            f"channel are in the table of characteristics with their status.")
+def held(row, values):
+    return all(row.get("min", -np.inf) <= value <= row.get("max", np.inf) for value in values)
+
+
+def status_words(run, rows, name):
+    """'met', 'not met and on the pending list' or 'not met' for a row the run judged."""
+    values = [value for value, _, _ in run.row(name).values()]
+    if not values:
+        raise RuntimeError(f"the run judged no {name}")
+    if held(rows[name], values):
+        return "met"
+    if f"duithermtrip:spec:{name}" in pending_keys():
+        return "not met and on the pending list"
+    return "not met"
+
+
+def wake_text(run):
+    values = [value for value, _, _ in run.row("wake_time").values()]
+    if not values:
+        raise RuntimeError("the run judged no wake_time")
+    span = f"{min(values):.3f} µs" if max(values) - min(values) < 5e-4 else f"{min(values):.3f} to {max(values):.3f} µs"
+    return (f"In the wake testbench, where ``en`` rises on a clock edge, valid rises {span} after "
+            "``en`` at the three corners (row wake_time), and ``en`` at another phase of the clock "
+            "adds up to one clock.")
+
+
+def residual_text(run, rows):
+    words = status_words(run, rows, "residual_offset")
+    return "and the row is met." if words == "met" else f"so the row residual_offset is {words}."
+
+
+def mismatch_text(run, rows):
+    """The trip over the kit's mismatch models, as the rows over samples give it."""
+    errors = [value for value, _, _ in run.row("trip_error_mismatch").values()]
+    below = [value for value, _, _ in run.row("no_flag_below_50_mismatch").values()]
+    window = [value for value, _, _ in run.row("trip_window_mismatch").values()]
+    if not errors or not below or not window:
+        raise RuntimeError("the run judged no trip_error_mismatch, no_flag_below_50_mismatch or trip_window_mismatch")
+    outside = sum(not held(rows["trip_error_mismatch"], [value]) for value in errors)
+    return (f"Under the kit's mismatch models the model, fitted from block runs on each sample's die, "
+            f"puts the worst trip error of a sample at {min(errors):+.2f} to {max(errors):+.2f} °C over "
+            f"{len(errors)} samples at the three corners, {outside} of them outside ±5 °C (row "
+            f"trip_error_mismatch, {status_words(run, rows, 'trip_error_mismatch')}). "
+            f"{sum(value > 0 for value in below)} of {len(below)} samples have a code whose trip lies "
+            f"below 50 °C (row no_flag_below_50_mismatch, {status_words(run, rows, 'no_flag_below_50_mismatch')}), "
+            f"and wake-and-decide transients on {len(window)} samples at tt took {sum(window):.0f} wrong "
+            f"decisions on both sides of the trip window (row trip_window_mismatch, "
+            f"{status_words(run, rows, 'trip_window_mismatch')}). Neither search removes an error of the "
+            "threshold's magnitude or of the copy ratio, and these spreads are mainly the threshold "
+            "copies, which are not yet sized for matching.")
+
+
+def supply_text(run, name):
+    printed = run.printed("supply")
+    powerdown = printed.get("ff_hot", {}).get("i_pd_ua")
+    active = printed.get("tt", {}).get("i_active_ua")
+    t_valid = printed.get("tt", {}).get("t_valid_us")
+    if powerdown is None:
+        pd_text = ("The supply testbench gave no power-down figure at ff, 1.32 V and 110 °C in "
+                   f"{name} (row powerdown_current).")
+    else:
+        pd_text = (f"It draws {powerdown:.2f} µA from vdd and ib together in power down at ff, 1.32 V "
+                   f"and 110 °C with clk running (supply testbench of {name}, extracted core with the "
+                   "logic as kit cells).")
+    if active is not None and t_valid is not None:
+        energy = active * 1.2 * t_valid
+        return (f"The channel draws {active:.1f} µA from vdd between ``en`` and ``valid`` at tt, 1.2 V "
+                f"and 27 °C (supply testbench of {name}), so one poll of {t_valid:.2f} µs costs about "
+                f"{energy:.0f} pJ. {pd_text}")
+    return ("The supply testbench gave no active current at tt in "
+            f"{name}: its transient of the kit-cell logic stops early in the wake on an npn unit, so "
+            "the row active_current is on the pending list. With the core as a schematic it gave "
+            "171.9 µA from vdd between ``en`` and ``valid`` at tt, 1.2 V and 27 °C (signoff sim of the "
+            "supply testbench with --schematic after a9140e0, on the sequence of 56 clocks), about "
+            f"{171.9 * 1.2 * 2.80:.0f} pJ over that poll of 2.80 µs. {pd_text}")
 
 
 def core_text(core_run):
@@ -461,8 +540,9 @@ def core_text(core_run):
     area = figures.get("core.area_um2")
     if area is None:
         raise RuntimeError(f"{report} gives no core.area_um2")
-    return ("The drawn core: the degenerated pair, its tails, both current DACs and the 3×3 npn "
-            f"array. Its area is {area / 1e6:.3f} mm² (signoff run of signoff/core.toml beside "
+    return ("The drawn core: the degenerated pair, its tails, both current DACs and the 4×4 npn "
+            "array of two groups of eight units. Its area is "
+            f"{area / 1e6:.3f} mm² (signoff run of signoff/core.toml beside "
             "{run}, where DRC and LVS of the core passed).")
 
 
@@ -502,7 +582,7 @@ def characteristics(run, rows, pending=()):
         elif row.get("stretch"):
             status = "missed, stretch"
         elif f"duithermtrip:spec:{name}" in pending:
-            status = "pending"
+            status = "not met, pending"
         else:
             status = "missed"
         lines.append([name, f"{bound(row)} {row.get('unit', '')}".strip(), *cells, ", ".join(netlists), status])
@@ -528,33 +608,22 @@ def reflow(text):
     return "\n\n".join(blocks)
 
 
-def figure_of(run, bench, place, name):
-    value = run.printed(bench).get(place, {}).get(name)
-    if value is None:
-        raise RuntimeError(f"the run's {bench} bench printed no {name} at {place}")
-    return value
-
-
 def write_rst(run, rows, name, raw, residual, folder, core_run):
     raw_corners = [corner for corner in CORNERS
                    if any(place.startswith(f"{corner}_sample_") for place in run.printed("offset"))]
-    active = figure_of(run, "supply", "tt", "i_active_ua")
-    powerdown = figure_of(run, "supply", "ff_hot", "i_pd_ua")
-    t_valid = figure_of(run, "supply", "tt", "t_valid_us")
-    energy_pj = active * 1e-6 * 1.2 * t_valid * 1e-6 * 1e12
     noise = run.row("decision_noise")
 
     text = TEMPLATE.format(
         run=name,
         characteristics=table(["row", "limit", "tt", "ss_cold", "ff_hot", "netlist", "status"],
                               characteristics(run, rows, pending_keys())),
-        active=active, powerdown=powerdown, t_valid=t_valid, energy=energy_pj,
+        supply_text=supply_text(run, name), wake_text=wake_text(run),
+        residual_status=residual_text(run, rows), mismatch_text=mismatch_text(run, rows),
         noise=", ".join(f"{value:.4g} mV rms at {where}" for where, (value, _, _) in noise.items()) or "not in this run",
         raw_sigma=np.std(raw, ddof=1), raw_count=len(raw), raw_corners=", ".join(raw_corners),
         residual_worst=max(residual, key=abs),
         vbg_text=(reference_text(ROOT / "doc/model_vbg.csv")),
         model_text=(model_text(run, ROOT / "doc/model_sweep.csv")),
-        spread_text=(spread_text(ROOT / "doc/model_spread.csv")),
         core_text="   " + core_text(core_run),
         ctrl_layout="   " + ctrl_text(run),
     ).replace("{run}", name)

@@ -71,7 +71,7 @@ def test_status_of_a_missed_and_a_pending_row(tmp_path):
     lines = {line[0]: line[-1] for line in datasheet.characteristics(run, rows)}
     assert lines == {"decision_noise": "missed", "wake_time_stretch": "missed, stretch"}
     lines = {line[0]: line[-1] for line in datasheet.characteristics(run, rows, {"duithermtrip:spec:decision_noise"})}
-    assert lines["decision_noise"] == "pending"
+    assert lines["decision_noise"] == "not met, pending"
 
 
 def test_a_record_without_its_run_fails(tmp_path):
@@ -89,3 +89,46 @@ def test_reflow_fills_prose_and_captions_and_keeps_tables():
     assert all(len(line) <= 76 for line in blocks[1].splitlines()) and len(blocks[1].splitlines()) > 1
     assert all(line.startswith("   ") for line in blocks[3].splitlines())
     assert blocks[4] == "==  ==\na   b\n==  =="
+
+
+def test_supply_text_without_an_active_figure_says_so(tmp_path):
+    write_run(tmp_path, [])
+    place = tmp_path / "spec/supply/ff_hot"
+    place.mkdir(parents=True)
+    (place / "command.log").write_text("i_pd_ua = 1.769\ni_active_ua = 228.9\nt_valid_us = 2.90\n")
+    text = datasheet.supply_text(datasheet.Run(tmp_path), "run X")
+    assert "gave no active current at tt in run X" in text
+    assert "1.77 µA" in text and "228.9" not in text
+
+    place = tmp_path / "spec/supply/tt"
+    place.mkdir(parents=True)
+    (place / "command.log").write_text("i_active_ua = 150.0\nt_valid_us = 2.90\n")
+    datasheet.Run.printed.cache_clear()
+    text = datasheet.supply_text(datasheet.Run(tmp_path), "run X")
+    assert "150.0 µA" in text and f"{150.0 * 1.2 * 2.90:.0f} pJ" in text and "no active" not in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_wake_text_gives_the_span(tmp_path, order):
+    lines = ["wake_time,tt,2.9013,us,layout\n", "wake_time,ss_cold,2.9031,us,layout\n"]
+    write_run(tmp_path, lines[::order])
+    assert "2.901 to 2.903 µs" in datasheet.wake_text(datasheet.Run(tmp_path))
+
+
+def test_mismatch_text_counts_samples_outside(tmp_path):
+    lines = ["trip_error_mismatch,tt sample 1,-3.3,C,layout\n", "trip_error_mismatch,ss_cold sample 6,-6.41,C,layout\n",
+             "trip_error_mismatch,ff_hot sample 2,5.04,C,layout\n", "no_flag_below_50_mismatch,tt sample 1,0,codes,layout\n",
+             "no_flag_below_50_mismatch,ss_cold sample 6,2,codes,layout\n", "trip_window_mismatch,tt sample 3,1,decisions,layout\n"]
+    write_run(tmp_path, lines)
+    rows = {"trip_error_mismatch": {"min": -5, "max": 5}, "no_flag_below_50_mismatch": {"max": 0},
+            "trip_window_mismatch": {"max": 0}}
+    text = datasheet.mismatch_text(datasheet.Run(tmp_path), rows)
+    assert "-6.41 to +5.04 °C over 3 samples" in text and "2 of them outside" in text
+    assert "1 of 2 samples have a code" in text and "took 1 wrong" in text
+
+
+def test_mismatch_text_without_the_window_row_fails(tmp_path):
+    write_run(tmp_path, ["trip_error_mismatch,tt sample 1,-3.3,C,layout\n",
+                         "no_flag_below_50_mismatch,tt sample 1,0,codes,layout\n"])
+    with pytest.raises(RuntimeError, match="trip_window_mismatch"):
+        datasheet.mismatch_text(datasheet.Run(tmp_path), {})

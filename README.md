@@ -41,7 +41,7 @@ holds flag, fault and trim in kit latches and keeps the bias clamped.
 | pin | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| ib | in | 10 µA reference from the SoC, opened in power-down |
+| ib | in | 10 µA reference from the SoC, opened in power-down; the figures hold for a copy of the SoC's replica current within ±0.1% (row ib_copy) with up to 1 pF on the pin (rows no_flag_below_50_ib_cap, residual_offset_ib_small, residual_offset_ib_large) |
 | en | in | high wakes the channel, low is power-down |
 | rst_n | in | asynchronous logic reset |
 | clk | in | 20 MHz, gated inside while en is low |
