@@ -493,8 +493,16 @@ def mismatch_text(run, rows):
     errors = [value for value, _, _ in run.row("trip_error_mismatch").values()]
     below = [value for value, _, _ in run.row("no_flag_below_50_mismatch").values()]
     window = [value for value, _, _ in run.row("trip_window_mismatch").values()]
-    if not errors or not below or not window:
-        raise RuntimeError("the run judged no trip_error_mismatch, no_flag_below_50_mismatch or trip_window_mismatch")
+    if not window:
+        raise RuntimeError("the run judged no trip_window_mismatch")
+    window_text = (f"Wake-and-decide transients on {len(window)} samples at tt took {sum(window):.0f} wrong "
+                   "decisions on both sides of the trip window (row trip_window_mismatch, "
+                   f"{status_words(run, rows, 'trip_window_mismatch')}).")
+    if not errors or not below:
+        # signoff judges a row over samples only when every sample gave a value
+        return ("The codes bench, which fits the model on each mismatch sample's die, gave no value "
+                "for the rows trip_error_mismatch and no_flag_below_50_mismatch in {run}, as a block "
+                f"run of one sample found no operating point; both rows are on the pending list. {window_text}")
     outside = sum(not held(rows["trip_error_mismatch"], [value]) for value in errors)
     return (f"Under the kit's mismatch models the model, fitted from block runs on each sample's die, "
             f"puts the worst trip error of a sample at {min(errors):+.2f} to {max(errors):+.2f} °C over "
@@ -502,9 +510,7 @@ def mismatch_text(run, rows):
             f"trip_error_mismatch, {status_words(run, rows, 'trip_error_mismatch')}). "
             f"{sum(value > 0 for value in below)} of {len(below)} samples have a code whose trip lies "
             f"below 50 °C (row no_flag_below_50_mismatch, {status_words(run, rows, 'no_flag_below_50_mismatch')}), "
-            f"and wake-and-decide transients on {len(window)} samples at tt took {sum(window):.0f} wrong "
-            f"decisions on both sides of the trip window (row trip_window_mismatch, "
-            f"{status_words(run, rows, 'trip_window_mismatch')}). Neither search removes an error of the "
+            f"{window_text} Neither search removes an error of the "
             "threshold's magnitude or of the copy ratio, and these spreads are mainly the threshold "
             "copies, which are not yet sized for matching.")
 

@@ -132,3 +132,10 @@ def test_mismatch_text_without_the_window_row_fails(tmp_path):
                          "no_flag_below_50_mismatch,tt sample 1,0,codes,layout\n"])
     with pytest.raises(RuntimeError, match="trip_window_mismatch"):
         datasheet.mismatch_text(datasheet.Run(tmp_path), {})
+
+
+def test_mismatch_text_without_the_codes_rows_says_so(tmp_path):
+    write_run(tmp_path, ["trip_window_mismatch,tt sample 1,0,decisions,layout\n",
+                         "trip_window_mismatch,tt sample 2,1,decisions,layout\n"])
+    text = datasheet.mismatch_text(datasheet.Run(tmp_path), {"trip_window_mismatch": {"max": 0}})
+    assert "gave no value" in text and "took 1 wrong" in text and "2 samples" in text

@@ -54,101 +54,76 @@ holds flag, fault and trim in kit latches and keeps the bias clamped.
 
 ## Results
 
-The figures are from `.ci/run` on a clean clone of commit 3b9b9b2 beside a
-copy of the locked limits, 2026-12-28, which ended SIGNOFF FAIL after
-4,544 s. The channel's rows simulate the drawn core as extracted by Magic
-with capacitance, its parallel fingers merged, with the other blocks as
+The figures are from `.ci/run` on a clean clone of commit 3b8f608 beside a
+copy of the locked limits, 2026-12-28, which took 109 min 48 s (777
+CPU-minutes on 8 cores) and ended SIGNOFF FAIL: the specification check was
+open (every row that failed is on the pending list), but the planted dac_swap
+fault did not apply to the changed kit-cell top, which the next commit mends.
+The channel's rows simulate the drawn core as extracted by Magic with
+capacitance, its parallel fingers merged, with the other blocks as
 schematics; tail_conductance holds schematic copies of the tail and DAC
-units at fixed source voltages. Each corner is the specification's: tt at
-1.2 V and 27 °C, ss_cold at 1.08 V and −20 °C, ff_hot at 1.32 V and
-110 °C. The PTAT dummy changed after that run (commit 5271c33) and the
-model bench's die check after that; their own runs are named in
-doc/failures.rst and doc/model.rst. Every row not met is in signoff/pending with its figure
-and what was tried, and doc/failures.rst keeps the history.
+units. Each corner is the specification's: tt at 1.2 V and 27 °C, ss_cold at
+1.08 V and −20 °C, ff_hot at 1.32 V and 110 °C. Every row not met is in
+signoff/pending with its figure and what was tried, and doc/failures.rst
+keeps the history.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | function_typical, wrong flags at −20 and 80 °C | 0 | 0 | | | met |
 | function, wrong flags at −20 and 80 °C | 0 | 0 | 0 | 0 | met |
-| trip_error, codes 0 and 15 | ±5 °C | 1.75 °C | 1.75 °C | 2.75 °C | met |
+| trip_error, codes 0 and 15 | ±5 °C | 2.75 °C | 1.75 °C | 3.25 °C | met |
 | no_flag_below_50 | 0 | 0 | 0 | 0 | met |
-| residual_offset, 10 mismatch samples, worst | ±0.4 mV | −0.55 mV | no value (sample 9) | −0.45 mV | pending |
-| wake_time | 3 µs | 2.801 µs | 2.801 µs | 2.801 µs | met |
-| active_current | 200 µA | no value | | | pending |
-| powerdown_current | 2 µA | | | 1.769 µA | met |
-| model_agreement, model less transistor trip, codes 0 and 15 | ±1 °C | 0.181 °C | | | met |
+| residual_offset, 10 mismatch samples, worst | ±0.4 mV | −0.55 mV | −0.45 mV | −0.35 mV | not met, pending |
+| wake_time | 3 µs | 2.901 µs | 2.901 µs | 2.901 µs | met |
+| active_current | 200 µA | 181.0 µA | | | met |
+| powerdown_current | 2 µA | | | 1.841 µA | met |
+| model_agreement, model less transistor trip, codes 0 and 15 | ±1 °C | 0.175 °C | | | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | met |
-| flow_violations, flow_setup_slack, flow_hold_slack, worst of slow and fast | 0, 0 ns, 0 ns | 0, 7.686 ns, 0.0998 ns | | | met |
-| trip_error_stretch | ±2 °C | 1.75 °C | 1.75 °C | 2.75 °C | missed, a stretch row |
-| wake_time_stretch | 1 µs | 2.801 µs | 2.801 µs | 2.801 µs | missed, a stretch row |
+| flow_violations, flow_setup_slack, flow_hold_slack, worst of slow and fast | 0, 0 ns, 0 ns | 0, 7.54 ns, 0.0985 ns | | | met |
+| trip_error_stretch | ±2 °C | 2.75 °C | 1.75 °C | 3.25 °C | missed, a stretch row |
+| wake_time_stretch | 1 µs | 2.901 µs | 2.901 µs | 2.901 µs | missed, a stretch row |
 
 Trip points in that run, in °C, bisected to 0.5 °C:
 
 | point | code 0 | code 15 |
 |---|---|---|
-| tt, 1.2 V | 51.75 | 108.25 |
-| ss_cold, 1.08 V | 51.75 | 110.25 |
-| ff_hot, 1.32 V | 52.75 | 110.25 |
-| ss_cold at 1.32 V | 49.25 | 106.75 |
-| ff_hot at 1.08 V | 53.25 | 111.25 |
+| tt, 1.2 V | 52.75 | 110.25 |
+| ss_cold, 1.08 V | 51.75 | 109.25 |
+| ff_hot, 1.32 V | 53.25 | 110.75 |
+| ss_cold at 1.32 V | 51.25 | 108.75 |
+| ff_hot at 1.08 V | 53.75 | 111.75 |
+| ss_cold, 1.08 V, 1 pF on ib | 51.75 | |
 
 The project's own rows, from the design review:
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| trip crossings (trip_error, no_flag_below_50 at ss_cold 1.32 V and ff_hot 1.08 V) | ±5 °C, 0 | | −3.25 °C, 2 flags | 3.25 °C, 0 | pending at ss_cold 1.32 V |
-| model_codes, the model's trip error at all sixteen codes | ±5 °C | 1.965 °C | 1.298 °C | 2.708 °C | met |
-| tail_conductance, at 110 °C | 0.1 % | 0.0748 % | 0.0888 % | 0.0871 % | met |
-| ib_copy | ±0.1 % | 0.0021 % | 0.0016 % | 0.0025 % | met |
+| trip crossings (trip_error, no_flag_below_50 at ss_cold 1.32 V and ff_hot 1.08 V) | ±5 °C, 0 | | 1.25 °C, 0 | 3.75 °C, 0 | met |
+| no_flag_below_50_ib_cap, code 0 with 1 pF on ib | 0 | | 0 | | met |
+| residual_offset_ib_small and _large, 10 fF and 1 pF on ib, 3 samples | ±0.4 mV | −0.15 mV, −0.15 mV | | | met |
+| model_codes, the model's trip error at all sixteen codes | ±5 °C | 2.708 °C | 2.016 °C | 3.452 °C | met |
+| tail_conductance, at 110 °C | 0.1 % | 0.0749 % | 0.0888 % | 0.0871 % | met |
+| ib_copy | ±0.1 % | 0.0024 % | 0.0015 % | 0.0027 % | met |
 | stale_valid | 0 | 0 | 0 | 0 | met |
 | open_pin_fault, open_pin_flag, at 80 °C | fault 1, flag 0 | 1, 0 | 1, 0 | 1, 0 | met |
 | partial_pin_fault, partial_pin_flag, ib at 40 %, code 15, −20 °C | fault 1, flag 0 | 1, 0 | 1, 0 | 1, 0 | met |
-| decision_noise, an estimate from .noise | 0.1 mV rms | 0.0965 mV | 0.0853 mV | 0.116 mV | pending at ff_hot |
+| decision_noise, an estimate from .noise | 0.1 mV rms | 0.0966 mV | 0.0854 mV | 0.1163 mV | not met at ff_hot, pending |
 | gate_logic, gate_reset, the logic bench with ctrl as kit cells | 0, 0 | 0, 0 | | | met |
-| supply_flag, supply_trim, supply_flag_lead, kit_logic_wake, logic_supply_droop | 0, ±1 code, 1 ns, 2.5 to 3 µs, 100 mV | no value | no value | 0, 0, 49.8 ns, 2.80 µs, 122 mV | pending |
-| trip_error_mismatch, codes bench, 10 samples a corner | ±5 °C | −3.31 to 3.96 °C, 2 samples no value | −6.41 to 4.30 °C | −5.02 to 5.04 °C | pending |
-| no_flag_below_50_mismatch, samples with a code below 50 °C | 0 | 1 | 5 | 2 | pending |
-| trip_window_mismatch, 5 samples, wrong decisions | 0 | 1 (sample 3) | | | pending |
-| model_agreement_mismatch, 2 samples | ±1 °C | 1.233, 2.42 °C | | | pending |
+| supply_flag, supply_trim, supply_flag_lead, kit_logic_wake, logic_supply_droop | 0, ±1 code, 1 ns, 2.5 to 3 µs, 100 mV | 0, 0, 49.7 ns, 2.901 µs, 81.7 mV | no value | 0, 0, 49.8 ns, 2.901 µs, 119.7 mV | not met, pending |
+| trip_error_mismatch, no_flag_below_50_mismatch, codes bench, 10 samples a corner | ±5 °C, 0 | no value (sample 6) | | | pending |
+| trip_window_mismatch, 5 samples, wrong decisions | 0 | 1 (samples 2 and 3) | | | not met, pending |
+| model_agreement_mismatch, 2 samples | ±1 °C | 1.141, 2.113 °C | | | not met, pending |
 | model_same_die, draws that differ | 0 | 0, 0 | | | met |
 
-The ratio calibration takes the kit's draw of npn emitter area out of the
-trip. Over 10 mismatch samples a corner, the codes bench, which fits the
-real-number model to each sample's DC block runs and runs it with the ctrl
-RTL, gave trip errors of −6.41 to 5.04 °C on the 28 samples that solved;
-before the ratio calibration the model's trip spread about 23 °C σ. Two
-samples at tt found no operating point in a block run, on the PTAT dummy's
-npn units, which 5271c33 replaced. What is left is mainly the base
-threshold's copy ratio (design review M2), whose copies are not yet sized
-for matching, and the offset search that ends short on the extracted core
-(residual_offset). doc/model.rst gives the model's spread over 200 seeds
-from block samples of the schematic core, 2.72 to 2.79 °C σ;
-doc/model_spread.csv is still the record of the first design.
-
-The drawn core has its own configuration, signoff/core.toml. In that run
-DRC in the kit's deck, LVS by Magic and netgen, extraction and the planted
-layout fault passed, and core_threshold gave no value at ss_cold on the
-PTAT dummy's npn units (SIGNOFF FAIL core). With the NMOS dummy of 5271c33
-it reads −0.053, −0.103 and +0.041 mV against the schematic at tt, ss_cold
-and ff_hot (signoff sim outside CI). The core measures 469.7 × 557.3 µm
-(doc/core_layout.png).
-
-`.ci/run` took 75 min 46 s and 505 CPU-minutes on 8 cores, over the 60
-minutes it must fit: build, pytest and rules 19 s, the core configuration
-219 s, the channel's specification check 4,070 s and its planted faults
-235 s; runs outside CI shared the machine for part of that time. A record
-of each simulator process's CPU time, sampled outside the repository, puts
-the offset bench first (126 CPU-minutes for 30 transients), then the trip
-bench (98), the model bench (73), the codes bench (50), the window bench
-(40), the wake bench (34) and the supply bench (33, two of its three
-transients stopped early). Four of the channel's five planted faults were
-caught: the npn-ratio fault by function_typical, the swap of thr_dac's bit
-2 and 3 fingers by model_codes (8.5 to 9.9 °C), the early valid by
-logic_bench (766 failures) and the swap of trim bits 5 and 6 in the
-kit-cell top by gate_logic (185 failures). The channel-order fault was not
-counted: its model bench ended with an error after printing
-die_differences = 8, and signoff counts only a row that fails; the bench
-now prints the count and ends without the trip comparison.
+The supply testbench's kit-cell transient now runs through at tt, since the
+bias starts with en, and stops early only at ss_cold. The codes bench gave
+no mismatch rows in that run, as one block run of tt sample 6 found no
+operating point, so the trip over mismatch is last given by the run of
+3b9b9b2 (−6.41 to 5.04 °C over 28 samples, signoff/pending). The drawn core
+has its own configuration, signoff/core.toml, which passed in that run
+(SIGNOFF PASS core: DRC, LVS, extraction, core_threshold at every corner and
+its planted layout fault). The core measures 0.2617 mm²
+(doc/core_layout.png), and doc/datasheet.rst is generated from that run.
 
 ## Use
 
