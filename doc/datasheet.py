@@ -239,8 +239,8 @@ offset between the two configurations. The decision then takes the second
 search's code, so the trip sees neither the offset nor the area term.
 
 The raw offset has a standard deviation of {raw_sigma:.2f} mV over these
-samples, well inside the trim range of ±12.7 mV. The worst residual is
-{residual_worst:+.2f} mV against the specification's ±0.4 mV, {residual_status}
+samples, well inside the trim range of ±12.7 mV.
+The worst residual is {residual_worst:+.2f} mV against the specification's ±0.4 mV, {residual_status}
 
 {mismatch_text}
 
@@ -532,12 +532,8 @@ def supply_text(run, name):
         return (f"The channel draws {active:.1f} µA from vdd between ``en`` and ``valid`` at tt, 1.2 V "
                 f"and 27 °C (supply testbench of {name}), so one poll of {t_valid:.2f} µs costs about "
                 f"{energy:.0f} pJ. {pd_text}")
-    return ("The supply testbench gave no active current at tt in "
-            f"{name}: its transient of the kit-cell logic stops early in the wake on an npn unit, so "
-            "the row active_current is on the pending list. With the core as a schematic it gave "
-            "171.9 µA from vdd between ``en`` and ``valid`` at tt, 1.2 V and 27 °C (signoff sim of the "
-            "supply testbench with --schematic after a9140e0, on the sequence of 56 clocks), about "
-            f"{171.9 * 1.2 * 2.80:.0f} pJ over that poll of 2.80 µs. {pd_text}")
+    return (f"The supply testbench gave no active current at tt in {name} (row active_current). "
+            f"{pd_text}")
 
 
 def core_text(core_run):
@@ -581,9 +577,7 @@ def characteristics(run, rows, pending=()):
             value, _ = max(values, key=lambda item: abs(item[0]))
             cells.append(f"{value:.4g}")
         netlists = sorted({NETLIST_WORDS.get(netlist, netlist) for _, _, netlist in judged.values()})
-        values = [value for value, _, _ in judged.values()]
-        held = all(row.get("min", -np.inf) <= value <= row.get("max", np.inf) for value in values)
-        if held:
+        if held(row, [value for value, _, _ in judged.values()]):
             status = "met"
         elif row.get("stretch"):
             status = "missed, stretch"
